@@ -1,0 +1,153 @@
+"""caecol waveform measurements"""
+
+import argparse
+import sys
+
+import numpy as np
+
+ADDRESS_BITS = 4
+PIXELS = 16
+EVENT_WINDOW = 8e-9
+FIRE_WINDOW = 2e-9
+
+
+class MeasureError(Exception):
+    """A waveform that can't be measured."""
+
+
+def read_wrdata(path, needed=()):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the vectors, beginning with time")
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows of data")
+    if bad := next((number for number, row in enumerate(rows, 2) if len(row) != len(names)), None):
+        raise MeasureError(f"{path}: line {bad} has a different number of columns from the header")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    if missing := [name for name in needed if name not in columns]:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    return columns
+
+
+def crossings(time, signal, level, edge):
+    """Times at which signal crosses level, rising (edge +1) or falling (edge -1), linearly interpolated."""
+    above = signal > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == (edge > 0)]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def first_after(times, start, stop=np.inf):
+    inside = times[(times > start) & (times <= stop)]
+    return inside[0] if inside.size else None
+
+
+def last_before(times, start, stop):
+    inside = times[(times > start) & (times <= stop)]
+    return inside[-1] if inside.size else None
+
+
+def column_events(waves):
+    """One record a scored event: trigger time, pixel, EVT rise, address read, latency and dead time."""
+    time, vddh, vddl = waves["time"], waves["v(vddh)"], waves["v(vddl)"]
+    half = float(np.median(vddl)) / 2
+    high = float(np.median(vddh))
+    triggers = crossings(time, waves["v(trigger)"], 0.5, +1)
+    if triggers.size < 2:
+        raise MeasureError(f"found {triggers.size} triggers; the priming event and at least one scored event are needed")
+
+    # edges of the outputs and cathodes
+    evt_rises = crossings(time, waves["v(evt)"], half, +1)
+    bit_edges = [np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, edge) for edge in (+1, -1)]))
+                 for bit in range(ADDRESS_BITS)]
+    cathode_falls = [crossings(time, waves[f"v(k{pixel})"], high - 1.5, -1) for pixel in range(PIXELS)]
+    cathode_returns = [crossings(time, waves[f"v(k{pixel})"], high - 0.3, +1) for pixel in range(PIXELS)]
+
+    events = []
+    ends = list(triggers[1:]) + [time[-1]]
+    for start, end in zip(triggers, ends):
+        record = {"trigger": start, "pixel": None, "evt": None, "address": None, "latency": None, "dead_time": None,
+                  "address_after_evt": None}
+        fired = [pixel for pixel in range(PIXELS) if first_after(cathode_falls[pixel], start, start + FIRE_WINDOW) is not None]
+        if len(fired) == 1:
+            record["pixel"] = fired[0]
+            recharged = first_after(cathode_returns[fired[0]], start)
+            record["dead_time"] = None if recharged is None else recharged - start
+        record["evt"] = first_after(evt_rises, start, start + EVENT_WINDOW)
+
+        # address held just before the next trigger
+        sample = np.searchsorted(time, end - 0.5e-9)
+        bits = [waves[f"v(addr{bit})"][min(sample, time.size - 1)] > half for bit in range(ADDRESS_BITS)]
+        record["address"] = sum(1 << bit for bit, value in enumerate(bits) if value)
+
+        # last address bit that changed after the trigger
+        changes = [change for edges in bit_edges if (change := last_before(edges, start, end)) is not None]
+        if changes:
+            record["latency"] = max(changes) - start
+            if record["evt"] is not None:
+                record["address_after_evt"] = max(changes) - record["evt"]
+        events.append(record)
+    return events[1:]
+
+
+def correct(event):
+    return event["pixel"] is not None and event["evt"] is not None and event["address"] == event["pixel"]
+
+
+def worst(values):
+    """The largest value, or None where any is missing."""
+    return None if not values or any(value is None for value in values) else max(values)
+
+
+def show(name, value, scale=1.0):
+    print(f"{name} = {'nan' if value is None else f'{value * scale:.6g}'}")
+
+
+def report_events(path, figure):
+    waves = read_wrdata(path, ["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(evt)"]
+                        + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + [f"v(k{pixel})" for pixel in range(PIXELS)])
+    events = column_events(waves)
+    print(f"measured {len(events)} scored events in {path}")
+    for event in events:
+        label = "none" if event["pixel"] is None else event["pixel"]
+        print(f"event at {event['trigger'] * 1e9:.2f} ns: pixel {label}, address read {event['address']}, "
+              f"{'correct' if correct(event) else 'WRONG'}")
+        if event["pixel"] is not None:
+            show(f"latency_pixel{event['pixel']}_ns", event["latency"], 1e9)
+            show(f"addr_after_evt_pixel{event['pixel']}_ns", event["address_after_evt"], 1e9)
+    show(figure, sum(map(correct, events)))
+    show("latency_ns", worst([event["latency"] for event in events]), 1e9)
+    show("dead_time_ns", worst([event["dead_time"] for event in events]), 1e9)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure a caecol column waveform.")
+    parser.add_argument("what", choices=["events"])
+    parser.add_argument("path")
+    parser.add_argument("--figure", default="correct_addresses")
+    args = parser.parse_args(argv)
+    try:
+        report_events(args.path, args.figure)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

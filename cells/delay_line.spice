@@ -1,0 +1,128 @@
+* current-starved delay line
+.subckt delay_line IN DSEL0 DSEL1 VBN VBP OUT VDDL VSS
+
+* latch a reset on IN low
+* The latch decides a partial dip on IN either way, and a reset once taken is held until the
+* delayed copy of reset is high, so every stage and the select path are cleared before the
+* output latch can be set again.
+* wider devices on the IN side speed up the reset edge
+xmln1 resetlatch IN latchmid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmln2 latchmid1 resetlatchn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmlp1 resetlatch IN VDDL VDDL sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmlp2 resetlatch resetlatchn VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmln3 resetlatchn release latchmid2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmln4 latchmid2 resetlatch VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlp3 resetlatchn release VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmlp4 resetlatchn resetlatch VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* release the reset once IN is high and reset has lasted one stretch delay
+* minimum size, its delay is part of the trimmed code 00 delay
+xmqn1 release IN releasemid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmqn2 releasemid delayed VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmqp1 release IN VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmqp2 release delayed VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* buffer the reset for the stages and the output latch
+xmen run resetlatch VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmep run resetlatch VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+* 3u and 6u drive the even stage resets and the output latch
+xmrn reset run VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+xmrp reset run VDDL VDDL sg13_lv_pmos w=6u l=0.13u ng=2
+
+* delay reset by four small inverters for the stretch
+xmsn1 stretch1 reset VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmsp1 stretch1 reset VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmsn2 stretch2 stretch1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmsp2 stretch2 stretch1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmsn3 stretch3 stretch2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmsp3 stretch3 stretch2 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmsn4 delayed stretch3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmsp4 delayed stretch3 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* decouple the bias lines
+* About 0.5 pF each keeps the switching stages from kicking VBN and VBP, which sit in weak inversion.
+xmdbn VSS VBN VSS VSS sg13_lv_nmos w=10u l=4u ng=1
+xmdbp VDDL VBP VDDL VDDL sg13_lv_pmos w=10u l=4u ng=1
+
+* stage 1, starved fall
+* starving devices mirror the bias diodes 5 to 1 (4 to 6 uA at typ)
+xm1s foot1 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
+xm1n stage1 run foot1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm1p stage1 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+* timing gate cap, trimmed for 1.3 ns at code 00
+xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.42u ng=1
+
+* stage 2, starved rise
+xm2s foot2 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
+xm2p stage2 stage1 foot2 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm2n stage2 stage1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2r stage2 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* timing gate cap, trimmed for a 0.6 ns step
+xm2c VDDL stage2 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* stage 3, starved fall
+xm3s foot3 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
+xm3n stage3 stage2 foot3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm3p stage3 stage2 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm3r stage3 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+* timing gate cap, trimmed for a 0.6 ns step
+xm3c VSS stage3 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+
+* stage 4, starved rise
+xm4s foot4 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
+xm4p stage4 stage3 foot4 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm4n stage4 stage3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4r stage4 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* timing gate cap, larger because no further stage loads this node
+xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.34u ng=1
+
+* buffer the taps so that every tap falls on an event
+* small first inverters keep the load on the timing nodes low
+xmb1n buffer1 stage1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmb1p buffer1 stage1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmb1m tap0 buffer1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb1q tap0 buffer1 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmb2n tap1 stage2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb2p tap1 stage2 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmb3n buffer3 stage3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmb3p buffer3 stage3 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmb3m tap2 buffer3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb3q tap2 buffer3 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmb4n tap3 stage4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmb4p tap3 stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* invert the select pins
+xmd0n dsel0n DSEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmd0p dsel0n DSEL0 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmd1n dsel1n DSEL1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmd1p dsel1n DSEL1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* pick a tap of each pair with DSEL0
+xmg0n tap0 dsel0n early VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg0p tap0 DSEL0 early VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmg1n tap1 DSEL0 early VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg1p tap1 dsel0n early VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmg2n tap2 dsel0n late VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg2p tap2 DSEL0 late VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmg3n tap3 DSEL0 late VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg3p tap3 dsel0n late VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* pick the pair with DSEL1
+xmg4n early dsel1n select VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg4p early DSEL1 select VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmg5n late DSEL1 select VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmg5p late dsel1n select VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+
+* latch the output, set by select low, cleared by reset
+* Feedback from outn keeps OUT high once set, so a slow select edge still gives one clean edge.
+* 4u pull-up and 3u pull-down drive the register clocks and about 25 fF
+xmop1 outmid reset VDDL VDDL sg13_lv_pmos w=4u l=0.13u ng=2
+xmop2 OUT select outmid VDDL sg13_lv_pmos w=4u l=0.13u ng=2
+xmop3 OUT outn outmid VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmon1 OUT reset VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+xmon2 OUT select holdmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmon3 holdmid outn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmfn outn OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmfp outn OUT VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+.ends delay_line
