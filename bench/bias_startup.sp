@@ -9,7 +9,7 @@ caecol bias start-up from rest and on supply ramps
 .param ramped = {ramp_us > 0 ? 1 : 0}
 .param hv_initial = {ramped ? 0 : vdd}
 .param lv_initial = {ramped ? 0 : vddl}
-.param hv_start = {ramped && lv_first ? 2u : 1p}
+.param hv_start = {lv_first*ramped*2u+1p}
 .param hv_end = {hv_start + (ramped ? ramp_us * 1u : 1n)}
 .param lv_start = {ramped && !lv_first ? hv_end + 1u : 1p}
 .param lv_end = {lv_start + 1u}
@@ -42,7 +42,7 @@ run
 
 * take the core current from the drop on the core resistor at its typical 91.5 kOhm
 let core_ua = v(xbias.rt) / 91.5e3 * 1e6
-wrdata startup.dat v(vddh) core_ua v(vq) v(vbn) v(vbp)
+wrdata startup.dat v(vddh) v(vddl) core_ua v(vq) v(vbn) v(vbp)
 .endc
 
 .end

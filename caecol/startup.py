@@ -8,7 +8,9 @@ import numpy as np
 CORE_DESIGN_UA = 0.8
 BAND = 0.10
 FINAL_WINDOW_US = 2.0
-COLUMNS = ("time", "vddh", "core_ua", "vq", "vbn", "vbp")
+COLUMNS = ("time", "vddh", "vddl", "core_ua", "vq", "vbn", "vbp")
+HV_NODES = ("core_ua", "vq")
+LV_NODES = ("vbn", "vbp")
 
 
 class WaveformError(ValueError):
@@ -64,10 +66,14 @@ def start_us(wave):
     if final["core_ua"] < CORE_DESIGN_UA / 2:
         return float("nan"), f"final core current {final['core_ua']:.3g} uA is below half of {CORE_DESIGN_UA} uA"
 
-    # measure from VDDH first reaching 95 %
-    t_supply = time[np.argmax(wave["vddh"] >= 0.95 * final["vddh"])]
-    t_settled = max(settle_time(time, wave[name], final[name]) for name in COLUMNS[2:])
-    return max(t_settled - t_supply, 0.0), ""
+    # measure the hv core from VDDH first reaching 95 %
+    t_hv = time[np.argmax(wave["vddh"] >= 0.95 * final["vddh"])]
+    hv_late = max(settle_time(time, wave[name], final[name]) for name in HV_NODES) - t_hv
+
+    # measure the lv branches from the later supply, because VBN and VBP can't settle before VDDL is up
+    t_lv = max(t_hv, time[np.argmax(wave["vddl"] >= 0.95 * final["vddl"])])
+    lv_late = max(settle_time(time, wave[name], final[name]) for name in LV_NODES) - t_lv
+    return max(hv_late, lv_late, 0.0), ""
 
 
 def main(argv):

@@ -19,19 +19,21 @@ STEP_US = 0.025
 RAMP_US = 10.0
 END_US = 22.0
 VDD = 3.3
+VDDL = 1.2
 
 
-def waveform(core=None, vq=None, vbn=None, vbp=None):
+def waveform(core=None, vq=None, vbn=None, vbp=None, vddl=None):
     """Settled supplies and bias nodes, with any column replaced by a function of time in us."""
     time = np.arange(0.0, END_US, STEP_US)
     vddh = VDD * np.clip(time / RAMP_US, 0.0, 1.0)
+    vddl = VDDL * np.clip(time / RAMP_US, 0.0, 1.0) if vddl is None else vddl(time)
     columns = {
         "core_ua": core(time) if core else np.full_like(time, 0.8),
         "vq": vq(time) if vq else vddh - 0.9,
         "vbn": vbn(time) if vbn else np.full_like(time, 0.3),
         "vbp": vbp(time) if vbp else np.full_like(time, 0.78),
     }
-    return np.column_stack([time * 1e-6, vddh] + list(columns.values()))
+    return np.column_stack([time * 1e-6, vddh, vddl] + list(columns.values()))
 
 
 def write_case(name, data, header=True):
@@ -39,7 +41,7 @@ def write_case(name, data, header=True):
     path = CASES / name
     with open(path, "w") as file:
         if header:
-            file.write(" time v(vddh) core_ua v(vq) v(vbn) v(vbp)\n")
+            file.write(" time v(vddh) v(vddl) core_ua v(vq) v(vbn) v(vbp)\n")
         for row in data:
             file.write(" ".join(f"{value:.6g}" for value in row) + "\n")
     return path
@@ -79,6 +81,22 @@ def test_known_settling_reads_six_us():
 def test_latest_signal_sets_the_time():
     vbp = lambda t: np.where(t < T95 + 4.0, 1.2, 0.78)
     assert figure(run(write_case("vbp_late.dat", waveform(vbp=vbp)))) == pytest.approx(4.00, abs=0.05)
+
+
+def test_late_lv_supply_moves_only_the_lv_reference():
+    # VDDL reaches 95 % at 14.75 us, VBN settles 2 us later and the core 1 us after VDDH
+    late_lv = lambda t: VDDL * np.clip((t - 10.0) / 5.0, 0.0, 1.0)
+    vbn = lambda t: np.where(t < 14.75 + 2.0, 0.0, 0.3)
+    core = lambda t: np.where(t < T95 + 1.0, 0.0, 0.8)
+    path = write_case("vddl_late.dat", waveform(core=core, vbn=vbn, vddl=late_lv))
+    assert figure(run(path)) == pytest.approx(2.00, abs=0.05)
+
+
+def test_core_late_after_vddh_counts_from_vddh():
+    late_lv = lambda t: VDDL * np.clip((t - 10.0) / 5.0, 0.0, 1.0)
+    core = lambda t: np.where(t < T95 + 7.0, 0.0, 0.8)
+    path = write_case("core_late.dat", waveform(core=core, vddl=late_lv))
+    assert figure(run(path)) == pytest.approx(7.00, abs=0.05)
 
 
 def test_overshoot_reads_late_entry():
@@ -123,9 +141,9 @@ def good_text():
 
 
 @pytest.mark.parametrize("name, mangle, message", [
-    ("truncated.dat", lambda text: text[: len(text) // 2 - 7], "is not 6 numbers"),
+    ("truncated.dat", lambda text: text[: len(text) // 2 - 7], "is not 7 numbers"),
     ("garbled.dat", lambda text: text.replace("\n", "\nxx yy zz\n", 50).replace("\nxx yy zz\n", "\n", 49),
-     "is not 6 numbers"),
+     "is not 7 numbers"),
     ("short.dat", lambda text: "\n".join(text.splitlines()[:4]) + "\n", "data rows"),
     ("backwards.dat", lambda text: "\n".join(text.splitlines()[:1] + text.splitlines()[1:][::-1]) + "\n",
      "not strictly increasing"),

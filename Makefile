@@ -1,0 +1,34 @@
+# caecol
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DSEL ?= 1
+
+.PHONY: setup sim test pytest signoff pending
+
+# install the Python packages the measurements and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# simulate the whole column at the typical corner and print its figures
+sim: setup
+	$(SIGNOFF) sim signoff/caecol.toml single_pixel two_events --corner typ --at dsel=$(DSEL)
+
+# run the unit tests, then every sign-off configuration whole
+test: setup pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+# print what is not met or not built yet
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of the column was reviewed before any circuit was designed, by working concrete cases through it
+by hand. Each finding below was fixed in the plan. The last column says whether the test that covers it
+exists in this project yet. A test that does not exist yet has a row in ``signoff/pending``.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - The column has no reset, and the sequence began with pixel 0, which drives no address line. A power-up
+       ADDR of 0000 scored pixel 0 correct without an event, and its latency could not be measured.
+     - blocks
+     - An unscored pixel-15 event primes each sequence. An event counts only when EVT rises within 8 ns of its
+       trigger and ADDR then holds its address. Latency is printed for every event.
+     - fault ``pixel0_output_removed`` fails ``function_typical``
+     - yes
+   * - R2
+     - The counter bench never brought a counter near 65,535, so an off-by-one saturation compare passed.
+     - blocks
+     - Directed cases of 65,534, 65,535 and 65,537 events on one address, with a saturating reference.
+     - fault on the saturation compare fails ``counter_model``
+     - no (counters not built)
+   * - R3
+     - EVT is the register clock, so it rises about 0.5 ns before ADDR changes. Sampling ADDR on EVT rising
+       books each event to the previous pixel.
+     - blocks
+     - ADDR is valid from one clock-to-Q after EVT rises until the next rise, and is sampled on EVT falling.
+       The counters run inside the column benches through d_cosim once built.
+     - single_pixel prints ``addr_after_evt_pixelN_ns`` for every event; two_events with the counters
+     - partly (counters not built)
+   * - R4
+     - The model kept a pixel dead for its whole dead time, while a pixel that has released the bus starts a new
+       event. At 50 Mcount/s on one pixel the two differ by about 30%.
+     - degrades
+     - A re-trigger before release extends the hold. After hold and release it starts a new event.
+     - seeded 50 Mcount/s single-pixel run, model against transistors
+     - no (model not built)
+   * - R5
+     - A second pixel that takes the bus within about 0.2 ns of a release can make the delay line emit a runt
+       on the net that is both CLK and EVT.
+     - degrades
+     - The delay line starves only the rising edge, passes the release fast and ends in a regenerative latch,
+       so CLK low is absent or at least 0.5 ns.
+     - release_race at slow_hot and fast_cold, rows ``release_race_addresses`` and ``release_race_clock``
+     - yes
+   * - R6
+     - A bias whose start-up device never conducts could pass on the current that a fast supply ramp drives
+       through the core capacitance, and stay off after a slow ramp.
+     - blocks
+     - Start from rest with the core held at zero current, and ramps of 1 us and 1 ms with VDDL before or
+       after VDDH.
+     - bias_startup at every corner; fault ``bias_startup_removed`` fails ``bias_startup``
+     - yes
+   * - R7
+     - The shortest delay meets the slowest logic at ss, low resistance and 85 C, not at fast_cold, and
+       mismatch ran at typical only.
+     - degrades
+     - slow_hot pairs ss with bcs passives. setup_margin samples mismatch at typ and slow_hot. Every code must
+       latch at every corner.
+     - setup_margin with 30 samples at typ and slow_hot; single_pixel at four codes and four corners
+     - yes
+   * - R8
+     - A strong-inversion core with a 5 uA typical total reached 8.5 uA at ss, bcs, 85 C.
+     - blocks
+     - A weak-inversion core on rppd with a typical total of 4.5 uA or less (4.2 uA measured).
+     - bias at every corner
+     - yes
+   * - R9
+     - A small maximum step would make the 20 us power run take over 17 minutes, and the quench fault would rerun
+       four long column runs.
+     - degrades
+     - No bench sets a small maximum step, every bench states its minutes, and the maximum rate moves to a
+       model-only bench.
+     - run time of each bench at typ, in the README
+     - yes
+   * - R10
+     - The budget used two values for one delay, a 2.8 V recharge and a single bus hold.
+     - cosmetic
+     - One delay of 1.9 ns, a 2.6 V recharge and the hold range.
+     - the model bench prints hold, window and dead time at each corner
+     - no (model not built)
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan gave four more cases. The ones that held for the plan are kept here.
+
+.. list-table:: Cases that held
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - S2
+     - The counters clock on EVT falling and decode ADDR, but nothing bounds the EVT high and low times or
+       the ADDR hold after the counting edge. An ordinary clock constraint on the counter flow passes while
+       the column can give an EVT low of 0.5 ns after an interrupted release.
+     - Measure the minimum EVT high, low and period and the ADDR valid and hold times from the column benches
+       at every corner and code, and constrain the counter flow with them.
+     - counter_flow, once built
+   * - S3
+     - Setup margin under mismatch was checked at the default code only, while code 00 is the shortest delay.
+     - Run setup_margin at code 00 with the same samples, corners and 200 ps limit.
+     - row ``setup_margin_code0``
+   * - S4
+     - start_us ended when the core current first reached half its value, so a spike on a fast ramp passed
+       even if the bias then died, and so did a slow overshoot or a VQ still charging.
+     - start_us ends when the core current and VQ, and VBN and VBP once VDDL is up, last enter a 10% band
+       around their final values and stay there. A core that ends below half its design current reads nan.
+     - bias_startup, and the start-up measurement tests
