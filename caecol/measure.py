@@ -9,6 +9,10 @@ ADDRESS_BITS = 4
 PIXELS = 16
 EVENT_WINDOW = 8e-9
 FIRE_WINDOW = 2e-9
+SLOW_CAPTURE = 1.1
+SCORED_TRIGGER = "v(t15)"
+REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
+SPARE = ("v(spare_d)", "v(spare_clk)", "v(spare_q)")
 
 
 class MeasureError(Exception):
@@ -20,9 +24,16 @@ def read_wrdata(path, needed=()):
     try:
         with open(path) as stream:
             names = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
+            lines = stream.readlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    # a cut inside the last number still splits into whole columns, so only the missing newline shows it
+    if lines and not lines[-1].endswith("\n"):
+        raise MeasureError(f"{path}: the last line is cut short")
+    rows = [line.split() for line in lines if line.strip()]
     if not names or names[0] != "time":
         raise MeasureError(f"{path}: the first line must name the vectors, beginning with time")
     if len(rows) < 10:
@@ -135,14 +146,121 @@ def report_events(path, figure):
     show("dead_time_ns", worst([event["dead_time"] for event in events]), 1e9)
 
 
+def edges(time, signal, level):
+    """Crossings of level in time order, and their directions (+1 rising, -1 falling)."""
+    rising = crossings(time, signal, level, +1)
+    falling = crossings(time, signal, level, -1)
+    times = np.concatenate([rising, falling])
+    directions = np.concatenate([np.ones(rising.size), -np.ones(falling.size)])
+    order = np.argsort(times, kind="stable")
+    return times[order], directions[order]
+
+
+def last_edge(changes, start, stop):
+    """Time and direction of the last crossing in (start, stop], or None."""
+    times, directions = changes
+    inside = np.nonzero((times > start) & (times <= stop))[0]
+    return (times[inside[-1]], directions[inside[-1]]) if inside.size else None
+
+
+def search_tests(time, data, clock, output, level):
+    """One record a clock that has a D change since the clock before and a Q that must follow it."""
+    clocks = crossings(time, clock, level, +1)
+    data_edges = edges(time, data, level)
+    output_edges = {direction: crossings(time, output, level, direction) for direction in (+1, -1)}
+    tests = []
+    for index, rise in enumerate(clocks):
+        change = last_edge(data_edges, clocks[index - 1] if index else -np.inf, rise)
+        if change is None:
+            continue
+
+        # skip a clock whose Q already holds the new D, as after a missed capture
+        target = change[1] > 0
+        if (np.interp(rise, time, output) > level) == target:
+            continue
+        stop = clocks[index + 1] if index + 1 < clocks.size else np.inf
+        follow = first_after(output_edges[change[1]], rise, stop)
+        tests.append({"clock": rise, "separation": rise - change[0], "direction": int(change[1]),
+                      "clock_to_q": None if follow is None else follow - rise})
+    return tests
+
+
+def setup_time(tests):
+    """Shortest separation with clock-to-Q within SLOW_CAPTURE of its long-setup value, worse D direction."""
+    found = []
+    for direction in (+1, -1):
+        own = sorted((test for test in tests if test["direction"] == direction), key=lambda test: -test["separation"])
+        if not own:
+            continue
+        reference = own[0]["clock_to_q"]
+        if reference is None:
+            print(f"setup search: Q missed D {'rising' if direction > 0 else 'falling'} at the longest separation")
+            return None
+        shortest = None
+        for test in own:
+            if test["clock_to_q"] is None or test["clock_to_q"] > SLOW_CAPTURE * reference:
+                break
+            shortest = test["separation"]
+        else:
+            print(f"setup search: no slow capture down to {shortest * 1e12:.1f} ps with D "
+                  f"{'rising' if direction > 0 else 'falling'}, taken as its setup time")
+        found.append(shortest)
+    return max(found) if found else None
+
+
+def register_separations(waves, level):
+    """D-to-CLK separation of each column register, one list a scored event; None where an edge is missing."""
+    time = waves["time"]
+    clocks = crossings(time, waves["v(evt)"], level, +1)
+    inputs = [edges(time, waves[name], level) for name in REGISTER_INPUTS]
+    events = []
+    for start in crossings(time, waves[SCORED_TRIGGER], 0.5, +1):
+        clock = first_after(clocks, start, start + EVENT_WINDOW)
+        separations = []
+        for data_edges in inputs:
+            # every bit of the scored pixel is set, so the last D change must be a rise
+            change = None if clock is None else last_edge(data_edges, start, clock)
+            separations.append(clock - change[0] if change is not None and change[1] > 0 else None)
+        events.append({"trigger": start, "clock": clock, "separations": separations})
+    return events
+
+
+def report_setup(path):
+    waves = read_wrdata(path, ["time", "v(vddl)", SCORED_TRIGGER, "v(evt)"] + REGISTER_INPUTS + list(SPARE))
+    level = float(np.median(waves["v(vddl)"])) / 2
+
+    # spare register search
+    tests = search_tests(waves["time"], *(waves[name] for name in SPARE), level)
+    print(f"setup search: {len(tests)} clocks with a capture to judge in {path}")
+    setup = setup_time(tests)
+    show("setup_time_ps", setup, 1e12)
+
+    # column registers at each scored event
+    events = register_separations(waves, level)
+    print(f"setup margin: {len(events)} scored events")
+    if not events:
+        print("setup margin: no scored trigger on pixel 15")
+    margins = []
+    for number, event in enumerate(events, 1):
+        listed = ", ".join("missing" if value is None else f"{value * 1e12:.1f}" for value in event["separations"])
+        print(f"event {number} at {event['trigger'] * 1e9:.2f} ns: D to CLK of registers 0 to 3 {listed} ps")
+        smallest = None if None in event["separations"] else min(event["separations"])
+        show(f"d_to_clk_event{number}_ps", smallest, 1e12)
+        margins.append(None if smallest is None or setup is None else smallest - setup)
+    show("margin_ps", None if not margins or None in margins else min(margins), 1e12)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a caecol column waveform.")
-    parser.add_argument("what", choices=["events"])
+    parser.add_argument("what", choices=["events", "setup"])
     parser.add_argument("path")
-    parser.add_argument("--figure", default="correct_addresses")
+    parser.add_argument("--figure", default="correct_addresses", help="name of the correct-event count (events)")
     args = parser.parse_args(argv)
     try:
-        report_events(args.path, args.figure)
+        if args.what == "setup":
+            report_setup(args.path)
+        else:
+            report_events(args.path, args.figure)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -17,38 +17,40 @@ Column runs took eight minutes
 
 A single_pixel run of 1.75 us took 8 minutes at typ. ngspice caps its internal step at the print step of
 ``.tran``, and the decks printed every 20 ps, so every run took 20 ps steps through the idle time between
-events. The column decks now print every 200 ps. Latency and dead time moved by less than 10 ps, and a 400 ns
-run went from 122 s to 27 s.
+events. With a 200 ps print step, latency and dead time moved by less than 10 ps, and a 400 ns run went
+from 122 s to 27 s. The column decks now print every 100 ps, for the reason below.
 
 Timestep too small as the receivers switched
 --------------------------------------------
 
-With the 200 ps print step, ten of the first sixteen column runs that finished stopped with "Timestep too small" at the moment the five
-Schmitt receivers switched together on a release (the four address receivers are identical and switch in the
-same step). Neither ``method=trap`` nor ``itl4=100`` helped. Lowering ``gmin`` to 1e-15 and ``abstol`` to 1e-13
-let the same run pass, and so did a 100 ps print step. The sign-off options now set both values.
+With the 200 ps print step, most column runs stopped with "Timestep too small" about 6 ns after the trigger
+of a pixel with two or more address bits set, as its address lines crossed the upper receiver threshold on
+release. ``method=trap``, ``itl4=100``, the Sparse solver, ``gmin``, ``abstol``, ``rshunt``, unequal line loads
+and pull-ups split into two legs each moved the failure to another event without removing it. The failing
+runs passed with ideal 20 kOhm pull-ups in place of the kit's rppd model, so the rppd model on a fast
+switching line is the likely cause, but the kit's pull-ups must stay. The column decks now print every 100 ps,
+and the four runs that had failed passed with it.
 
-Delay line bias kicked by its own stages
-----------------------------------------
+Delay line bias drooped while it switched
+-----------------------------------------
 
-VBN and VBP sit in weak inversion with a few hundred nanoamperes behind them, and each starved stage coupled
-its switching edge into them through the gate-drain capacitance of its starving device, so the delay of the
-following stages moved with the event pattern. About 0.5 pF of MOS capacitance on each line inside the delay
-line holds them.
+VBN and VBP sit in weak inversion with under a microampere behind them, and they drooped as the starved
+stages switched, so the delay moved with the event pattern. About 0.5 pF of MOS capacitance on each line
+inside the delay line holds them.
 
-Runts from a partial dip on the delay line input
-------------------------------------------------
+Runts from the delay line reset
+-------------------------------
 
-A short dip of the received event could reset part of the chain, so the output stage saw a half-cleared tap
-and gave a narrow pulse on the net that clocks the registers. The reset is now latched and held until a
-delayed copy of itself has cleared every stage, and the output latch is set only by the selected tap.
+A release that came while the chain was still running could clear the stages only in part, and the output
+gave a short pulse on the net that clocks the registers. The reset is now latched and held until a delayed
+copy of itself has cleared every stage, so the output latch can be set again only from a cleared chain.
 
 Register captured new data on a slow clock edge
 -----------------------------------------------
 
-The delay line drives the register clocks with a slow edge at slow_cold, and the master latch closed late
-enough that a new address already on D went through. A wider NMOS in the local clock inverter lowers its trip
-point so the master closes early, and an input inverter delays D by one gate.
+At slow_cold the delay line drives the register clocks with a slow edge, and the master latch closed late
+enough for a new address on D to pass. A wider NMOS in the local clock inverter lowers its trip point so the
+master closes early, and an input inverter delays D by one gate.
 
 Bias start-up test kicked the core
 ----------------------------------

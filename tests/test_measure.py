@@ -1,0 +1,382 @@
+"""Column waveform measurement checks"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from caecol import measure  # noqa: E402
+
+VDDH = 3.3
+VDDL = 1.2
+NS = 1e-9
+PS = 1e-12
+EDGE = 40 * PS
+
+
+class Wave:
+    """Piecewise-linear vectors, written on a grid that holds every corner, so crossings interpolate exactly."""
+
+    def __init__(self, **levels):
+        self.points = {name: [(0.0, value)] for name, value in levels.items()}
+
+    def step(self, name, at, to, width=EDGE):
+        level = self.points[name][-1][1]
+        self.points[name] += [(at - width / 2, level), (at + width / 2, to)]
+
+    def pulse(self, name, at, high, length, width=EDGE):
+        low = self.points[name][-1][1]
+        self.step(name, at, high, width)
+        self.step(name, at + length, low, width)
+
+    def corner(self, name, at, value):
+        self.points[name].append((at, value))
+
+    def table(self, end):
+        corners = [time for points in self.points.values() for time, _ in points]
+        grid = np.unique(np.round(np.concatenate([corners, np.arange(0.0, end, 0.5 * NS), [end]]), 15))
+        grid = grid[grid <= end]
+        columns = {"time": grid}
+        for name, points in self.points.items():
+            times, values = zip(*points)
+            columns[name] = np.interp(grid, times, values)
+        return columns
+
+    def write(self, path, end, drop=()):
+        columns = {name: values for name, values in self.table(end).items() if name not in drop}
+        write_columns(path, columns)
+        return path
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_main(capsys, *arguments):
+    code = measure.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return code, figures, captured
+
+
+# events measurement
+
+def column_wave(events, prime=10 * NS):
+    """A priming pixel-15 event, then each event dict: at, pixel, latency, evt, dead and optionally address."""
+    wave = Wave(**{"v(vddh)": VDDH, "v(vddl)": VDDL, "v(trigger)": 0.0, "v(evt)": 0.0},
+                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": VDDH for pixel in range(16)})
+    address = 0
+    for event in [{"at": prime, "pixel": 15, "latency": 3 * NS, "evt": 2.7 * NS, "dead": 11 * NS}] + events:
+        at = event["at"]
+        wave.pulse("v(trigger)", at, 1.0, 200 * PS)
+
+        # cathode falls at once and crosses 90 % of excess bias after the dead time
+        cathode = f"v(k{event['pixel']})"
+        wave.corner(cathode, at, VDDH)
+        wave.corner(cathode, at + 0.2 * NS, VDDH - 2.9)
+        if event["dead"] is not None:
+            wave.corner(cathode, at + event["dead"], VDDH - 0.3)
+            wave.corner(cathode, at + event["dead"] + 1 * NS, VDDH)
+        if event["evt"] is not None:
+            wave.pulse("v(evt)", at + event["evt"], VDDL, 3 * NS)
+
+        # the lowest changing bit settles last, the others 150 ps before it
+        latched = event.get("address", event["pixel"])
+        changing = [bit for bit in range(4) if (latched ^ address) >> bit & 1]
+        for bit in changing:
+            settle = at + event["latency"] - (0 if bit == changing[0] else 150 * PS)
+            wave.step(f"v(addr{bit})", settle, VDDL if latched >> bit & 1 else 0.0)
+        address = latched
+    return wave
+
+
+EARLY = {"pixel": 0, "latency": 2.9 * NS, "evt": 2.6 * NS, "dead": 11.0 * NS}
+SLOW = {"pixel": 5, "latency": 3.4 * NS, "evt": 3.0 * NS, "dead": 12.5 * NS}
+LONG_DEAD = {"pixel": 10, "latency": 3.1 * NS, "evt": 2.8 * NS, "dead": 14.0 * NS}
+
+
+def spaced(*events, first=50 * NS, spacing=50 * PS * 1000):
+    return [dict(event, at=first + index * spacing) for index, event in enumerate(events)]
+
+
+@pytest.mark.parametrize("order", [(SLOW, EARLY, LONG_DEAD), (LONG_DEAD, EARLY, SLOW)],
+                         ids=["slowest first", "slowest last"])
+def test_events_known_answers(tmp_path, capsys, order):
+    print("events: three correct events with known latency, EVT and dead time")
+    path = column_wave(spaced(*order)).write(tmp_path / "column.dat", 220 * NS)
+    code, figures, _ = run_main(capsys, "events", path, "--figure", "correct_events")
+    assert code == 0
+    for event in order:
+        pixel = event["pixel"]
+        assert figures[f"latency_pixel{pixel}_ns"] == pytest.approx(event["latency"] / NS, abs=1e-4)
+        after_evt = (event["latency"] - event["evt"]) / NS
+        assert figures[f"addr_after_evt_pixel{pixel}_ns"] == pytest.approx(after_evt, abs=1e-4)
+    assert figures["correct_events"] == 3
+    assert figures["latency_ns"] == pytest.approx(3.4, abs=1e-4)
+    assert figures["dead_time_ns"] == pytest.approx(14.0, abs=1e-4)
+
+
+def test_events_column_records(tmp_path):
+    print("events: records of each scored event")
+    waves = measure.read_wrdata(column_wave(spaced(EARLY, SLOW)).write(tmp_path / "column.dat", 170 * NS))
+    records = measure.column_events(waves)
+    assert [record["pixel"] for record in records] == [0, 5]
+    assert [record["address"] for record in records] == [0, 5]
+    assert records[0]["trigger"] == pytest.approx(50 * NS, abs=1e-15)
+    assert records[1]["evt"] - records[1]["trigger"] == pytest.approx(3.0 * NS, abs=1e-15)
+    assert records[1]["dead_time"] == pytest.approx(12.5 * NS, abs=1e-15)
+
+
+def test_events_wrong_address_is_not_counted(tmp_path, capsys):
+    print("events: a pixel 5 event that latches 7")
+    events = spaced(EARLY, dict(SLOW, address=7), LONG_DEAD)
+    code, figures, captured = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 220 * NS))
+    assert code == 0
+    assert figures["correct_addresses"] == 2
+    assert "address read 7, WRONG" in captured.out
+
+
+def test_events_late_evt_is_not_counted(tmp_path, capsys):
+    print("events: EVT 9 ns after the trigger misses the 8 ns window")
+    events = spaced(EARLY, dict(SLOW, evt=9 * NS, latency=9.3 * NS))
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 170 * NS))
+    assert code == 0
+    assert figures["correct_addresses"] == 1
+    assert math.isnan(figures["addr_after_evt_pixel5_ns"])
+    assert figures["latency_ns"] == pytest.approx(9.3, abs=1e-4)
+
+
+def test_events_missing_recharge_reads_nan(tmp_path, capsys):
+    print("events: a cathode that never recharges")
+    events = spaced(EARLY, dict(SLOW, dead=None))
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 170 * NS))
+    assert code == 0
+    assert math.isnan(figures["dead_time_ns"])
+    assert figures["latency_ns"] == pytest.approx(3.4, abs=1e-4)
+
+
+# setup measurement
+
+SEARCH_START = 3 * NS
+SEARCH_PERIOD = 2 * NS
+SEARCH = [1000, 1000] + list(range(290, -1, -10))
+
+
+def rising_ok(separation):
+    # slows to 215 ps at 90 ps, 240 ps (beyond 110 %) at 70 ps, then misses
+    return 200 * PS if separation >= 110 else 215 * PS if separation >= 90 else 240 * PS if separation >= 70 else None
+
+
+def falling_ok(separation):
+    return 150 * PS if separation >= 30 else None
+
+
+def rising_fast(separation):
+    return 200 * PS if separation >= 20 else None
+
+
+def falling_late(separation):
+    # 160 ps is within 110 % of the rising reference but not of its own 140 ps
+    return 140 * PS if separation >= 180 else 160 * PS if separation >= 160 else None
+
+
+def add_search(wave, rising, falling, separations=SEARCH):
+    """Alternating D edges before each clock after the first; Q follows with the given clock-to-Q or holds."""
+    clocks = [SEARCH_START + index * SEARCH_PERIOD for index in range(len(separations) + 1)]
+    for clock in clocks:
+        wave.pulse("v(spare_clk)", clock, VDDL, 0.8 * NS)
+    data = output = 0
+    for clock, separation in zip(clocks[1:], separations):
+        data ^= 1
+        wave.step("v(spare_d)", clock - separation * PS, VDDL * data)
+        delay = (rising if data else falling)(separation)
+        if delay is not None and output != data:
+            wave.step("v(spare_q)", clock + delay, VDDL * data)
+            output = data
+    return clocks[-1] + SEARCH_PERIOD
+
+
+def setup_wave(register_separations, rising=rising_ok, falling=falling_ok, scored=(20 * NS, 45 * NS),
+               clock_delay=3 * NS):
+    """Column registers at each scored pixel-15 event, D to CLK in ps for bits 0 to 3, and the spare search."""
+    wave = Wave(**{"v(vddl)": VDDL, "v(t15)": 0.0, "v(evt)": 0.0, "v(spare_d)": 0.0, "v(spare_clk)": 0.0,
+                   "v(spare_q)": 0.0}, **{name: 0.0 for name in measure.REGISTER_INPUTS})
+    for at, separations in zip(scored, register_separations):
+        wave.pulse("v(t15)", at, 1.0, 200 * PS)
+        wave.pulse("v(evt)", at + clock_delay, VDDL, 2 * NS)
+
+        # bits fall again when the bus is released
+        for name, separation in zip(measure.REGISTER_INPUTS, separations):
+            if separation is not None:
+                wave.pulse(name, at + clock_delay - separation * PS, VDDL, separation * PS + 2 * NS)
+    end = add_search(wave, rising, falling)
+    return wave, max([end] + [at + 10 * NS for at in scored])
+
+
+def write_setup(tmp_path, *args, **kwargs):
+    wave, end = setup_wave(*args, **kwargs)
+    return wave.write(tmp_path / "setup.dat", end)
+
+
+def test_search_tests_judge_each_capture(tmp_path):
+    print("setup: search records, separations and clock-to-Q")
+    wave, end = setup_wave([[2000] * 4])
+    columns = wave.table(end)
+    tests = measure.search_tests(columns["time"], columns["v(spare_d)"], columns["v(spare_clk)"], columns["v(spare_q)"],
+                                 VDDL / 2)
+    assert [test["direction"] for test in tests[:4]] == [1, -1, 1, -1]
+    assert tests[0]["separation"] == pytest.approx(1000 * PS, abs=1e-15)
+    assert tests[2]["separation"] == pytest.approx(290 * PS, abs=1e-15)
+    assert tests[0]["clock_to_q"] == pytest.approx(200 * PS, abs=1e-15)
+    assert tests[1]["clock_to_q"] == pytest.approx(150 * PS, abs=1e-15)
+
+    # the falling test after the miss at 50 ps has nothing to capture and is skipped
+    separations = [round(test["separation"] / PS) for test in tests]
+    assert 60 in separations and 50 in separations and 40 not in separations
+
+
+@pytest.mark.parametrize("rising, falling, expected", [
+    (rising_ok, falling_ok, 90),
+    (rising_fast, falling_late, 180),
+], ids=["rising worse", "falling worse"])
+def test_setup_time_known_answer(tmp_path, capsys, rising, falling, expected):
+    print(f"setup: synthetic search with a setup time of {expected} ps")
+    path = write_setup(tmp_path, [[2000] * 4], rising, falling, scored=(20 * NS,))
+    code, figures, _ = run_main(capsys, "setup", path)
+    assert code == 0
+    assert figures["setup_time_ps"] == pytest.approx(expected, abs=0.01)
+    assert figures["margin_ps"] == pytest.approx(2000 - expected, abs=0.01)
+
+
+@pytest.mark.parametrize("registers, smallest, margin", [
+    ([[1950, 2000, 2010, 2005], [1990, 2020, 2030, 1985]], [1950, 1985], 1860),
+    ([[2000, 2010, 2005, 1990], [1985, 2020, 2030, 1940]], [1990, 1940], 1850),
+    ([[700, 2010, 2005, 1990], [1985, 2020, 2030, 1940]], [700, 1940], 610),
+], ids=["worst first register, first event", "worst last register, last event", "worst in the first event"])
+def test_setup_margin_picks_the_worst(tmp_path, capsys, registers, smallest, margin):
+    print(f"setup: margin {margin} ps from the smallest D to CLK")
+    code, figures, _ = run_main(capsys, "setup", write_setup(tmp_path, registers))
+    assert code == 0
+    assert figures["setup_time_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["d_to_clk_event1_ps"] == pytest.approx(smallest[0], abs=0.01)
+    assert figures["d_to_clk_event2_ps"] == pytest.approx(smallest[1], abs=0.01)
+    assert figures["margin_ps"] == pytest.approx(margin, abs=0.01)
+
+
+def test_setup_margin_goes_negative(tmp_path, capsys):
+    print("setup: D 40 ps before CLK gives a negative margin")
+    code, figures, _ = run_main(capsys, "setup", write_setup(tmp_path, [[2000, 40, 2000, 2000], [2000] * 4]))
+    assert code == 0
+    assert figures["margin_ps"] == pytest.approx(40 - 90, abs=0.01)
+
+
+def test_search_without_a_slow_capture_is_bounded(tmp_path, capsys):
+    print("setup: a search that never fails reports its shortest separation")
+    always = lambda separation: 200 * PS
+    code, figures, captured = run_main(capsys, "setup", write_setup(tmp_path, [[2000] * 4], always, always,
+                                                                    scored=(20 * NS,)))
+    assert code == 0
+    assert figures["setup_time_ps"] == pytest.approx(10, abs=0.01)
+    assert "no slow capture" in captured.out
+
+
+@pytest.mark.parametrize("case", ["bit never rises", "bit falls before CLK", "no EVT", "Q stuck", "no scored trigger"])
+def test_setup_missing_edge_reads_nan(tmp_path, capsys, case):
+    print(f"setup: {case}")
+    registers = [[2000] * 4, [2000] * 4]
+    kwargs = {}
+    if case == "bit never rises":
+        registers[1][2] = None
+    if case == "no EVT":
+        kwargs["clock_delay"] = 9 * NS
+    if case == "Q stuck":
+        kwargs["rising"] = kwargs["falling"] = lambda separation: None
+    if case == "no scored trigger":
+        kwargs["scored"] = ()
+    wave, end = setup_wave(registers, **kwargs)
+    if case == "bit falls before CLK":
+        wave.step(measure.REGISTER_INPUTS[3], 45 * NS + 2.5 * NS, 0.0)
+    code, figures, _ = run_main(capsys, "setup", wave.write(tmp_path / "setup.dat", max(end, 60 * NS)))
+    assert code == 0
+    assert math.isnan(figures["margin_ps"])
+    if case == "Q stuck":
+        assert math.isnan(figures["setup_time_ps"])
+    elif case != "no scored trigger":
+        assert figures["setup_time_ps"] == pytest.approx(90, abs=0.01)
+        assert figures["d_to_clk_event1_ps"] == pytest.approx(2000 if case != "no EVT" else math.nan, abs=0.01,
+                                                              nan_ok=True)
+
+
+# broken files
+
+def good_text(tmp_path):
+    return write_setup(tmp_path, [[2000] * 4, [2000] * 4]).read_text()
+
+
+def replace_value(text, row, column, value):
+    lines = text.splitlines(keepends=True)
+    fields = lines[row].split()
+    fields[column] = value
+    lines[row] = " ".join(fields) + "\n"
+    return "".join(lines)
+
+
+BROKEN = {
+    "cut inside a row": (lambda text: text[: len(text) // 2], "cut short"),
+    "row missing a value": (lambda text: replace_value(text, 40, 3, ""), "different number of columns"),
+    "cut inside the last number": (lambda text: text[:-3], "cut short"),
+    "garbled number": (lambda text: replace_value(text, 40, 3, "1.2e-0x3"), "not a number"),
+    "missing column": (lambda text: "\n".join(" ".join(line.split()[:-1]) for line in text.splitlines()) + "\n",
+                       "no vector"),
+    "no header": (lambda text: text.split("\n", 1)[1], "must name the vectors"),
+    "time backwards": (lambda text: replace_value(text, 30, 0, "1e-9"), "time does not increase"),
+    "nan value": (lambda text: replace_value(text, 30, 2, "nan"), "not finite"),
+    "empty": (lambda text: "", "must name the vectors"),
+}
+
+
+@pytest.mark.parametrize("what", ["events", "setup"])
+@pytest.mark.parametrize("case", list(BROKEN))
+def test_broken_file_fails_clearly(tmp_path, capsys, case, what):
+    print(f"{what}: {case}")
+    mangle, message = BROKEN[case]
+    path = tmp_path / "broken.dat"
+    path.write_text(mangle(good_text(tmp_path)))
+    code, figures, captured = run_main(capsys, what, path)
+    assert code != 0
+    assert message in captured.err
+    assert not figures
+
+
+def test_missing_file_fails_clearly(tmp_path, capsys):
+    print("setup: no file")
+    code, figures, captured = run_main(capsys, "setup", tmp_path / "absent.dat")
+    assert code != 0
+    assert "No such file" in captured.err
+    assert not figures
+
+
+def test_command_line_exit_code(tmp_path):
+    print("setup: the module run as a command")
+    path = tmp_path / "short.dat"
+    path.write_text(good_text(tmp_path)[:200])
+    result = subprocess.run([sys.executable, "-m", "caecol.measure", "setup", str(path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("measure: ")
+    assert "margin_ps" not in result.stdout
