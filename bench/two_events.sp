@@ -1,5 +1,5 @@
 caecol two events 40 ns apart
-* Every pixel fires once, 40 ns after the previous one, at the code dsel. About 1 minute at typ.
+* Every pixel fires once, 40 ns after the previous one, at the code dsel. About 2 minutes at typ.
 .param dsel=1 spacing=40n
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/sequence.inc

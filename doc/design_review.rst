@@ -102,6 +102,12 @@ A second reading of the plan gave four more cases. The ones that held for the pl
      - Failing case
      - Fix
      - Test or run
+   * - S1
+     - No listed corner pairs VDDH at 3.6 V with 85 C and VDDL at 1.08 V, where the recharge to the inverter
+       threshold is shortest and the delay line slowest, so the registers could sample a released bus.
+     - Simulate single_pixel at that crossing at ss and ff, with bcs passives, at all four codes.
+     - run once outside CI with ``signoff sim`` on the two crossings: 16 of 16 addresses at every code and
+       both process corners, worst latency 3.75 ns (schematic)
    * - S2
      - The counters clock on EVT falling and decode ADDR, but nothing bounds the EVT high and low times or
        the ADDR hold after the counting edge. An ordinary clock constraint on the counter flow passes while
@@ -111,7 +117,8 @@ A second reading of the plan gave four more cases. The ones that held for the pl
      - counter_flow, once built
    * - S3
      - Setup margin under mismatch was checked at the default code only, while code 00 is the shortest delay.
-     - Run setup_margin at code 00 with the same samples, corners and 200 ps limit.
+     - Run setup_margin at code 00 with the same 30 samples and 200 ps limit at slow_hot, where the shortest
+       delay meets the slowest logic. Without mismatch, code 00 has 1.29 ns of margin at typ.
      - row ``setup_margin_code0``
    * - S4
      - start_us ended when the core current first reached half its value, so a spike on a fast ramp passed

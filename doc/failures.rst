@@ -29,7 +29,21 @@ release. ``method=trap``, ``itl4=100``, the Sparse solver, ``gmin``, ``abstol``,
 and pull-ups split into two legs each moved the failure to another event without removing it. The failing
 runs passed with ideal 20 kOhm pull-ups in place of the kit's rppd model, so the rppd model on a fast
 switching line is the likely cause, but the kit's pull-ups must stay. The column decks now print every 100 ps,
-and the four runs that had failed passed with it.
+and the four runs that had failed passed with it. One more run, fast_cold at code 00, still stopped at
+100 ps, and passed once ``trtol=1`` tightened the truncation error control, which the sign-off options now set.
+With those options single_pixel at fast_cold and code 01 still stops the same way, so that run gives no
+figure. This is still open and stands in the pending list. The rppd model solves a quartic for velocity
+saturation with the kit's very large critical field, and a negative discriminant during a Newton step would
+give exactly this failure, but that was not confirmed.
+
+No clock at fast_cold and code 11
+---------------------------------
+
+At fast_cold and code 11 single_pixel latched none of the sixteen addresses. The delay line gives 4.9 ns at
+code 11 at fast_cold with a fixed 0.8 uA bias, against 3.1 ns at typ, and the column's bias is lower there.
+At 3.6 V the recharge to the inverter threshold spans only 0.74 V, so the bus hold is short. The pixel releases the bus before the delayed edge arrives, so the delay line
+is reset without a clock. This is still open: the delay of the starved stages must track the hold across the
+corners, and the fix belongs with closing the corners.
 
 Delay line bias drooped while it switched
 -----------------------------------------

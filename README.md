@@ -9,20 +9,20 @@ bus until its own recharge releases it, and because the pixel inverter trips at 
 released after about a third of the recharge (early bus release).
 
 ```
- K0 ──┤quench├─┤inv├──┬─ NOUT driver ─┐
- K1 ──┤quench├─┤inv├──┼─ address drivers (set bits) ─┐
- ...                  │               │              │
- K15 ─┤quench├─┤inv├──┘               │              │
-        ▲ VQ                   NOUT ──┴─[rppd]─VDDL  A0..A3 ─[rppd]─VDDL
-        │                             │                     │
-     ┌──┴──┐                    ┌─────┴──┐           ┌──────┴─────┐
-     │bias │── VBN, VBP ───────▶│schmitt │           │ 4 x schmitt│
-     └─────┘                    └────┬───┘           └──────┬─────┘
-                                     │ EVENT                │ BIT0..3
-                              ┌──────┴──────┐         ┌─────┴──────┐
-                DSEL1,DSEL0 ─▶│ delay_line  │── EVT ─▶│4 x addr_latch├─▶ ADDR3..ADDR0
-                              └─────────────┘    │    └────────────┘
-                                                 └──────────────────────▶ EVT
+ K0 ──┤quench├─┤inv├──┬── NOUT driver ──────┐
+ K1 ──┤quench├─┤inv├──┼── address drivers ──┼─────────────────┐
+ ...                  │   (one per set bit) │                 │
+ K15 ─┤quench├─┤inv├──┘                     │                 │
+        ▲ VQ                     NOUT ──────┤ rppd to VDDL    │ A0..A3, rppd to VDDL
+        │                                   │                 │
+     ┌──┴───┐                         ┌─────┴─────┐     ┌─────┴──────┐
+     │ bias ├──── VBN, VBP ──┐        │  schmitt  │     │ 4 x schmitt│
+     └──────┘                │        └─────┬─────┘     └─────┬──────┘
+                             │              │ EVENT           │ BIT0..BIT3
+                             │       ┌──────┴──────┐    ┌─────┴──────────┐
+              DSEL1, DSEL0 ──┴──────▶│ delay_line  ├───▶│ 4 x addr_latch ├──▶ ADDR3..ADDR0
+                                     └─────────────┘ │  └────────────────┘
+                                                     └───────────────────────▶ EVT
 ```
 
 ## Results
@@ -31,7 +31,30 @@ Every figure below comes from transistor-level simulation of the schematic netli
 estimated wire loads (no layout is drawn yet), made by the sign-off run named under the table. A figure
 marked open is not met yet and stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | 16 | | | | met |
+| Single-pixel addresses, worst code | at least 16 | 16 | 16 | 16 | 0 at code 11, no figure at code 01 | open |
+| Dead time, worst pixel and code | at most 30 ns | 11.65 | 9.02 | 14.32 | 13.68, no figure at code 01 | open |
+| Latency, avalanche to ADDR valid, worst pixel and code | at most 8 ns | 3.97 | 3.81 | 4.88 | 5.06 at code 10, no figure at codes 01 and 11 | open |
+| Two events 40 ns apart | at least 16 | 16 | 16 | 16 | 16 | met |
+| Setup margin, code 01, worst of 30 mismatch samples | at least 200 ps | SETUP_TYP | SETUP_HOT | | | SETUP_STATUS |
+| Setup margin, code 00, worst of 30 mismatch samples (project row) | at least 200 ps | | SETUP_CODE0 | | | SETUP_STATUS |
+| Power at 1 Mcount/s, VDDH and VDDL | at most 80 uW | 15.43 | | | | met |
+| Bias branch currents, total | at most 8 uA | 4.17 | 5.41 | 3.38 | 3.55 | met |
+| Bias start-up, worst of six cases | at most 20 us | 1.68 | 1.52 | 5.62 | 1.06 | met |
+| Release race, wrong addresses (project row) | at most 0 | | 0 | | 0 | met |
+| Release race, shortest EVT low (project row) | at least 0.5 ns | | 1.98 | | 2.81 | met |
+| Dead time, stretch | at most 15 ns | 11.65 | 9.02 | 14.32 | 13.68 | printed |
+| Model against transistors, count error | at most 5% | not built | | | | open |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | not built | | | | open |
+| Maximum column rate, stretch | at least 25 Mcount/s | not built | | | | printed |
+
+The figures come from the run of `make test` (`signoff run signoff/caecol.toml`) on commit RUN_COMMIT,
+read from its `build/signoff/caecol/spec/values.csv`. The release race was swept over 151 offsets at each of
+its two corners. Bias start-up takes the worst of the start from rest and the 1 us and 1 ms ramps, with VDDL
+before and after VDDH. The reasons for every open row are in `signoff/pending`, and the open design
+failures are in `doc/failures.rst`.
 
 ## Ports
 
@@ -58,7 +81,7 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows are still pending, the run ends with SIGNOFF OPEN.
 
-To simulate the column at the typical corner and print its figures (about BENCH_TIME_TYP minutes):
+To simulate the column at the typical corner and print its figures (about 6 minutes):
 
     make sim
 
@@ -71,7 +94,23 @@ print the pending list (this is what CI runs through `.ci/run`):
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a plain ngspice deck that writes the waveforms it needs to its run folder, and a
+measurement in `caecol/` reads them. Times are the wall time of one run at typ in the CI run named above,
+with eight runs sharing eight cores.
+
+| Bench | What it does | Runs in CI | Time of one run at typ |
+|---|---|---|---|
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | TIME_single_pixel |
+| two_events | the same sequence 40 ns apart | 4 corners | TIME_two_events |
+| setup_margin | pixel 15 twice after pixel 0, with a setup-time search on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | TIME_setup_margin |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | TIME_power |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | TIME_bias |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | TIME_bias_startup |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | TIME_release_race |
+
+The planted faults (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the
+cells. The whole of `make test` took TIME_total minutes on eight cores.
+
 
 ## Layout of the project
 
@@ -83,3 +122,6 @@ BENCH_TABLE
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review and design failures |
+
+The model (`model/`), the photon counters (`rtl/`, `tb/`), their flow (`flow/`) and the drawn pixel array
+(`layout/`) are not built yet. Each stands in `signoff/pending`.
