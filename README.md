@@ -38,8 +38,8 @@ marked open is not met yet and stands in `signoff/pending` with its reason.
 | Dead time, worst pixel and code | at most 30 ns | 11.65 | 9.02 | 14.32 | 13.68, no figure at code 01 | open |
 | Latency, avalanche to ADDR valid, worst pixel and code | at most 8 ns | 3.97 | 3.81 | 4.88 | 5.06 at code 10, no figure at codes 01 and 11 | open |
 | Two events 40 ns apart | at least 16 | 16 | 16 | 16 | 16 | met |
-| Setup margin, code 01, worst of 30 mismatch samples | at least 200 ps | SETUP_TYP | SETUP_HOT | | | SETUP_STATUS |
-| Setup margin, code 00, worst of 30 mismatch samples (project row) | at least 200 ps | | SETUP_CODE0 | | | SETUP_STATUS |
+| Setup margin, code 01, worst of 30 mismatch samples | at least 200 ps | 1718 | 1695 | | | met |
+| Setup margin, code 00, worst of 30 mismatch samples (project row) | at least 200 ps | | 1391 | | | met |
 | Power at 1 Mcount/s, VDDH and VDDL | at most 80 uW | 15.43 | | | | met |
 | Bias branch currents, total | at most 8 uA | 4.17 | 5.41 | 3.38 | 3.55 | met |
 | Bias start-up, worst of six cases | at most 20 us | 1.68 | 1.52 | 5.62 | 1.06 | met |
@@ -50,8 +50,8 @@ marked open is not met yet and stands in `signoff/pending` with its reason.
 | Counter rows (model, addresses, reset, slack, routing) | see the specification | not built | | | | open |
 | Maximum column rate, stretch | at least 25 Mcount/s | not built | | | | printed |
 
-The figures come from the run of `make test` (`signoff run signoff/caecol.toml`) on commit RUN_COMMIT,
-read from its `build/signoff/caecol/spec/values.csv`. The release race was swept over 151 offsets at each of
+The figures come from the run of `.ci/run` (`make test`, which runs `signoff run signoff/caecol.toml`) on a
+clean clone of commit ac1bd37, read from the run logs under its `build/signoff/caecol/spec/`. The release race was swept over 151 offsets at each of
 its two corners. Bias start-up takes the worst of the start from rest and the 1 us and 1 ms ramps, with VDDL
 before and after VDDH. The reasons for every open row are in `signoff/pending`, and the open design
 failures are in `doc/failures.rst`.
@@ -95,22 +95,22 @@ print the pending list (this is what CI runs through `.ci/run`):
 ## Benches
 
 Every bench is a plain ngspice deck that writes the waveforms it needs to its run folder, and a
-measurement in `caecol/` reads them. Times are the wall time of one run at typ in the CI run named above,
+measurement in `caecol/` reads them. Times are the wall time of one run at typ in the run named under the results,
 with eight runs sharing eight cores.
 
 | Bench | What it does | Runs in CI | Time of one run at typ |
 |---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | TIME_single_pixel |
-| two_events | the same sequence 40 ns apart | 4 corners | TIME_two_events |
-| setup_margin | pixel 15 twice after pixel 0, with a setup-time search on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | TIME_setup_margin |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | TIME_power |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | TIME_bias |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | TIME_bias_startup |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | TIME_release_race |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 5.5 min |
+| two_events | the same sequence 40 ns apart | 4 corners | 4.0 min |
+| setup_margin | pixel 15 twice after pixel 0, with a setup-time search on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 2.6 min |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 5.4 min |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | 6 s |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 7 s |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | 4.3 min a segment (at slow_hot and fast_cold) |
 
 The planted faults (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the
-cells. The whole of `make test` took TIME_total minutes on eight cores.
-
+cells. The whole of `.ci/run` took 57 minutes on eight cores (420 core-minutes), well over the aim of
+30 minutes. The 90 setup_margin samples take over half of that time.
 
 ## Layout of the project
 
