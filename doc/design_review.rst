@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the column was reviewed before any circuit was designed, by working concrete cases through it
-by hand. Each finding below was fixed in the plan. The last column says whether the test that covers it
+without simulation. Each finding below was fixed in the plan. The last column says whether the test that covers it
 exists in this project yet. A test that does not exist yet has a row in ``signoff/pending``.
 
 .. list-table:: Findings on the plan
@@ -71,7 +71,7 @@ exists in this project yet. A test that does not exist yet has a row in ``signof
    * - R8
      - A strong-inversion core with a 5 uA typical total reached 8.5 uA at ss, bcs, 85 C.
      - blocks
-     - A weak-inversion core on rppd with a typical total of 4.5 uA or less (4.2 uA measured).
+     - A weak-inversion core on rppd with a typical total of 4.5 uA or less (4.17 uA at typ in the CI run named in the README, schematic).
      - bias at every corner
      - yes
    * - R9

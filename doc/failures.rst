@@ -18,7 +18,7 @@ Column runs took eight minutes
 A single_pixel run of 1.75 us took 8 minutes at typ. ngspice caps its internal step at the print step of
 ``.tran``, and the decks printed every 20 ps, so every run took 20 ps steps through the idle time between
 events. With a 200 ps print step, latency and dead time moved by less than 10 ps, and a 400 ns run went
-from 122 s to 27 s. The column decks now print every 100 ps, for the reason below.
+from 122 s to 27 s (the first 400 ns of single_pixel at typ and code 01, run directly in ngspice, schematic). The column decks now print every 100 ps, for the reason below.
 
 Timestep too small as the receivers switched
 --------------------------------------------
@@ -40,7 +40,8 @@ No clock at fast_cold and code 11
 ---------------------------------
 
 At fast_cold and code 11 single_pixel latched none of the sixteen addresses. The delay line gives 4.9 ns at
-code 11 at fast_cold with a fixed 0.8 uA bias, against 3.1 ns at typ, and the column's bias is lower there.
+code 11 at fast_cold with a fixed 0.8 uA bias, against 3.1 ns at typ (bench/delay_line.sp run alone with
+``signoff sim``, schematic), and the column's bias is lower there.
 At 3.6 V the recharge to the inverter threshold spans only 0.74 V, so the bus hold is short. The pixel releases the bus before the delayed edge arrives, so the delay line
 is reset without a clock. This is still open: the delay of the starved stages must track the hold across the
 corners, and the fix belongs with closing the corners.
