@@ -84,8 +84,7 @@ def column_events(waves):
 
     # edges of the outputs and cathodes
     evt_rises = crossings(time, waves["v(evt)"], half, +1)
-    bit_edges = [np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, edge) for edge in (+1, -1)]))
-                 for bit in range(ADDRESS_BITS)]
+    bit_edges = [edges(time, waves[f"v(addr{bit})"], half)[0] for bit in range(ADDRESS_BITS)]
     cathode_falls = [crossings(time, waves[f"v(k{pixel})"], high - 1.5, -1) for pixel in range(PIXELS)]
     cathode_returns = [crossings(time, waves[f"v(k{pixel})"], high - 0.3, +1) for pixel in range(PIXELS)]
 
@@ -107,7 +106,7 @@ def column_events(waves):
         record["address"] = sum(1 << bit for bit, value in enumerate(bits) if value)
 
         # last address bit that changed after the trigger
-        changes = [change for edges in bit_edges if (change := last_before(edges, start, end)) is not None]
+        changes = [change for times in bit_edges if (change := last_before(times, start, end)) is not None]
         if changes:
             record["latency"] = max(changes) - start
             if record["evt"] is not None:

@@ -8,11 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from caecol.measure import MeasureError, crossings, read_wrdata
+from caecol.measure import ADDRESS_BITS, MeasureError, crossings, read_wrdata
 
 FIRST_ADDRESS = 5
 SECOND_ADDRESS = 10
-ADDRESS_BITS = 4
 PLAN = "race_plan.txt"
 SETTLE = 1e-9
 OFFSET_TOLERANCE = 10e-12
