@@ -9,9 +9,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from caecol import measure  # noqa: E402
+from caecol import measure
 
 VDDH = 3.3
 VDDL = 1.2

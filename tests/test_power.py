@@ -1,16 +1,12 @@
 """Power post script checks."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
 
-from caecol import power  # noqa: E402
+from caecol import power
 
 HEADER = "time i(vsupply_h) i(vsupply_l) v(supply_h) v(supply_l) v(trigger)"
 

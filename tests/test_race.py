@@ -11,9 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT))
 
-from caecol import race  # noqa: E402
+from caecol import race
 
 VDDL = 1.2
 FIRST = 5.0

@@ -11,9 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-sys.path.insert(0, str(ROOT))
 
-from caecol import startup  # noqa: E402
+from caecol import startup
 
 STEP_US = 0.025
 RAMP_US = 10.0
