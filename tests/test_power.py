@@ -5,7 +5,6 @@ import math
 import numpy as np
 import pytest
 
-
 from caecol import power
 
 HEADER = "time i(vsupply_h) i(vsupply_l) v(supply_h) v(supply_l) v(trigger)"
