@@ -16,7 +16,7 @@ sim: setup
 	$(SIGNOFF) sim signoff/caecol.toml single_pixel two_events --corner typ --at dsel=$(DSEL)
 
 # run the unit tests, then every sign-off configuration whole
-test: setup pytest signoff pending
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -85,8 +85,8 @@ To simulate the column at the typical corner and print its figures (about 6 minu
 
     make sim
 
-To pass the tests, which run the unit tests and `signoff run` on every configuration in `signoff/` and then
-print the pending list (this is what CI runs through `.ci/run`):
+To pass the tests, which run the unit tests and `signoff run` on every configuration in `signoff/` (this is
+what CI runs through `.ci/run`, which then prints the pending list; `make pending` prints it too):
 
     make test
 
