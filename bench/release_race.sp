@@ -41,7 +41,7 @@ save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.eve
 * Pixel 10 fires after the same latency, so the event's width is the offset at which its
 * pull-down meets the release at the EVENT net. The sweep is centred there at every corner.
 let pilot_stop = first_time + 15e-9
-tran 100p $&pilot_stop
+tran 100p $&pilot_stop 0 1n
 let half = mean(v(vddl))/2
 let event_rise = -1
 let event_fall = -1
@@ -75,7 +75,7 @@ if found
     let stop_now = first_time + offset_now + settle_time
     alterparam offset = $&offset_now
     reset
-    tran 100p $&stop_now
+    tran 100p $&stop_now 0 1n
     set pointfile = "race_$&k"
     wrdata {$pointfile}.dat v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.event)
     echo "point $&k written, offset $&offset_now s"

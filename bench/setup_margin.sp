@@ -54,7 +54,7 @@ xspare spare_d spare_clk spare_q vddl_spare 0 addr_latch
 xspare_buffer spare_q_buffered spare_q vddl_spare 0 sg13g2_buf_1
 cspare_q_wire spare_q 0 10f
 
-.tran 100p {stop}
+.tran 100p {stop} 0 1n
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ caecol two events 40 ns apart
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/sequence.inc
 
-.tran 100p {first+16*spacing}
+.tran 100p {first+16*spacing} 0 1n
 
 .control
 set wr_singlescale

@@ -5,11 +5,9 @@
 xn1 n1 n1 VSS VSS sg13_hv_nmos w=8u l=2u ng=4
 xn2 p1 n1 rt VSS sg13_hv_nmos w=64u l=2u ng=32
 
-* core resistor, 91.5 kOhm at typ in four segments
-xr1 rt r12 VSS rppd w=0.5u l=45u
-xr2 r12 r23 VSS rppd w=0.5u l=45u
-xr3 r23 r34 VSS rppd w=0.5u l=45u
-xr4 r34 VSS VSS rppd w=0.5u l=45u
+* core resistor, 91.5 kOhm at typ
+* One straight leg, since a joint between rppd legs has no capacitance but the model's own and stalls the solver.
+xr1 rt VSS VSS rppd w=0.5u l=180u
 
 * core pmos mirror, long for matching at low current
 xp1 p1 p1 VDDH VDDH sg13_hv_pmos w=2u l=2u ng=1

@@ -85,17 +85,13 @@ xaddress15_2 A2 GATE15 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 xaddress15_3 A3 GATE15 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * pull-ups to VDDL, 20 kOhm rppd, release constant under 2 ns at 90 fF
-* Each is two 18.9 um legs in series, which fit beside a 25 um pixel.
-xpullup_nout_top VDDL pullup_nout VSS rppd w=0.5u l=18.9u
-xpullup_nout_bottom pullup_nout NOUT VSS rppd w=0.5u l=18.9u
-xpullup_a0_top VDDL pullup_a0 VSS rppd w=0.5u l=18.9u
-xpullup_a0_bottom pullup_a0 A0 VSS rppd w=0.5u l=18.9u
-xpullup_a1_top VDDL pullup_a1 VSS rppd w=0.5u l=18.9u
-xpullup_a1_bottom pullup_a1 A1 VSS rppd w=0.5u l=18.9u
-xpullup_a2_top VDDL pullup_a2 VSS rppd w=0.5u l=18.9u
-xpullup_a2_bottom pullup_a2 A2 VSS rppd w=0.5u l=18.9u
-xpullup_a3_top VDDL pullup_a3 VSS rppd w=0.5u l=18.9u
-xpullup_a3_bottom pullup_a3 A3 VSS rppd w=0.5u l=18.9u
+* One straight leg each, laid along the column. Two legs in series left a joint with no capacitance but the
+* resistor model's own, and ngspice stopped on it as the lines switched.
+xpullup_nout VDDL NOUT VSS rppd w=0.5u l=37.8u
+xpullup_a0 VDDL A0 VSS rppd w=0.5u l=37.8u
+xpullup_a1 VDDL A1 VSS rppd w=0.5u l=37.8u
+xpullup_a2 VDDL A2 VSS rppd w=0.5u l=37.8u
+xpullup_a3 VDDL A3 VSS rppd w=0.5u l=37.8u
 
 * estimated bus wire loads, 400 um of Metal2 at a 25 um pitch
 cwire_nout NOUT VSS 40f
