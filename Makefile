@@ -4,19 +4,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
+KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending
+.PHONY: setup sim test pytest signoff pending layout
 
 # install the Python packages the measurements and tests import
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # simulate the whole column at the typical corner and print its figures
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml single_pixel two_events --corner typ --at dsel=$(DSEL)
 
+# draw the pixel array into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pixel_array.py
+
 # run the unit tests, then every sign-off configuration whole
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
