@@ -10,10 +10,6 @@ xquench K VQ VDDH VDDH sg13_hv_pmos w=15u l=1u ng=3
 * nmos/pmos strength ratio sets the trip, about 0.40 VDDH from 3.0 to 3.6 V at tt
 xinverter_p GATE K VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1
 xinverter_n GATE K VSS VSS sg13_hv_nmos w=0.9u l=0.45u ng=1
-
-* estimated wire loads, cathode to front end and gate net to five drivers
-ccathode_wire K VSS 3f
-cgate_wire GATE VSS 2f
 .ends pixel
 
 * pixels and their bus drivers
@@ -92,11 +88,4 @@ xpullup_a0 VDDL A0 VSS rppd w=0.5u l=37.8u
 xpullup_a1 VDDL A1 VSS rppd w=0.5u l=37.8u
 xpullup_a2 VDDL A2 VSS rppd w=0.5u l=37.8u
 xpullup_a3 VDDL A3 VSS rppd w=0.5u l=37.8u
-
-* estimated bus wire loads, 400 um of Metal2 at a 25 um pitch
-cwire_nout NOUT VSS 40f
-cwire_a0 A0 VSS 40f
-cwire_a1 A1 VSS 40f
-cwire_a2 A2 VSS 40f
-cwire_a3 A3 VSS 40f
 .ends pixel_array
