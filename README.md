@@ -28,7 +28,7 @@ released after about a third of the recharge (early bus release).
 ## Results
 
 Every figure below comes from transistor-level simulation of the schematic netlists in `cells/` with
-estimated wire loads (no layout is drawn yet), made by the sign-off run named under the table. A figure
+estimated wire loads, made before the pixel array was drawn, by the sign-off run named under the table. A figure
 marked open is not met yet and stands in `signoff/pending` with its reason.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
@@ -92,6 +92,9 @@ what CI runs through `.ci/run`, which then prints the pending list; `make pendin
 
 `make sim DSEL=0` picks another delay code.
 
+`make layout` draws the pixel array into `build/gds/pixel_array.gds`. `make sim` and `make test` draw it
+first, because the column benches simulate its extraction.
+
 ## Benches
 
 Every bench is a plain ngspice deck that writes the waveforms it needs to its run folder, and a
@@ -109,7 +112,7 @@ with eight runs sharing eight cores.
 | release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | 4.3 min a segment (at slow_hot and fast_cold) |
 
 The planted faults (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the
-cells. The whole of `.ci/run` took 57 minutes on eight cores (420 core-minutes), well over the aim of
+cells (and of the layout script for the pixel array), and the LVS of the drawn array with one via left out. The whole of `.ci/run` took 57 minutes on eight cores (420 core-minutes), well over the aim of
 30 minutes. The 90 setup_margin samples take over half of that time.
 
 ## Layout of the project
@@ -122,6 +125,6 @@ cells. The whole of `.ci/run` took 57 minutes on eight cores (420 core-minutes),
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review and design failures |
+| `layout/` | the klayout.db script that draws the pixel array |
 
-The model (`model/`), the photon counters (`rtl/`, `tb/`), their flow (`flow/`) and the drawn pixel array
-(`layout/`) are not built yet. Each stands in `signoff/pending`.
+The model (`model/`), the photon counters (`rtl/`, `tb/`) and their flow (`flow/`) are not built yet. Each stands in `signoff/pending`.
