@@ -1,5 +1,5 @@
 caecol pixel dead time in the array
-* Pixel 15 fires once with every bus line pulled up and loaded by its receiver. Under a second at typ.
+* Pixel 15 fires once with every bus line pulled up and loaded by its receiver. About 3 s at typ.
 .include $ROOT/bench/spad.spice
 .include $ROOT/cells/schmitt.spice
 
