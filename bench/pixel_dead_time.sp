@@ -13,6 +13,7 @@ rsupply_l supply_l vddl 10
 vanode anode 0 {vdd-13.0}
 
 * VQ reference, a copy of the bias VQ branch with its 1 uA sink and decoupling
+* The sink is 1 uA at every corner, so this figure leaves out the spread of the bias, which the column benches carry.
 xpq vq vq vddh vddh sg13_hv_pmos w=1u l=1u ng=1
 iq vq 0 1u
 xcq vq vddh cap_cmim w=20u l=20u
