@@ -18,8 +18,6 @@ xreceive_a2 A2 BIT2 VDDL VSS schmitt
 xreceive_a3 A3 BIT3 VDDL VSS schmitt
 
 * estimated wire loads, receivers to the delay line and registers
-* These nets carry the receivers' regenerative edge. Left with gate capacitance alone, the edge was too fast
-* for the solver to follow and runs stopped with Timestep too small as the bus was released.
 cwire_event EVENT VSS 5f
 cwire_bit0 BIT0 VSS 5f
 cwire_bit1 BIT1 VSS 5f

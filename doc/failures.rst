@@ -23,18 +23,30 @@ from 122 s to 27 s (the first 400 ns of single_pixel at typ and code 01, run dir
 Timestep too small as the receivers switched
 --------------------------------------------
 
-With the 200 ps print step, most column runs stopped with "Timestep too small" about 6 ns after the trigger
-of a pixel with two or more address bits set, as its address lines crossed the upper receiver threshold on
-release. ``method=trap``, ``itl4=100``, the Sparse solver, ``gmin``, ``abstol``, ``rshunt``, unequal line loads
-and pull-ups split into two legs each moved the failure to another event without removing it. The failing
-runs passed with ideal 20 kOhm pull-ups in place of the kit's rppd model, so the rppd model on a fast
-switching line is the likely cause, but the kit's pull-ups must stay. The column decks now print every 100 ps,
-and the four runs that had failed passed with it. One more run, fast_cold at code 00, still stopped at
-100 ps, and passed once ``trtol=1`` tightened the truncation error control, which the sign-off options now set.
-With those options single_pixel at fast_cold and code 01 still stops the same way, so that run gives no
-figure. This is still open and stands in the pending list. The rppd model solves a quartic for velocity
-saturation with the kit's very large critical field, and a negative discriminant during a Newton step would
-give exactly this failure, but that was not confirmed.
+Column runs stopped with "Timestep too small ... trouble with node vddh" about 5.5 ns after a trigger, as the
+bus was released and the Schmitt receivers began to snap. With a 200 ps print step most column runs stopped
+this way, and the decks print every 100 ps since. Pull-ups split into two rppd legs were one cause,
+because the joint between the legs had no capacitance but the model's own, and every pull-up and the bias core
+now have one leg. The failure remained after that. It also remained with ideal resistors in place of every
+rppd, with 100 pF on VDDH and VDDL, with ``itl4=100``, with ``newtrunc``, with ``trtol=2`` or ``3`` and with
+``method=trap`` (single_pixel at fast_cold, codes 00, 01 and 11, run directly in ngspice from the run folder
+that ``signoff sim`` wrote, schematic). It went away when the receivers' feedback devices were removed, and
+it moved to another event with each small change of a load or a device size.
+
+Run with ``set ngdebug`` in the run's .spiceinit, ngspice reports "non-convergence, node vddh is nan". The
+node it names is only the first node checked, and the whole Newton solution had become non-finite. The snap
+is a regenerative mode, and the Newton matrix of an implicit step loses its rank when the step comes close
+to the growth time of such a mode. The step control should shorten the step as a receiver nears its
+threshold, but the truncation error of each charge is judged against reltol times the larger of the charge
+and ``chgtol``. The default ``chgtol`` of 10 fC is more than the whole swing of the receivers' internal
+nodes, so their error was never checked, and steps of 100 to 200 ps ran into the snap. That the Newton
+matrix became singular there is the likely mechanism, but it was not traced inside the solver.
+
+The sign-off options now judge small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=3e-4``,
+in place of ``trtol=1``. ``chgtol=3e-15`` and ``reltol=1e-3`` with ``chgtol=1e-16`` each still stopped one of
+the three runs. The estimated wire loads of 5 fF on the receiver outputs stay, because these nets are wires
+to the delay line and the registers. With the new options single_pixel at fast_cold took 57 to 67 s a run
+against 78 to 86 s with ``trtol=1``, and its latency and dead time moved by less than 10 ps.
 
 No clock at fast_cold and code 11
 ---------------------------------
