@@ -50,8 +50,8 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=2.0, help="CLK period, ns")
     parser.add_argument("--high", type=float, default=0.8, help="CLK high time, ns")
     parser.add_argument("--reference", type=float, default=1000, help="long separation, ps")
-    parser.add_argument("--first", type=float, default=290, help="first swept separation, ps")
-    parser.add_argument("--last", type=float, default=0, help="last swept separation, ps")
+    parser.add_argument("--first", type=float, default=170, help="first swept separation, ps")
+    parser.add_argument("--last", type=float, default=30, help="last swept separation, ps")
     parser.add_argument("--step", type=float, default=10, help="separation step, ps")
     parser.add_argument("--clock-lead", type=float, default=0.09, help="CLK driver delay, ns")
     parser.add_argument("--data-lead", type=float, default=0.2, help="D receiver delay, ns")
@@ -73,6 +73,7 @@ def main(argv=None):
 * CLK rises about every {args.period:g} ns from {args.start:g} ns, and the search ends at {end:.1f} ns.
 * D changes before clock k by {args.reference:g} ps for k = 1 and 2, then by {args.first:g} ps
 * down to {args.last:g} ps in {args.step:g} ps steps, rising for odd k. Clock 0 clears Q.
+.param search_end={end:.1f}n
 vspare_clk spare_clk_source 0 pwl(
 {pwl(clock_drive(clocks, args.high, args.clock_lead, 0.1))} )
 rspare_clk spare_clk_source spare_clk_drive 1k

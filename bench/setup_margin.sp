@@ -1,14 +1,12 @@
 caecol address setup margin
-* Pixel 15 fires twice while a spare register runs its setup search, at the code dsel. About 2 minutes at typ.
-.param dsel=1 prime=5n spacing=20n edge=50p width=200p stop=72n
+* Pixel 15 fires once while a spare register runs its setup search, at the code dsel.
+.param dsel=1 fire=5n edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/setup_search.inc
 
-* pixel 0 clears the registers, then pixel 15 sets every address bit, twice
-vtrigger0 t0 0 pwl(0 0 {prime} 0 {prime+edge} 1 {prime+edge+width} 1 {prime+2*edge+width} 0
-+ {prime+2*spacing} 0 {prime+2*spacing+edge} 1 {prime+2*spacing+edge+width} 1 {prime+2*spacing+2*edge+width} 0)
-vtrigger15 t15 0 pwl(0 0 {prime+spacing} 0 {prime+spacing+edge} 1 {prime+spacing+edge+width} 1 {prime+spacing+2*edge+width} 0
-+ {prime+3*spacing} 0 {prime+3*spacing+edge} 1 {prime+3*spacing+edge+width} 1 {prime+3*spacing+2*edge+width} 0)
+* pixel 15 sets every address bit from the idle bus
+vtrigger15 t15 0 pwl(0 0 {fire} 0 {fire+edge} 1 {fire+edge+width} 1 {fire+2*edge+width} 0)
+vtrigger0 t0 0 0
 vtrigger1 t1 0 0
 vtrigger2 t2 0 0
 vtrigger3 t3 0 0
@@ -54,7 +52,7 @@ xspare spare_d spare_clk spare_q vddl_spare 0 addr_latch
 xspare_buffer spare_q_buffered spare_q vddl_spare 0 sg13g2_buf_1
 cspare_q_wire spare_q 0 10f
 
-.tran 100p {stop} 0 1n
+.tran 100p {max(search_end, fire+20n)} 0 1n
 
 .control
 set wr_singlescale

@@ -294,6 +294,19 @@ def test_search_without_a_slow_capture_is_bounded(tmp_path, capsys):
     assert "no slow capture" in captured.out
 
 
+@pytest.mark.parametrize("late", ["rising", "falling"])
+def test_search_slow_from_its_start_reads_nan(tmp_path, capsys, late):
+    print(f"setup: Q slow with D {late} at every swept separation")
+    slow = lambda separation: 200 * PS if separation >= 500 else 300 * PS
+    rising, falling = (slow, falling_ok) if late == "rising" else (rising_ok, slow)
+    code, figures, captured = run_main(capsys, "setup", write_setup(tmp_path, [[2000] * 4], rising, falling,
+                                                                    scored=(20 * NS,)))
+    assert code == 0
+    assert math.isnan(figures["setup_time_ps"])
+    assert math.isnan(figures["margin_ps"])
+    assert "starts too late" in captured.out
+
+
 @pytest.mark.parametrize("case", ["bit never rises", "bit falls before CLK", "no EVT", "Q stuck", "no scored trigger"])
 def test_setup_missing_edge_reads_nan(tmp_path, capsys, case):
     print(f"setup: {case}")
