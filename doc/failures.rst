@@ -33,20 +33,24 @@ rppd, with 100 pF on VDDH and VDDL, with ``itl4=100``, with ``newtrunc``, with `
 that ``signoff sim`` wrote, schematic). It went away when the receivers' feedback devices were removed, and
 it moved to another event with each small change of a load or a device size.
 
-Run with ``set ngdebug`` in the run's .spiceinit, ngspice reports "non-convergence, node vddh is nan". The
-node it names is only the first node checked, and the whole Newton solution had become non-finite. The snap
-is a regenerative mode, and the Newton matrix of an implicit step loses its rank when the step comes close
-to the growth time of such a mode. The step control should shorten the step as a receiver nears its
-threshold, but the truncation error of each charge is judged against reltol times the larger of the charge
-and ``chgtol``. The default ``chgtol`` of 10 fC is more than the whole swing of the receivers' internal
-nodes, so their error was never checked, and steps of 100 to 200 ps ran into the snap. That the Newton
-matrix became singular there is the likely mechanism, but it was not traced inside the solver.
+Run with ``set ngdebug`` in the run's .spiceinit and an operating point found by source stepping, ngspice
+reports "non-convergence, node vddh is nan" at the failing step. The Newton solution had become non-finite,
+and vddh is only the first node that is checked. Each retry starts from that solution, so every shorter step
+failed as well. The snap is a regenerative mode, and the Newton matrix of an implicit step becomes nearly
+singular when the step comes close to the growth time of such a mode. The step control should shorten the
+step as a receiver nears its threshold. It judges the truncation error of each charge against reltol times
+the larger of the charge and ``chgtol``, and the default ``chgtol`` of 10 fC is more than the whole swing of
+the receivers' internal nodes (about 2 fC on LOW and HIGH). Their error was held to a far looser bound than
+the other nodes, and steps of 120 to 160 ps ran into the snap. The nearly singular matrix is the likely
+mechanism, but it was not traced inside the solver.
 
 The sign-off options now judge small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=3e-4``,
-in place of ``trtol=1``. ``chgtol=3e-15`` and ``reltol=1e-3`` with ``chgtol=1e-16`` each still stopped one of
-the three runs. The estimated wire loads of 5 fF on the receiver outputs stay, because these nets are wires
-to the delay line and the registers. With the new options single_pixel at fast_cold took 57 to 67 s a run
-against 78 to 86 s with ``trtol=1``, and its latency and dead time moved by less than 10 ps.
+in place of ``trtol=1``. With ``reltol=1e-4``, ``chgtol=1e-15`` finished the three failing runs and
+``chgtol=3e-15`` still stopped one, as did ``reltol=1e-3`` with ``chgtol=1e-16``. With the new options every
+single_pixel run at the four corners and four codes, and two_events and stress at the four corners, finished
+(``signoff sim``, schematic). single_pixel at fast_cold took 57 to 67 s a run against 78 to 86 s with
+``trtol=1``, and its latency and dead time moved by less than 10 ps. The estimated wire loads of 5 fF on the
+receiver outputs stay, because these nets are wires to the delay line and the registers.
 
 No clock at fast_cold and code 11
 ---------------------------------
