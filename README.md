@@ -81,7 +81,7 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows are still pending, the run ends with SIGNOFF OPEN.
 
-To simulate the column at the typical corner and print its figures (about 6 minutes):
+To simulate the column at the typical corner and print its figures (about 3 minutes):
 
     make sim
 
@@ -95,22 +95,29 @@ what CI runs through `.ci/run`, which then prints the pending list; `make pendin
 ## Benches
 
 Every bench is a plain ngspice deck that writes the waveforms it needs to its run folder, and a
-measurement in `caecol/` reads them. Times are the wall time of one run at typ in the run named under the results,
-with eight runs sharing eight cores.
+measurement in `caecol/` reads them. Each run uses one ngspice thread, so the CI budget is counted in
+core-minutes, the number of runs times the minutes of a run. The minutes are the wall time of one run at
+typ, measured with three runs sharing three cores, from `signoff sim` runs of the schematic with the sign-off
+options of commit 74b31e3. A CI machine can be slower than that.
 
-| Bench | What it does | Runs in CI | Time of one run at typ |
-|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 5.5 min |
-| two_events | the same sequence 40 ns apart | 4 corners | 4.0 min |
-| setup_margin | pixel 15 twice after pixel 0, with a setup-time search on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 2.6 min |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 5.4 min |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | 6 s |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 7 s |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | 4.3 min a segment (at slow_hot and fast_cold) |
+| Bench | What it does | Runs in CI | Minutes a run at typ | Budget, core-minutes |
+|---|---|---|---|---|
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.2 | 20 |
+| two_events | the same sequence 40 ns apart | 4 corners | 1.1 | 5 |
+| setup_margin | pixel 15 once, with a setup-time search from 170 to 30 ps on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.5 | 45 |
+| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 2.7 | 11 |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 2.1 | 3 |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.1 | 0.5 |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.1 | 2 |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | not timed here | 8 |
+| planted faults | function_typical at typ and 4 codes for each of the two pixel faults, bias_startup at every corner for the start-up fault | 8 and 24 | 1.2 and 0.1 | 12 |
+| pixel_array, extracted | DRC, LVS and extraction once it is drawn | 1 | not built | 4 |
+| Total | | | | 110.5 |
 
-The planted faults (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the
-cells. The whole of `.ci/run` took 57 minutes on eight cores (420 core-minutes), well over the aim of
-30 minutes. The 90 setup_margin samples take over half of that time.
+The budget must stay within 120 core-minutes, so that `.ci/run` finishes within two hours on a machine with
+two cores. The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run,
+because a time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends,
+so you can check the budget against each CI run.
 
 ## Layout of the project
 
