@@ -72,7 +72,7 @@ def pulse(time):
 def render(seed, count, command):
     times, pixels, spacings = plan(seed, count)
 
-    # the priming event goes to a pixel that the first scored event leaves alone
+    # give the priming event to a pixel that the first scored event leaves alone
     prime_pixel = (pixels[0] + PIXELS // 2) % PIXELS
     pulses = {pixel: [] for pixel in range(PIXELS)}
     pulses[prime_pixel].append(PRIME)

@@ -204,7 +204,7 @@ def setup_time(tests):
             print(f"setup search: no slow capture down to {shortest * 1e12:.1f} ps with D "
                   f"{'rising' if direction > 0 else 'falling'}, taken as its setup time")
 
-        # a capture already slow at the first swept separation leaves the setup time unbounded
+        # reject a search already slow at its first swept separation, which bounds nothing
         if len(own) > 1 and shortest == own[0]["separation"]:
             print(f"setup search: Q was slow at the longest swept separation with D "
                   f"{'rising' if direction > 0 else 'falling'}, so the search starts too late")
