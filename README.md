@@ -98,7 +98,9 @@ Every bench is a plain ngspice deck that writes the waveforms it needs to its ru
 measurement in `caecol/` reads them. Each run uses one ngspice thread, so the CI budget is counted in
 core-minutes, the number of runs times the minutes of a run. The minutes are the wall time of one run at
 typ, measured with three runs sharing three cores, from `signoff sim` runs of the schematic with the sign-off
-options of commit 74b31e3. A CI machine can be slower than that.
+options of commit 74b31e3. In the CI run named under the results, runs of the same benches took 1.5 (bias) to
+4.6 (single_pixel) times as long, partly because the older options cost about 1.3 times as much, so a CI
+machine can be slower.
 
 | Bench | What it does | Runs in CI | Minutes a run at typ | Budget, core-minutes |
 |---|---|---|---|---|
