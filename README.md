@@ -111,13 +111,14 @@ machine can be slower.
 | power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 2.1 | 3 |
 | bias | the bias alone under its gate loads, from a transient | 4 corners | 0.1 | 0.5 |
 | bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.1 | 2 |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | not timed here | 8 |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | 2.0 to 2.5 a segment, at slow_hot and fast_cold | 8 |
 | planted faults | function_typical at typ and 4 codes for each of the two pixel faults, bias_startup at every corner for the start-up fault | 8 and 24 | 1.2 and 0.1 | 12 |
 | pixel_array, extracted | DRC, LVS and extraction once it is drawn | 1 | not built | 4 |
 | Total | | | | 110.5 |
 
 The budget must stay within 120 core-minutes, so that `.ci/run` finishes within two hours on a machine with
-two cores. The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run,
+two cores. The 8 core-minutes of release_race hold only once it is cut to the offsets that its race window
+needs, because its 16 segments take about 35 core-minutes today. The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run,
 because a time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends,
 so you can check the budget against each CI run.
 
