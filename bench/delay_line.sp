@@ -1,18 +1,19 @@
 delay line testbench
 * run time 0.1 min at typ
-.param dsel=1 ibias=0.8u
+.param dsel=1 ibias=0.8u own_bias=0
 .include $ROOT/cells/delay_line.spice
+.include $ROOT/cells/bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * power the cell alone from VDDL
 vddl vddl 0 {vddl}
 vbench vbench 0 {vddl}
 
-* make VBN and VBP with the bias diodes
-ibn vbench vbn {ibias}
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u ng=1
-ibp vbp 0 {ibias}
-xdp vbp vbp vbench vbench sg13_lv_pmos w=2u l=1u ng=1
+* make VBN and VBP in the bias cell, run from VDDH (own_bias=1) or fed fixed currents into its diodes
+vddh vddh 0 {vdd*own_bias}
+xbias vq vbn vbp vddh vbench 0 bias
+ibn vbench vbn {ibias*(1-own_bias)}
+ibp vbp 0 {ibias*(1-own_bias)}
 
 * drive the delay code
 vdsel1 dsel1 0 {floor(dsel/2)*vddl}
@@ -27,6 +28,8 @@ xdrp in src vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1
 * start the operating point search with the reset latch released
 * The reset loop also has a mid-rail solution with IN high, which the search can land on otherwise.
 .nodeset v(xdut.resetlatch)=0 v(xdut.reset)=0 v(xdut.delayed)=0 v(xdut.run)={vddl} v(xdut.release)={vddl} v(xdut.resetlatchn)={vddl}
+* hint the bias core at its running point too, since source stepping alone can stall it at slow_cold
+.nodeset v(xbias.n1)={0.6*own_bias} v(xbias.p1)={(vdd-0.9)*own_bias} v(vq)={(vdd-0.9)*own_bias} v(xbias.rt)={0.07*own_bias}
 
 xdut in dsel0 dsel1 vbn vbp out vddl 0 delay_line
 

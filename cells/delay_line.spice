@@ -50,46 +50,50 @@ xm1s foot1 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 xm1n stage1 run foot1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm1p stage1 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 * timing gate cap, trimmed for 1.3 ns at code 00
-xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.42u ng=1
+xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.6u ng=1
 
 * stage 2, starved rise
+* Every starved stage is driven by a sharp edge from a tap inverter. A starved stage fed from the slow
+* ramp of the one before fought its unstarved device until the ramp was nearly complete, and at fast_cold
+* that doubled the step.
 xm2s foot2 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
-xm2p stage2 stage1 foot2 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xm2n stage2 stage1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2p stage2 tap0 foot2 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm2n stage2 tap0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm2r stage2 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* timing gate cap, trimmed for a 0.6 ns step
-xm2c VDDL stage2 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+* timing gate cap, trimmed for a 0.6 ns step at typ
+xm2c VDDL stage2 VDDL VDDL sg13_lv_pmos w=1u l=0.5u ng=1
 
-* stage 3, starved fall
-xm3s foot3 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
-xm3n stage3 stage2 foot3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm3p stage3 stage2 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xm3r stage3 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-* timing gate cap, trimmed for a 0.6 ns step
-xm3c VSS stage3 VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1
+* stage 3, starved rise
+xm3s foot3 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
+xm3p stage3 tap1 foot3 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm3n stage3 tap1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm3r stage3 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* timing gate cap, trimmed for a 0.6 ns step at typ
+xm3c VDDL stage3 VDDL VDDL sg13_lv_pmos w=1u l=0.72u ng=1
 
 * stage 4, starved rise
 xm4s foot4 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
-xm4p stage4 stage3 foot4 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xm4n stage4 stage3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4p stage4 tap2 foot4 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xm4n stage4 tap2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm4r stage4 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* timing gate cap, larger because no further stage loads this node
-xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.34u ng=1
+* timing gate cap, trimmed for a 0.6 ns step at typ
+xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.72u ng=1
 
-* buffer the taps so that every tap falls on an event
-* small first inverters keep the load on the timing nodes low
+* tap inverters, each also the sharp input of the next stage
+* small first inverters keep the load on the timing node of stage 1 low
 xmb1n buffer1 stage1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmb1p buffer1 stage1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmb1m tap0 buffer1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmb1q tap0 buffer1 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xmb2n tap1 stage2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb2p tap1 stage2 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xmb3n buffer3 stage3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmb3p buffer3 stage3 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmb3m tap2 buffer3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb3q tap2 buffer3 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-xmb4n tap3 stage4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmb4p tap3 stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+* Strong nmos and weak pmos put the trip of taps 1 to 3 near the nmos threshold, not VDDL/2, so the
+* starved rise to it does not lengthen with VDDL and shortens at ff. This keeps code 11 at fast_cold,
+* where the bus hold is shortest, within about 10% of typ.
+xmb2n tap1 stage2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmb2p tap1 stage2 VDDL VDDL sg13_lv_pmos w=0.4u l=0.13u ng=1
+xmb3n tap2 stage3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmb3p tap2 stage3 VDDL VDDL sg13_lv_pmos w=0.4u l=0.13u ng=1
+xmb4n tap3 stage4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmb4p tap3 stage4 VDDL VDDL sg13_lv_pmos w=0.4u l=0.13u ng=1
 
 * invert the select pins
 xmd0n dsel0n DSEL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
