@@ -12,6 +12,7 @@ FIRE_WINDOW = 2e-9
 SLOW_CAPTURE = 1.1
 SCORED_TRIGGER = "v(t15)"
 REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
+RECEIVER_OUTPUTS = ["v(xcolumn.event)"] + REGISTER_INPUTS
 SPARE = ("v(spare_d)", "v(spare_clk)", "v(spare_q)")
 
 
@@ -73,8 +74,12 @@ def last_before(times, start, stop):
     return inside[-1] if inside.size else None
 
 
-def column_events(waves):
-    """One record a scored event: trigger time, pixel, EVT rise, address read, latency and dead time."""
+def column_events(waves, timing=False):
+    """One record a scored event: trigger time, pixel, EVT rise, address read, latency and dead time.
+
+    With timing, each record also holds the EVT high time, the release margin (EVT rise to the first receiver
+    output that falls) and the ADDR valid time before and hold time after EVT falls.
+    """
     time, vddh, vddl = waves["time"], waves["v(vddh)"], waves["v(vddl)"]
     half = float(np.median(vddl)) / 2
     high = float(np.median(vddh))
@@ -84,6 +89,8 @@ def column_events(waves):
 
     # edges of the outputs and cathodes
     evt_rises = crossings(time, waves["v(evt)"], half, +1)
+    evt_falls = crossings(time, waves["v(evt)"], half, -1)
+    receiver_falls = [crossings(time, waves[name], half, -1) for name in RECEIVER_OUTPUTS] if timing else []
     bit_edges = [edges(time, waves[f"v(addr{bit})"], half)[0] for bit in range(ADDRESS_BITS)]
     cathode_falls = [crossings(time, waves[f"v(k{pixel})"], high - 1.5, -1) for pixel in range(PIXELS)]
     cathode_returns = [crossings(time, waves[f"v(k{pixel})"], high - 0.3, +1) for pixel in range(PIXELS)]
@@ -92,7 +99,8 @@ def column_events(waves):
     ends = list(triggers[1:]) + [time[-1]]
     for start, end in zip(triggers, ends):
         record = {"trigger": start, "pixel": None, "evt": None, "address": None, "latency": None, "dead_time": None,
-                  "address_after_evt": None}
+                  "address_after_evt": None, "evt_fall": None, "evt_high": None, "release_margin": None,
+                  "address_valid": None, "address_hold": None}
         fired = [pixel for pixel in range(PIXELS) if first_after(cathode_falls[pixel], start, start + FIRE_WINDOW) is not None]
         if len(fired) == 1:
             record["pixel"] = fired[0]
@@ -111,8 +119,31 @@ def column_events(waves):
             record["latency"] = max(changes) - start
             if record["evt"] is not None:
                 record["address_after_evt"] = max(changes) - record["evt"]
+        if timing and record["evt"] is not None:
+            add_timing(record, evt_falls, receiver_falls, bit_edges, changes, end)
         events.append(record)
     return events[1:]
+
+
+def add_timing(record, evt_falls, receiver_falls, bit_edges, changes, end):
+    """EVT high time, release margin and ADDR valid and hold times of one event whose EVT rose."""
+    rise = record["evt"]
+
+    # first receiver output to fall on release
+    released = [fall for falls in receiver_falls if (fall := first_after(falls, record["trigger"], end)) is not None]
+    if released:
+        record["release_margin"] = min(released) - rise
+
+    # EVT high, and ADDR around its fall
+    fall = first_after(evt_falls, rise, end)
+    if fall is None:
+        return
+    record["evt_fall"] = fall
+    record["evt_high"] = fall - rise
+    record["address_valid"] = fall - (max(changes) if changes else rise)
+    later = [change for times in bit_edges if (change := first_after(times, fall)) is not None]
+    if later:
+        record["address_hold"] = min(later) - fall
 
 
 def correct(event):
@@ -124,14 +155,20 @@ def worst(values):
     return None if not values or any(value is None for value in values) else max(values)
 
 
+def least(values):
+    """The smallest value, or None where any is missing."""
+    return None if not values or any(value is None for value in values) else min(values)
+
+
 def show(name, value, scale=1.0):
     print(f"{name} = {'nan' if value is None else f'{value * scale:.6g}'}")
 
 
-def report_events(path, figure):
+def report_events(path, figure, timing=False):
     waves = read_wrdata(path, ["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(evt)"]
-                        + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + [f"v(k{pixel})" for pixel in range(PIXELS)])
-    events = column_events(waves)
+                        + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + [f"v(k{pixel})" for pixel in range(PIXELS)]
+                        + (RECEIVER_OUTPUTS if timing else []))
+    events = column_events(waves, timing)
     print(f"measured {len(events)} scored events in {path}")
     for event in events:
         label = "none" if event["pixel"] is None else event["pixel"]
@@ -140,9 +177,24 @@ def report_events(path, figure):
         if event["pixel"] is not None:
             show(f"latency_pixel{event['pixel']}_ns", event["latency"], 1e9)
             show(f"addr_after_evt_pixel{event['pixel']}_ns", event["address_after_evt"], 1e9)
+        if timing:
+            print("  " + ", ".join(f"{label} {'none' if event[key] is None else f'{event[key] * 1e9:.3f} ns'}"
+                                   for key, label in TIMING_LABELS))
     show(figure, sum(map(correct, events)))
     show("latency_ns", worst([event["latency"] for event in events]), 1e9)
     show("dead_time_ns", worst([event["dead_time"] for event in events]), 1e9)
+    if timing:
+        show("release_margin_ns", least([event["release_margin"] for event in events]), 1e9)
+        show("evt_high_ns", least([event["evt_high"] for event in events]), 1e9)
+        show("addr_valid_ns", least([event["address_valid"] for event in events]), 1e9)
+
+        # the last event has no later ADDR change, so its hold is unbounded
+        holds = [event["address_hold"] for event in events if event["address_hold"] is not None]
+        show("addr_hold_ns", min(holds) if holds else None, 1e9)
+
+
+TIMING_LABELS = [("release_margin", "release margin"), ("evt_high", "EVT high"), ("address_valid", "ADDR valid"),
+                 ("address_hold", "ADDR hold")]
 
 
 def edges(time, signal, level):
@@ -254,12 +306,14 @@ def main(argv=None):
     parser.add_argument("what", choices=["events", "setup"])
     parser.add_argument("path")
     parser.add_argument("--figure", default="correct_addresses", help="name of the correct-event count (events)")
+    parser.add_argument("--timing", action="store_true",
+                        help="also print EVT high, release margin and ADDR valid and hold times (events)")
     args = parser.parse_args(argv)
     try:
         if args.what == "setup":
             report_setup(args.path)
         else:
-            report_events(args.path, args.figure)
+            report_events(args.path, args.figure, args.timing)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -75,10 +75,15 @@ def run_main(capsys, *arguments):
 
 # events measurement
 
+RECEIVE = 0.6 * NS
+
+
 def column_wave(events, prime=10 * NS):
-    """A priming pixel-15 event, then each event dict: at, pixel, latency, evt, dead and optionally address."""
+    """A priming pixel-15 event, then each event dict: at, pixel, latency, evt, dead and optionally address,
+    high (EVT high time), release (receiver outputs fall) and bit_release (one address bit falls, bit and time)."""
     wave = Wave(**{"v(vddh)": VDDH, "v(vddl)": VDDL, "v(trigger)": 0.0, "v(evt)": 0.0},
-                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": VDDH for pixel in range(16)})
+                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": VDDH for pixel in range(16)},
+                **{name: 0.0 for name in measure.RECEIVER_OUTPUTS})
     address = 0
     for event in [{"at": prime, "pixel": 15, "latency": 3 * NS, "evt": 2.7 * NS, "dead": 11 * NS}] + events:
         at = event["at"]
@@ -92,7 +97,17 @@ def column_wave(events, prime=10 * NS):
             wave.corner(cathode, at + event["dead"], VDDH - 0.3)
             wave.corner(cathode, at + event["dead"] + 1 * NS, VDDH)
         if event["evt"] is not None:
-            wave.pulse("v(evt)", at + event["evt"], VDDL, 3 * NS)
+            wave.pulse("v(evt)", at + event["evt"], VDDL, event.get("high", 3 * NS))
+
+        # receivers follow the bus, EVENT and every set bit
+        release = event.get("release", 5.5 * NS)
+        bit_release = event.get("bit_release", (None, None))
+        for index, name in enumerate(measure.RECEIVER_OUTPUTS):
+            bit = index - 1
+            if bit >= 0 and not event["pixel"] >> bit & 1:
+                continue
+            end = bit_release[1] if bit == bit_release[0] else release
+            wave.pulse(name, at + RECEIVE, VDDL, end - RECEIVE)
 
         # the lowest changing bit settles last, the others 150 ps before it
         latched = event.get("address", event["pixel"])
@@ -167,6 +182,102 @@ def test_events_missing_recharge_reads_nan(tmp_path, capsys):
     assert code == 0
     assert math.isnan(figures["dead_time_ns"])
     assert figures["latency_ns"] == pytest.approx(3.4, abs=1e-4)
+
+
+# column timing
+
+TIMED = [
+    {"pixel": 3, "latency": 2.9 * NS, "evt": 2.6 * NS, "dead": 11.0 * NS, "high": 3.0 * NS, "release": 5.4 * NS},
+    {"pixel": 12, "latency": 3.3 * NS, "evt": 3.0 * NS, "dead": 11.0 * NS, "high": 1.6 * NS, "release": 4.4 * NS},
+    {"pixel": 6, "latency": 3.1 * NS, "evt": 2.8 * NS, "dead": 11.0 * NS, "high": 2.4 * NS, "release": 5.0 * NS,
+     "bit_release": (1, 3.9 * NS)},
+]
+
+
+@pytest.mark.parametrize("order", [(1, 0, 2), (0, 2, 1), (2, 0, 1)],
+                         ids=["shortest high first, earliest release last", "shortest high last",
+                              "earliest release first"])
+def test_timing_known_answers(tmp_path, capsys, order):
+    print("timing: EVT high, release margin and ADDR valid and hold of three events")
+    events = spaced(*(TIMED[index] for index in order))
+    path = column_wave(events).write(tmp_path / "column.dat", 220 * NS)
+    code, figures, captured = run_main(capsys, "events", path, "--timing")
+    assert code == 0
+    assert figures["correct_addresses"] == 3
+
+    # pixel 12 has the shortest EVT high, pixel 6 the earliest release after its EVT, on bit 1
+    assert figures["evt_high_ns"] == pytest.approx(1.6, abs=1e-4)
+    assert figures["release_margin_ns"] == pytest.approx(3.9 - 2.8, abs=1e-4)
+
+    # ADDR valid is EVT fall less the last ADDR change, smallest for pixel 12
+    assert figures["addr_valid_ns"] == pytest.approx(3.0 + 1.6 - 3.3, abs=1e-4)
+
+    # ADDR hold runs from EVT fall to the next event's first ADDR change, 50 ns later and 150 ps before its last
+    holds = [50 + events[index + 1]["latency"] / NS - 0.15 - (events[index]["evt"] + events[index]["high"]) / NS
+             for index in range(2)]
+    assert figures["addr_hold_ns"] == pytest.approx(min(holds), abs=1e-4)
+    assert "release margin" in captured.out
+
+
+def test_timing_records(tmp_path):
+    print("timing: records of one event with a known EVT fall")
+    waves = measure.read_wrdata(column_wave(spaced(TIMED[0], TIMED[1])).write(tmp_path / "column.dat", 170 * NS))
+    records = measure.column_events(waves, timing=True)
+    first = records[0]
+    assert first["evt_fall"] - first["trigger"] == pytest.approx(5.6 * NS, abs=1e-15)
+    assert first["evt_high"] == pytest.approx(3.0 * NS, abs=1e-15)
+    assert first["release_margin"] == pytest.approx(2.8 * NS, abs=1e-15)
+    assert first["address_valid"] == pytest.approx(2.7 * NS, abs=1e-15)
+    assert first["address_hold"] == pytest.approx((50 + 3.3 - 0.15 - 5.6) * NS, abs=1e-15)
+    assert records[1]["address_hold"] is None
+
+
+def test_timing_pixel0_uses_event_alone(tmp_path, capsys):
+    print("timing: pixel 0 drives no address line, so EVENT alone sets its release")
+    events = spaced(dict(TIMED[0], pixel=0, release=4.1 * NS), TIMED[0])
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 170 * NS), "--timing")
+    assert code == 0
+    assert figures["release_margin_ns"] == pytest.approx(4.1 - 2.6, abs=1e-4)
+
+
+def test_timing_release_before_clock_is_negative(tmp_path, capsys):
+    print("timing: the bus released 0.4 ns before EVT rises")
+    events = spaced(TIMED[0], dict(TIMED[1], release=2.6 * NS))
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 170 * NS), "--timing")
+    assert code == 0
+    assert figures["release_margin_ns"] == pytest.approx(-0.4, abs=1e-4)
+
+
+def test_timing_address_after_fall_is_negative(tmp_path, capsys):
+    print("timing: ADDR changes 0.2 ns after EVT falls")
+    events = spaced(TIMED[0], dict(TIMED[1], latency=4.8 * NS))
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 170 * NS), "--timing")
+    assert code == 0
+    assert figures["addr_valid_ns"] == pytest.approx(-0.2, abs=1e-4)
+
+
+def test_timing_without_evt_reads_nan(tmp_path, capsys):
+    print("timing: an event whose EVT never rises")
+    events = spaced(TIMED[0], dict(TIMED[1], evt=None), TIMED[2])
+    code, figures, _ = run_main(capsys, "events", column_wave(events).write(tmp_path / "column.dat", 220 * NS), "--timing")
+    assert code == 0
+    assert figures["correct_addresses"] == 2
+    for name in ["release_margin_ns", "evt_high_ns", "addr_valid_ns"]:
+        assert math.isnan(figures[name])
+
+
+def test_timing_needs_the_receiver_outputs(tmp_path, capsys):
+    print("timing: a file without the EVENT receiver output")
+    path = column_wave(spaced(TIMED[0], TIMED[1])).write(tmp_path / "column.dat", 170 * NS, drop=["v(xcolumn.event)"])
+    code, figures, captured = run_main(capsys, "events", path, "--timing")
+    assert code != 0
+    assert "no vector v(xcolumn.event)" in captured.err
+    assert not figures
+
+    # the plain count does not read them
+    code, figures, _ = run_main(capsys, "events", path)
+    assert code == 0
+    assert figures["correct_addresses"] == 2
 
 
 # setup measurement
@@ -349,14 +460,15 @@ BROKEN = {
 }
 
 
-@pytest.mark.parametrize("what", ["events", "setup"])
+@pytest.mark.parametrize("what", ["events", "events --timing", "setup"])
 @pytest.mark.parametrize("case", list(BROKEN))
 def test_broken_file_fails_clearly(tmp_path, capsys, case, what):
     print(f"{what}: {case}")
     mangle, message = BROKEN[case]
     path = tmp_path / "broken.dat"
     path.write_text(mangle(good_text(tmp_path)))
-    code, figures, captured = run_main(capsys, what, path)
+    command, *options = what.split()
+    code, figures, captured = run_main(capsys, command, path, *options)
     assert code != 0
     assert message in captured.err
     assert not figures
