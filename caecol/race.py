@@ -67,12 +67,27 @@ def measure_point(waves):
         raise MeasureError(f"the run ends {(time[-1] - rises[-1]) * 1e9:.3g} ns after the last EVT rise, "
                            f"before ADDR can settle")
 
-    # time each low from its fall to the next rise
+    # time each low from its fall to the next rise, and each period from its fall to the next fall
     lows = []
+    periods = []
+    holds = []
+    changes = np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, direction)
+                                      for bit in range(ADDRESS_BITS) for direction in (+1, -1)]))
     for fall in falls[falls > rises[0]]:
         later = rises[rises > fall]
-        if later.size:
-            lows.append(later[0] - fall)
+        if not later.size:
+            continue
+        lows.append(later[0] - fall)
+        following = falls[falls > later[0]]
+        if not following.size:
+            raise MeasureError(f"the run ends with EVT high {(time[-1] - later[0]) * 1e9:.3g} ns after the rise that "
+                               f"followed a low, before the release that ends that pulse")
+        periods.append(following[0] - fall)
+
+        # ADDR holds from the fall until the next register update
+        moved = changes[changes > fall]
+        if moved.size:
+            holds.append(moved[0] - fall)
 
     # read what each rise latched, just before the next rise or at the end
     ends = list(rises[1:]) + [time[-1]]
@@ -81,6 +96,8 @@ def measure_point(waves):
         "offset": triggers[1] - triggers[0],
         "pulses": rises.size,
         "lows": lows,
+        "periods": periods,
+        "holds": holds,
         "addresses": addresses,
         "wrong": any(address not in (FIRST_ADDRESS, SECOND_ADDRESS) for address in addresses),
     }
@@ -106,22 +123,30 @@ def measure_folder(folder):
             raise MeasureError(f"point {index}: {error}") from None
         result["index"] = index
         results.append(result)
-        shortest = f"{min(result['lows']) * 1e9:.3f} ns" if result["lows"] else "none"
+        shortest = {key: f"{min(result[key]) * 1e9:.3f} ns" if result[key] else "none"
+                    for key in ("lows", "periods", "holds")}
         latched = " ".join("X" if address is None else str(address) for address in result["addresses"])
         print(f"point {index}, offset {result['offset'] * 1e9:.3f} ns: {result['pulses']} EVT pulses, "
-              f"shortest low {shortest}, latched {latched}, {'WRONG' if result['wrong'] else 'correct'}", flush=True)
+              f"shortest low {shortest['lows']}, period {shortest['periods']}, ADDR hold {shortest['holds']}, "
+              f"latched {latched}, {'WRONG' if result['wrong'] else 'correct'}", flush=True)
     return results
 
 
+def shortest(results, key):
+    values = [value for result in results for value in result[key]]
+    return min(values) * 1e9 if values else math.nan
+
+
 def figures(results):
-    """The segment's figures; min_clk_low_ns is nan where no point has a low pulse."""
-    lows = [low for result in results for low in result["lows"]]
+    """The segment's figures; the times are nan where no point has a low pulse."""
     return {
         "points": len(results),
         "one_pulse_points": sum(result["pulses"] == 1 for result in results),
         "two_pulse_points": sum(result["pulses"] == 2 for result in results),
         "wrong_addresses": sum(result["wrong"] for result in results),
-        "min_clk_low_ns": min(lows) * 1e9 if lows else math.nan,
+        "min_clk_low_ns": shortest(results, "lows"),
+        "min_period_ns": shortest(results, "periods"),
+        "addr_hold_ns": shortest(results, "holds"),
     }
 
 
@@ -133,8 +158,8 @@ def main(argv=None):
         found = figures(measure_folder(args.folder))
     except MeasureError as error:
         print(f"race: {error}", file=sys.stderr)
-        found = dict.fromkeys(["points", "one_pulse_points", "two_pulse_points", "wrong_addresses", "min_clk_low_ns"],
-                              math.nan)
+        found = dict.fromkeys(["points", "one_pulse_points", "two_pulse_points", "wrong_addresses", "min_clk_low_ns",
+                               "min_period_ns", "addr_hold_ns"], math.nan)
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0 if all(not (isinstance(value, float) and math.isnan(value)) for value in found.values()) else 1

@@ -98,10 +98,11 @@ def figures(result):
 
 
 # build points whose address settles 0.4 ns after each EVT rise
-def separate(offset, low, high=4.3):
+def separate(offset, low, high=4.3, second_high=4.0):
     rise = FIRST + 2.0
     second = rise + high + low
-    return offset, point(offset, pulses((rise, rise + high), (second, None)), [(rise + 0.4, 5), (second + 0.4, 10)])
+    return offset, point(offset, pulses((rise, rise + high), (second, second + second_high)),
+                         [(rise + 0.4, 5), (second + 0.4, 10)])
 
 
 def merged(offset):
@@ -118,6 +119,30 @@ def test_known_low_width():
     assert found["two_pulse_points"] == 1
 
 
+def test_known_period_and_hold():
+    result = run(write_case("race_period", [separate(6.5, low=1.2, second_high=3.1)]))
+    assert result.returncode == 0
+    found = figures(result)
+    assert found["min_period_ns"] == pytest.approx(1.2 + 3.1, abs=1e-3)
+    assert found["addr_hold_ns"] == pytest.approx(1.2 + 0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, shapes", [("race_period_first", ((0.7, 2.5), (1.9, 3.0))),
+                                          ("race_period_last", ((1.9, 3.0), (0.7, 2.5)))])
+def test_shortest_period_and_hold_over_points(name, shapes):
+    points = [separate(6.0 + index, low, second_high=high) for index, (low, high) in enumerate(shapes)]
+    found = figures(run(write_case(name, points)))
+    assert found["min_period_ns"] == pytest.approx(0.7 + 2.5, abs=1e-3)
+    assert found["addr_hold_ns"] == pytest.approx(0.7 + 0.4, abs=1e-3)
+
+
+def test_run_ending_inside_the_last_pulse_fails():
+    rise = FIRST + 2.0
+    second = rise + 5.5
+    data = point(7.0, pulses((rise, rise + 4.3), (second, None)), [(rise + 0.4, 5), (second + 0.4, 10)])
+    expect_failure(write_case("race_open_pulse", [(7.0, data)]), "before the release that ends that pulse")
+
+
 def test_low_width_is_not_the_high_width():
     result = run(write_case("race_low_high", [separate(7.0, low=2.7, high=0.9)]))
     assert figures(result)["min_clk_low_ns"] == pytest.approx(2.7, abs=1e-3)
@@ -127,11 +152,12 @@ def test_runt_counts_with_its_width():
     # the dip from 1.2 V to 0.36 V crosses 0.6 V 0.142857 ns into its 0.2 ns fall and 0.057143 ns into its rise
     rise = FIRST + 2.0
     evt = [(0.0, 0.0), (rise - 0.05, 0.0), (rise + 0.05, VDDL), (11.0, VDDL), (11.2, 0.36), (11.4, VDDL),
-           (12.0, VDDL), (12.2, 0.8), (12.4, VDDL)]
+           (12.0, VDDL), (12.2, 0.8), (12.4, VDDL), (14.0, VDDL), (14.2, 0.0)]
     data = point(6.0, evt, [(rise + 0.4, 5), (11.6, 5)])
     result = run(write_case("race_runt", [(6.0, data)]))
     found = figures(result)
     assert found["min_clk_low_ns"] == pytest.approx(0.2 - 0.142857 + 0.057143, abs=1e-4)
+    assert found["min_period_ns"] == pytest.approx(14.1 - 11.142857, abs=1e-4)
     assert found["two_pulse_points"] == 1
     assert found["wrong_addresses"] == 0
 
@@ -147,7 +173,7 @@ def test_shortest_low_inside_a_point(name, lows):
     rise = FIRST + 2.0
     second = rise + 3.0 + lows[0]
     third = second + 0.6 + lows[1]
-    data = point(7.0, pulses((rise, rise + 3.0), (second, second + 0.6), (third, None)),
+    data = point(7.0, pulses((rise, rise + 3.0), (second, second + 0.6), (third, third + 2.0)),
                  [(rise + 0.4, 5), (second + 0.4, 10), (third + 0.4, 10)], end=third + 3.0)
     found = figures(run(write_case(name, [(7.0, data)])))
     assert found["min_clk_low_ns"] == pytest.approx(0.9, abs=1e-3)
@@ -169,7 +195,7 @@ def test_no_low_anywhere_fails():
 def test_mixed_address_is_wrong():
     rise = FIRST + 2.0
     second = rise + 5.5
-    mixed = point(7.0, pulses((rise, rise + 4.3), (second, None)), [(rise + 0.4, 5), (second + 0.4, 15)])
+    mixed = point(7.0, pulses((rise, rise + 4.3), (second, second + 4.0)), [(rise + 0.4, 5), (second + 0.4, 15)])
     found = figures(run(write_case("race_mixed", [(7.0, mixed), separate(7.5, low=1.0)])))
     assert found["wrong_addresses"] == 1
 
@@ -199,6 +225,7 @@ def expect_failure(folder, message):
     assert message in result.stderr
     found = figures(result)
     assert math.isnan(found["min_clk_low_ns"]) and math.isnan(found["wrong_addresses"])
+    assert math.isnan(found["min_period_ns"]) and math.isnan(found["addr_hold_ns"])
 
 
 def test_evt_never_rising_fails():
