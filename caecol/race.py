@@ -67,6 +67,9 @@ def measure_point(waves):
         raise MeasureError(f"the run ends {(time[-1] - rises[-1]) * 1e9:.3g} ns after the last EVT rise, "
                            f"before ADDR can settle")
 
+    # time each complete pulse high
+    highs = [following[0] - rise for rise in rises if (following := falls[falls > rise]).size]
+
     # time each low from its fall to the next rise, and each period from its fall to the next fall
     lows = []
     periods = []
@@ -95,6 +98,7 @@ def measure_point(waves):
     return {
         "offset": triggers[1] - triggers[0],
         "pulses": rises.size,
+        "highs": highs,
         "lows": lows,
         "periods": periods,
         "holds": holds,
@@ -124,10 +128,11 @@ def measure_folder(folder):
         result["index"] = index
         results.append(result)
         shortest = {key: f"{min(result[key]) * 1e9:.3f} ns" if result[key] else "none"
-                    for key in ("lows", "periods", "holds")}
+                    for key in ("highs", "lows", "periods", "holds")}
         latched = " ".join("X" if address is None else str(address) for address in result["addresses"])
         print(f"point {index}, offset {result['offset'] * 1e9:.3f} ns: {result['pulses']} EVT pulses, "
-              f"shortest low {shortest['lows']}, period {shortest['periods']}, ADDR hold {shortest['holds']}, "
+              f"shortest high {shortest['highs']}, low {shortest['lows']}, period {shortest['periods']}, "
+              f"ADDR hold {shortest['holds']}, "
               f"latched {latched}, {'WRONG' if result['wrong'] else 'correct'}", flush=True)
     return results
 
@@ -138,12 +143,13 @@ def shortest(results, key):
 
 
 def figures(results):
-    """The segment's figures; the times are nan where no point has a low pulse."""
+    """The segment's figures; the times are nan where no point has a pulse of that kind."""
     return {
         "points": len(results),
         "one_pulse_points": sum(result["pulses"] == 1 for result in results),
         "two_pulse_points": sum(result["pulses"] == 2 for result in results),
         "wrong_addresses": sum(result["wrong"] for result in results),
+        "min_clk_high_ns": shortest(results, "highs"),
         "min_clk_low_ns": shortest(results, "lows"),
         "min_period_ns": shortest(results, "periods"),
         "addr_hold_ns": shortest(results, "holds"),
@@ -158,8 +164,8 @@ def main(argv=None):
         found = figures(measure_folder(args.folder))
     except MeasureError as error:
         print(f"race: {error}", file=sys.stderr)
-        found = dict.fromkeys(["points", "one_pulse_points", "two_pulse_points", "wrong_addresses", "min_clk_low_ns",
-                               "min_period_ns", "addr_hold_ns"], math.nan)
+        found = dict.fromkeys(["points", "one_pulse_points", "two_pulse_points", "wrong_addresses", "min_clk_high_ns",
+                               "min_clk_low_ns", "min_period_ns", "addr_hold_ns"], math.nan)
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0 if all(not (isinstance(value, float) and math.isnan(value)) for value in found.values()) else 1

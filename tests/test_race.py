@@ -125,6 +125,7 @@ def test_known_period_and_hold():
     found = figures(result)
     assert found["min_period_ns"] == pytest.approx(1.2 + 3.1, abs=1e-3)
     assert found["addr_hold_ns"] == pytest.approx(1.2 + 0.4, abs=1e-3)
+    assert found["min_clk_high_ns"] == pytest.approx(3.1, abs=1e-3)
 
 
 @pytest.mark.parametrize("name, shapes", [("race_period_first", ((0.7, 2.5), (1.9, 3.0))),
@@ -134,6 +135,7 @@ def test_shortest_period_and_hold_over_points(name, shapes):
     found = figures(run(write_case(name, points)))
     assert found["min_period_ns"] == pytest.approx(0.7 + 2.5, abs=1e-3)
     assert found["addr_hold_ns"] == pytest.approx(0.7 + 0.4, abs=1e-3)
+    assert found["min_clk_high_ns"] == pytest.approx(2.5, abs=1e-3)
 
 
 def test_run_ending_inside_the_last_pulse_fails():
@@ -144,8 +146,9 @@ def test_run_ending_inside_the_last_pulse_fails():
 
 
 def test_low_width_is_not_the_high_width():
-    result = run(write_case("race_low_high", [separate(7.0, low=2.7, high=0.9)]))
-    assert figures(result)["min_clk_low_ns"] == pytest.approx(2.7, abs=1e-3)
+    found = figures(run(write_case("race_low_high", [separate(7.0, low=2.7, high=0.9)])))
+    assert found["min_clk_low_ns"] == pytest.approx(2.7, abs=1e-3)
+    assert found["min_clk_high_ns"] == pytest.approx(0.9, abs=1e-3)
 
 
 def test_runt_counts_with_its_width():
@@ -226,6 +229,7 @@ def expect_failure(folder, message):
     found = figures(result)
     assert math.isnan(found["min_clk_low_ns"]) and math.isnan(found["wrong_addresses"])
     assert math.isnan(found["min_period_ns"]) and math.isnan(found["addr_hold_ns"])
+    assert math.isnan(found["min_clk_high_ns"])
 
 
 def test_evt_never_rising_fails():
