@@ -67,15 +67,24 @@ def measure_point(waves):
         raise MeasureError(f"the run ends {(time[-1] - rises[-1]) * 1e9:.3g} ns after the last EVT rise, "
                            f"before ADDR can settle")
 
-    # time each complete pulse high
-    highs = [following[0] - rise for rise in rises if (following := falls[falls > rise]).size]
+    changes = np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, direction)
+                                      for bit in range(ADDRESS_BITS) for direction in (+1, -1)]))
+
+    # time each complete pulse high, and ADDR valid from its last change in the pulse to the fall
+    highs = []
+    valids = []
+    for rise in rises:
+        following = falls[falls > rise]
+        if not following.size:
+            continue
+        highs.append(following[0] - rise)
+        inside = changes[(changes > rise) & (changes <= following[0])]
+        valids.append(following[0] - (inside[-1] if inside.size else rise))
 
     # time each low from its fall to the next rise, and each period from its fall to the next fall
     lows = []
     periods = []
     holds = []
-    changes = np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, direction)
-                                      for bit in range(ADDRESS_BITS) for direction in (+1, -1)]))
     for fall in falls[falls > rises[0]]:
         later = rises[rises > fall]
         if not later.size:
@@ -99,6 +108,7 @@ def measure_point(waves):
         "offset": triggers[1] - triggers[0],
         "pulses": rises.size,
         "highs": highs,
+        "valids": valids,
         "lows": lows,
         "periods": periods,
         "holds": holds,
@@ -128,11 +138,11 @@ def measure_folder(folder):
         result["index"] = index
         results.append(result)
         shortest = {key: f"{min(result[key]) * 1e9:.3f} ns" if result[key] else "none"
-                    for key in ("highs", "lows", "periods", "holds")}
+                    for key in ("highs", "lows", "periods", "valids", "holds")}
         latched = " ".join("X" if address is None else str(address) for address in result["addresses"])
         print(f"point {index}, offset {result['offset'] * 1e9:.3f} ns: {result['pulses']} EVT pulses, "
               f"shortest high {shortest['highs']}, low {shortest['lows']}, period {shortest['periods']}, "
-              f"ADDR hold {shortest['holds']}, "
+              f"ADDR valid {shortest['valids']}, hold {shortest['holds']}, "
               f"latched {latched}, {'WRONG' if result['wrong'] else 'correct'}", flush=True)
     return results
 
@@ -152,6 +162,7 @@ def figures(results):
         "min_clk_high_ns": shortest(results, "highs"),
         "min_clk_low_ns": shortest(results, "lows"),
         "min_period_ns": shortest(results, "periods"),
+        "addr_valid_ns": shortest(results, "valids"),
         "addr_hold_ns": shortest(results, "holds"),
     }
 
@@ -165,7 +176,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"race: {error}", file=sys.stderr)
         found = dict.fromkeys(["points", "one_pulse_points", "two_pulse_points", "wrong_addresses", "min_clk_high_ns",
-                               "min_clk_low_ns", "min_period_ns", "addr_hold_ns"], math.nan)
+                               "min_clk_low_ns", "min_period_ns", "addr_valid_ns", "addr_hold_ns"], math.nan)
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0 if all(not (isinstance(value, float) and math.isnan(value)) for value in found.values()) else 1

@@ -126,6 +126,7 @@ def test_known_period_and_hold():
     assert found["min_period_ns"] == pytest.approx(1.2 + 3.1, abs=1e-3)
     assert found["addr_hold_ns"] == pytest.approx(1.2 + 0.4, abs=1e-3)
     assert found["min_clk_high_ns"] == pytest.approx(3.1, abs=1e-3)
+    assert found["addr_valid_ns"] == pytest.approx(3.1 - 0.4, abs=1e-3)
 
 
 @pytest.mark.parametrize("name, shapes", [("race_period_first", ((0.7, 2.5), (1.9, 3.0))),
@@ -136,6 +137,17 @@ def test_shortest_period_and_hold_over_points(name, shapes):
     assert found["min_period_ns"] == pytest.approx(0.7 + 2.5, abs=1e-3)
     assert found["addr_hold_ns"] == pytest.approx(0.7 + 0.4, abs=1e-3)
     assert found["min_clk_high_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert found["addr_valid_ns"] == pytest.approx(2.5 - 0.4, abs=1e-3)
+
+
+def test_addr_valid_without_a_change_runs_from_the_rise():
+    # pixel 10 latches 5 again, so ADDR holds from before its rise and its pulse counts whole
+    rise = FIRST + 2.0
+    second = rise + 4.3 + 1.0
+    data = point(7.0, pulses((rise, rise + 4.3), (second, second + 1.7)), [(rise + 0.4, 5)])
+    found = figures(run(write_case("race_same_address", [(7.0, data)])))
+    assert found["addr_valid_ns"] == pytest.approx(1.7, abs=1e-3)
+    assert found["addr_hold_ns"] == pytest.approx(math.nan, nan_ok=True)
 
 
 def test_run_ending_inside_the_last_pulse_fails():
@@ -229,7 +241,7 @@ def expect_failure(folder, message):
     found = figures(result)
     assert math.isnan(found["min_clk_low_ns"]) and math.isnan(found["wrong_addresses"])
     assert math.isnan(found["min_period_ns"]) and math.isnan(found["addr_hold_ns"])
-    assert math.isnan(found["min_clk_high_ns"])
+    assert math.isnan(found["min_clk_high_ns"]) and math.isnan(found["addr_valid_ns"])
 
 
 def test_evt_never_rising_fails():
