@@ -1,6 +1,6 @@
 caecol release race
-* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 3 minutes for each of the 8 segments at typ.
-.param dsel=1 segment=0 segments=8 points=151 step=20p before=1n settle=4.5n
+* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 3 minutes for each of the 3 segments.
+.param dsel=1 segment=0 segments=3 points=61 step=20p before=0.3n settle=9n
 .param first=5n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
@@ -39,7 +39,9 @@ save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.eve
 
 * time the event of pixel 5 alone
 * Pixel 10 fires after the same latency, so the event's width is the offset at which its
-* pull-down meets the release at the EVENT net. The sweep is centred there at every corner.
+* pull-down meets the release at the EVENT net. The sweep runs from 0.3 ns before that offset to
+* 0.9 ns after it, since a 100 ps pilot sweep at code 00 put the first point with a second EVT
+* pulse 0.25 ns after it at fast_cold and 0.55 ns after it at slow_hot.
 let pilot_stop = first_time + 15e-9
 tran 100p $&pilot_stop 0 1n
 let half = mean(v(vddl))/2
@@ -66,9 +68,8 @@ if found
   end
 
   * sweep pixel 10, each point from the start
-  * End each point settle after pixel 10 fires, before its own release, because ngspice can stop on a
-  * vanishing time step at VDDH while the receivers switch on a release. The last EVT rise comes at most
-  * 3.3 ns after pixel 10 fires at slow_hot and fast_cold.
+  * End each point settle after pixel 10 fires, past its own release, so the period of its EVT pulse
+  * is read. Pixel 10 releases the bus about 6.2 ns after it fires at fast_cold and sooner at slow_hot.
   let k = segment_index
   while k lt point_count
     let offset_now = centre - window_before + k*point_step
