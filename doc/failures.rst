@@ -39,12 +39,23 @@ give exactly this failure, but that was not confirmed.
 No clock at fast_cold and code 11
 ---------------------------------
 
-At fast_cold and code 11 single_pixel latched none of the sixteen addresses. The delay line gives 4.9 ns at
-code 11 at fast_cold with a fixed 0.8 uA bias, against 3.1 ns at typ (bench/delay_line.sp run alone with
-``signoff sim``, schematic), and the column's bias is lower there.
-At 3.6 V the recharge to the inverter threshold spans only 0.74 V, so the bus hold is short. The pixel releases the bus before the delayed edge arrives, so the delay line
-is reset without a clock. This is still open: the delay of the starved stages must track the hold across the
-corners, and the fix belongs with closing the corners.
+At fast_cold and code 11 single_pixel latched none of the sixteen addresses. The pixel released the bus
+before the delayed edge arrived, so the delay line was reset without a clock. At 3.6 V the recharge to the
+inverter threshold spans only 0.74 V, so the bus hold is shortest there, and EVT fell 6.2 ns after the
+trigger whatever the code. The delay line, on the other hand, was slowest there. Each starved stage after
+the first took its input from the slow ramp of the stage before, so its unstarved device fought the
+starving device until that ramp was nearly complete. How long that lasts depends on the thresholds and on
+VDDL, and at ff with VDDL at 1.32 V it doubled the step. With the column's bias, bench/delay_line.sp gave
+5.8 ns at code 11 against 3.1 ns at typ.
+
+Stages 2 to 4 now take a sharp edge from the tap inverter of the stage before. The tap inverters have a
+strong NMOS and a weak PMOS, so the starved rise ends near the NMOS threshold, which is lower at ff, and
+not at VDDL/2. The delay line gives 1.29, 1.76, 2.54 and 3.33 ns at fast_cold against 1.30, 1.85, 2.51
+and 3.07 ns at typ (bench/delay_line.sp with ``own_bias=1``, schematic). At fast_cold and code 11,
+single_pixel now latches 16 of 16 addresses with an EVT high time of 2.11 ns and a release margin of
+1.89 ns. The delay is now longest at slow_cold (5.2 ns at code 11, a latency of 6.31 ns), where the bus
+hold is longest too. The rows ``release_margin`` and ``contract_evt_high`` hold the margin at every corner
+and code.
 
 Delay line bias drooped while it switched
 -----------------------------------------

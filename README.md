@@ -69,11 +69,26 @@ failures are in `doc/failures.rst`.
 The column has no reset, so the first event defines ADDR. A pixel with address n pulls address line Ak low
 for every bit k set in n, and the inverting receivers restore the true bits, so pixel 0 drives NOUT alone.
 
+### Port timing
+
 Logic that counts events must take its timing from the column, not from an ordinary clock constraint. EVT
-is the register clock itself, so ADDR changes about 0.2 ns after EVT rises, and after a release that another
-pixel interrupts, EVT can stay low for as little as 0.5 ns. The photon counters (not built yet) will be
-constrained with the minimum EVT high time, low time and period and the ADDR valid and hold times that the
-column benches measure at every corner and code.
+is the register clock itself, so ADDR changes about 0.2 ns after EVT rises. The photon counters (not built
+yet) sample ADDR on EVT falling and are constrained with the contract below. The shortest EVT low time and
+period come after a release that another pixel interrupts, and the shortest EVT high time comes at code 11
+when the bus hold is shortest (fast_cold).
+
+| Parameter | Minimum | Worst measured | Rows |
+|---|---|---|---|
+| EVT high time | 1.5 ns | 1.81 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
+| EVT low time | 1.0 ns | 1.31 ns (fast_cold, code 00) | contract_evt_low |
+| EVT falling-to-falling period | 4.5 ns | 5.53 ns (fast_cold, code 00) | contract_evt_period |
+| ADDR valid before EVT falls | 1.2 ns | 1.66 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
+| ADDR hold after EVT falls | 1.0 ns | 1.45 ns (fast_cold, code 00) | contract_addr_hold, contract_addr_hold_race |
+
+The rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
+fast_cold. The worst figures come from the schematic with estimated wire loads, in `signoff sim` runs of
+those benches on commit 950172c. At fast_cold, single_pixel at codes 01 and 10 stops with Timestep too
+small and gives no figure, so those two runs stand in `signoff/pending`.
 
 ## Running it
 
