@@ -76,8 +76,10 @@ xm4s foot4 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
 xm4p stage4 tap2 foot4 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 xm4n stage4 tap2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm4r stage4 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* timing gate cap, trimmed for a 0.6 ns step at typ
-xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.72u ng=1
+* timing gate cap, smaller for a 0.3 ns last step at typ
+* Code 11 ends 2.8 ns after the event at typ. With a 0.6 ns step EVT stayed high for only 1.47 ns after an
+* interrupted release at ff, bcs, 0 C and 3.6 V, where the bias current is high and the bus hold shortest.
+xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.45u ng=1
 
 * tap inverters, each also the sharp input of the next stage
 * small first inverters keep the load on the timing node of stage 1 low
