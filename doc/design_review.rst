@@ -126,3 +126,82 @@ A second reading of the plan gave four more cases. The ones that held for the pl
      - start_us ends when the core current and VQ, and VBN and VBP once VDDL is up, last enter a 10% band
        around their final values and stay there. A core that ends below half its design current reads nan.
      - bias_startup, and the start-up measurement tests
+
+Crossings and mismatch before the corners close
+-----------------------------------------------
+
+Each block's shortest bench and single_pixel at all four codes were run once outside CI at the three
+crossings of the specification's ranges below, with ``signoff sim`` on a configuration that adds these
+corners to the locked ones. The configuration is not kept in the project. Every figure comes from the
+schematic with estimated wire loads, on the cells of commit 950172c at codes 00 to 10 and of commit a1d72e4
+at code 11 (a1d72e4 changes only the last timing cap of the delay line). The delay is from bench/delay_line.sp
+with the column's bias (``own_bias=1``).
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 22 8 55 15
+
+   * - Crossing
+     - Code
+     - Figures
+     - Command
+   * - ff, bcs, 85 C, VDDH 3.0 V, VDDL 1.08 V
+     - all
+     - bias total 5.44 uA, start from rest 0.51 us, delay 1.13, 1.45, 1.90 and 2.08 ns
+     - ``bias``, ``bias_startup --at ramp_us=0 --at lv_first=0,1``, ``delay_line --at own_bias=1``
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 1.99 to 2.95 ns, dead time 9.12 ns, release margin 2.97 ns and
+       EVT high 3.26 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3``
+   * - ss, wcs, 85 C, VDDH 3.0 V, VDDL 1.08 V
+     - all
+     - bias total 4.28 uA, start from rest 0.94 us, delay 1.61, 2.25, 3.01 and 3.34 ns
+     - as above
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 2.86 to 4.60 ns, dead time 11.31 ns, release margin 3.09 ns and
+       EVT high 3.59 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3``
+   * - ff, bcs, 0 C, VDDH 3.6 V, VDDL 1.32 V
+     - all
+     - bias total 4.52 uA, start from rest 0.43 us, delay 1.13, 1.52, 2.12 and 2.44 ns
+     - as above
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 1.79 to 3.13 ns, dead time 10.81 ns, release margin 1.72 ns and
+       EVT high 1.98 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3``
+
+The last crossing has the least EVT high time. Its bias current is higher than at fast_cold, which shortens
+the bus hold by more than the delay. release_race at code 11 was also run there (``release_race --at dsel=3
+--at segment=0,1,2``). After an interrupted release EVT stayed high for only 1.47 ns and the period was
+4.49 ns, against the 1.5 ns that the counters need, so the last step of the delay line was shortened. With
+commit a1d72e4 the sweep gives an EVT high time of 1.72 ns, an EVT low time of 2.77 ns, a period of 4.49 ns,
+an ADDR valid time of 1.57 ns and no wrong address, and the contract in the README takes 4.0 ns for the
+period.
+
+Mismatch was sampled once with ``signoff sim ... single_pixel --samples 10``, through a row with 10
+fixed-seed samples at code 01 at slow_hot and fast_cold in the same configuration.
+
+.. list-table:: Mismatch at code 01, 10 samples
+   :header-rows: 1
+   :widths: 15 15 20 20 30
+
+   * - Corner
+     - Addresses
+     - Worst latency
+     - Worst dead time
+     - Worst release margin
+   * - slow_hot
+     - 16 in every sample
+     - 3.42 ns
+     - 10.08 ns
+     - 2.72 ns
+   * - fast_cold
+     - 16 in the 9 samples that finished
+     - 2.70 ns
+     - 16.10 ns
+     - 2.93 ns
+
+At fast_cold, sample 5 stopped with Timestep too small at 1155 ns, so it gives no figure.

@@ -50,10 +50,12 @@ VDDL, and at ff with VDDL at 1.32 V it doubled the step. With the column's bias,
 
 Stages 2 to 4 now take a sharp edge from the tap inverter of the stage before. The tap inverters have a
 strong NMOS and a weak PMOS, so the starved rise ends near the NMOS threshold, which is lower at ff, and
-not at VDDL/2. The delay line gives 1.29, 1.76, 2.54 and 3.33 ns at fast_cold against 1.30, 1.85, 2.51
-and 3.07 ns at typ (bench/delay_line.sp with ``own_bias=1``, schematic). At fast_cold and code 11,
-single_pixel now latches 16 of 16 addresses with an EVT high time of 2.11 ns and a release margin of
-1.89 ns. The delay is now longest at slow_cold (5.2 ns at code 11, a latency of 6.31 ns), where the bus
+not at VDDL/2. The last step is also shorter (0.3 ns at typ), because EVT stayed high for only 1.47 ns
+after an interrupted release at ff, bcs, 0 C and 3.6 V, where the bias current is high and the bus hold
+shortest. The delay line gives 1.29, 1.76, 2.54 and 3.02 ns at fast_cold against 1.30, 1.85, 2.51 and
+2.79 ns at typ (bench/delay_line.sp with ``own_bias=1``, schematic). At fast_cold and code 11,
+single_pixel now latches 16 of 16 addresses with an EVT high time of 2.42 ns and a release margin of
+2.20 ns. The delay is now longest at slow_cold (4.67 ns at code 11, a latency of 5.85 ns), where the bus
 hold is longest too. The rows ``release_margin`` and ``contract_evt_high`` hold the margin at every corner
 and code.
 

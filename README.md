@@ -79,16 +79,17 @@ when the bus hold is shortest (fast_cold).
 
 | Parameter | Minimum | Worst measured | Rows |
 |---|---|---|---|
-| EVT high time | 1.5 ns | 1.81 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
+| EVT high time | 1.5 ns | 2.13 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
 | EVT low time | 1.0 ns | 1.31 ns (fast_cold, code 00) | contract_evt_low |
-| EVT falling-to-falling period | 4.5 ns | 5.53 ns (fast_cold, code 00) | contract_evt_period |
-| ADDR valid before EVT falls | 1.2 ns | 1.66 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
+| EVT falling-to-falling period | 4.0 ns | 5.53 ns (fast_cold, code 00) | contract_evt_period |
+| ADDR valid before EVT falls | 1.2 ns | 1.98 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
 | ADDR hold after EVT falls | 1.0 ns | 1.45 ns (fast_cold, code 00) | contract_addr_hold, contract_addr_hold_race |
 
 The rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
 fast_cold. The worst figures come from the schematic with estimated wire loads, in `signoff sim` runs of
-those benches on commit 950172c. At fast_cold, single_pixel at codes 01 and 10 stops with Timestep too
-small and gives no figure, so those two runs stand in `signoff/pending`.
+those benches on commit 950172c, and at code 11 on commit a1d72e4, which changes only the last timing cap
+of the delay line. At fast_cold, single_pixel at codes 01 and 10 stops with Timestep too small and gives
+no figure, so those two runs stand in `signoff/pending`.
 
 ## Running it
 
