@@ -182,7 +182,8 @@ an ADDR valid time of 1.57 ns and no wrong address, and the contract in the READ
 period.
 
 Mismatch was sampled once with ``signoff sim ... single_pixel --samples 10``, through a row with 10
-fixed-seed samples at code 01 at slow_hot and fast_cold in the same configuration.
+fixed-seed samples at code 01 at slow_hot and fast_cold in a configuration of the same kind, on the cells of
+commit 950172c (code 01 is the same on a1d72e4).
 
 .. list-table:: Mismatch at code 01, 10 samples
    :header-rows: 1
