@@ -14,6 +14,7 @@ SCORED_TRIGGER = "v(t15)"
 REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
 RECEIVER_OUTPUTS = ["v(xcolumn.event)"] + REGISTER_INPUTS
 SPARE = ("v(spare_d)", "v(spare_clk)", "v(spare_q)")
+SPARE_SUPPLY = "v(vddl_spare)"
 
 
 class MeasureError(Exception):
@@ -282,13 +283,19 @@ def register_separations(waves, level):
     return events
 
 
-def report_setup(path):
-    waves = read_wrdata(path, ["time", "v(vddl)", SCORED_TRIGGER, "v(evt)"] + REGISTER_INPUTS + list(SPARE))
+def report_setup(path, search_path=None):
+    """Setup margin of the column registers, with the spare register's search in the same file or its own."""
+    column_vectors = ["time", "v(vddl)", SCORED_TRIGGER, "v(evt)"] + REGISTER_INPUTS
+    waves = read_wrdata(path, column_vectors + ([] if search_path else list(SPARE)))
     level = float(np.median(waves["v(vddl)"])) / 2
 
     # spare register search
-    tests = search_tests(waves["time"], *(waves[name] for name in SPARE), level)
-    print(f"setup search: {len(tests)} clocks with a capture to judge in {path}")
+    search, search_level = waves, level
+    if search_path:
+        search = read_wrdata(search_path, ["time", SPARE_SUPPLY] + list(SPARE))
+        search_level = float(np.median(search[SPARE_SUPPLY])) / 2
+    tests = search_tests(search["time"], *(search[name] for name in SPARE), search_level)
+    print(f"setup search: {len(tests)} clocks with a capture to judge in {search_path or path}")
     setup = setup_time(tests)
     show("setup_time_ps", setup, 1e12)
 
@@ -312,12 +319,13 @@ def main(argv=None):
     parser.add_argument("what", choices=["events", "setup"])
     parser.add_argument("path")
     parser.add_argument("--figure", default="correct_addresses", help="name of the correct-event count (events)")
+    parser.add_argument("--search", help="spare register search waveform, when it is not in path (setup)")
     parser.add_argument("--timing", action="store_true",
                         help="also print EVT high, release margin and ADDR valid and hold times (events)")
     args = parser.parse_args(argv)
     try:
         if args.what == "setup":
-            report_setup(args.path)
+            report_setup(args.path, args.search)
         else:
             report_events(args.path, args.figure, args.timing)
     except MeasureError as error:

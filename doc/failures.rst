@@ -44,13 +44,18 @@ the receivers' internal nodes (about 2 fC on LOW and HIGH). Their error was held
 the other nodes, and steps of 120 to 160 ps ran into the snap. The nearly singular matrix is the likely
 mechanism, but it was not traced inside the solver.
 
-The sign-off options now judge small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=3e-4``,
-in place of ``trtol=1``. With ``reltol=1e-4``, ``chgtol=1e-15`` finished the three failing runs and
-``chgtol=3e-15`` still stopped one, as did ``reltol=1e-3`` with ``chgtol=1e-16``. With the new options every
-single_pixel run at the four corners and four codes, and two_events and stress at the four corners, finished
-(``signoff sim``, schematic). single_pixel at fast_cold took 57 to 67 s a run against 78 to 86 s with
-``trtol=1``, and its latency and dead time moved by less than 10 ps. The estimated wire loads of 5 fF on the
-receiver outputs stay, because these nets are wires to the delay line and the registers.
+The sign-off options now judge small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=1e-4``,
+in place of ``trtol=1``. ``chgtol=3e-16`` with ``reltol=3e-4`` first finished every run, but once the delay
+line was redesigned and the pixel array extracted it stopped single_pixel at fast_cold and code 10 at 155 ns.
+``chgtol=1e-15`` with ``reltol=1e-4`` then finished every single_pixel run at the four corners and four
+codes and two_events and stress at the four corners (24 runs, ``signoff sim``, extracted array), but stopped
+one point of release_race (fast_cold, code 11, point 30, at 15.4 ns). That point finished with
+``chgtol=3e-16``, ``chgtol=1e-16`` or ``reltol=5e-5`` (run directly in ngspice from the run folder), and
+``chgtol=3e-16`` at ``reltol=1e-4`` was kept. Whether every run finishes with it is shown by the CI run
+that the README names. Latency and dead time moved by less than 10 ps against ``trtol=1``. The
+estimated wire loads of 5 fF on the receiver outputs stay, because these nets are wires to the delay line
+and the registers. The ``stress`` bench, 40 events at spacings from 25 to 200 ns at every corner, is kept
+as a row so that the next numerical failure of this kind shows in CI.
 
 No clock at fast_cold and code 11
 ---------------------------------

@@ -388,6 +388,42 @@ def test_setup_margin_picks_the_worst(tmp_path, capsys, registers, smallest, mar
     assert figures["margin_ps"] == pytest.approx(margin, abs=0.01)
 
 
+def write_split_setup(tmp_path, registers, search_level=VDDL):
+    """The column registers in setup.dat and the spare search alone in search.dat, as the setup bench writes them."""
+    wave, end = setup_wave(registers)
+    column = wave.write(tmp_path / "setup.dat", end, drop=measure.SPARE)
+    table = wave.table(end)
+    scale = search_level / VDDL
+    search = {"time": table["time"], measure.SPARE_SUPPLY: np.full(table["time"].size, search_level)}
+    search.update({name: table[name] * scale for name in measure.SPARE})
+    write_columns(tmp_path / "search.dat", search)
+    return column, tmp_path / "search.dat"
+
+
+@pytest.mark.parametrize("search_level", [VDDL, 1.32], ids=["same supply", "search at its own supply"])
+def test_setup_search_in_its_own_file(tmp_path, capsys, search_level):
+    print("setup: the spare search read from its own file at its own supply level")
+    column, search = write_split_setup(tmp_path, [[1950, 2000, 2010, 2005]], search_level)
+    code, figures, _ = run_main(capsys, "setup", column, "--search", search)
+    assert code == 0
+    assert figures["setup_time_ps"] == pytest.approx(90, abs=0.01)
+    assert figures["margin_ps"] == pytest.approx(1860, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["no search file", "search file without its supply"])
+def test_setup_search_file_must_be_whole(tmp_path, capsys, case):
+    print(f"setup: {case}")
+    column, search = write_split_setup(tmp_path, [[2000] * 4])
+    if case == "no search file":
+        search.unlink()
+    else:
+        columns = {name: values for name, values in measure.read_wrdata(search).items() if name != measure.SPARE_SUPPLY}
+        write_columns(search, columns)
+    code, figures, captured = run_main(capsys, "setup", column, "--search", search)
+    assert code == 1
+    assert "search.dat" in captured.err
+
+
 def test_setup_margin_goes_negative(tmp_path, capsys):
     print("setup: D 40 ps before CLK gives a negative margin")
     code, figures, _ = run_main(capsys, "setup", write_setup(tmp_path, [[2000, 40, 2000, 2000], [2000] * 4]))
