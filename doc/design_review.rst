@@ -127,6 +127,77 @@ A second reading of the plan gave four more cases. The ones that held for the pl
        around their final values and stay there. A core that ends below half its design current reads nan.
      - bias_startup, and the start-up measurement tests
 
+Findings while closing the corners and drawing the array
+--------------------------------------------------------
+
+The landed column was read once more with the specification, the plan and its run logs, before the corners
+were closed and the pixel array drawn. The findings below, and the plan's second review (G1 to G5), are
+fixed or placed as stated.
+
+.. list-table:: Findings on the landed column and the remaining plan
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Two events 35 ns apart at typ, and DSEL moved between events at typ and fast_cold, stopped with
+       "Timestep too small". The joints between two rppd legs had no capacitance but the model's own, and the
+       step control left the receivers' small internal nodes unchecked (Design failures, "Timestep too small as
+       the receivers switched").
+     - blocks
+     - One rppd leg per pull-up and in the bias core, 5 fF wire loads on the receiver outputs, and sign-off
+       options that judge small charges by their own size.
+     - ``stress``: 40 seeded single events in every pixel, 25 to 200 ns apart, at every corner, row
+       ``stress_events``
+   * - F2
+     - At fast_cold and code 11 no address latched, because each starved stage was driven by the slow ramp
+       of the one before and the step grew from 0.6 ns at typ to 1.6 ns, so the bus was released first.
+     - blocks
+     - Every starved stage is driven by a sharp tap edge, and the taps trip near the NMOS threshold, so the
+       delay spread over the corners narrowed. The last step is 0.3 ns at typ to keep EVT high at least
+       1.5 ns at ff, bcs, 0 C.
+     - single_pixel prints ``release_margin_ns``, row ``release_margin`` (at least 0.5 ns at every corner
+       and code), and the timing contract rows
+   * - F3
+     - The CI run took 57 minutes on eight cores. The decks capped the step at the 100 ps print step, and
+       the 90 setup_margin samples each simulated a long search through the whole column.
+     - degrades
+     - ``.tran 100p STOP 0 1n`` in every column deck, no ``trtol=1``, the setup search in a small deck of
+       its own beside one column event, release_race cut to 61 offsets in three segments.
+     - the bench budgets and the CI wall time in the README
+   * - G1
+     - With a layout key, a fault patched into ``cells/pixel_array.spice`` alone reaches no simulation.
+     - blocks
+     - The two pixel faults patch the schematic and ``layout/pixel_array.py`` together, with
+       ``build = "make layout"``.
+     - faults ``pixel6_address_a2`` and ``pixel0_output_removed`` against ``function_typical`` on the
+       extracted array
+   * - G2
+     - A goal cannot catch the quench fault, and a fault run measures no stretch row.
+     - blocks
+     - A row of the project's own will hold ``model_rate.max_rate_mcps`` to a floor.
+     - not built yet (model), in ``signoff/pending``
+   * - G3
+     - Nothing held the EVT and ADDR times that the counters' flow will be constrained with.
+     - blocks
+     - The timing contract in the README, each entry held by a row at every corner and code that bears on
+       it (single_pixel, and release_race at codes 00 and 11).
+     - rows ``contract_*`` and ``release_margin``; the counter flow once built
+   * - G4
+     - Counted per bench, CI was far over 180 core-minutes with the model and the flow still to come.
+     - blocks
+     - A core-minute budget per bench in the README, the project's own sweeps cut first.
+     - the bench table and the wall time that ``.ci/run`` prints
+   * - G5
+     - A model that credits events through single_pixel's rule can pass or fail the 5% row by luck.
+     - blocks
+     - EVT pulses matched one to one with triggers, lost and wrong counts printed.
+     - not built yet (model), in ``signoff/pending``
+
 Crossings and mismatch before the corners close
 -----------------------------------------------
 

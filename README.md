@@ -27,34 +27,45 @@ released after about a third of the recharge (early bus release).
 
 ## Results
 
-Every figure below comes from transistor-level simulation of the schematic netlists in `cells/` with
-estimated wire loads, made before the pixel array was drawn, by the sign-off run named under the table. A figure
-marked open is not met yet and stands in `signoff/pending` with its reason.
+The column benches simulate the drawn pixel array, extracted by Magic with capacitance only, and the rest of
+the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches simulate the
+bias schematic alone. signoff's table labels these rows "on the schematic", because the column end stays
+schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 3831ae4 (8 cores,
+20 min 28 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
+the delay codes, pixels and samples that the row runs at that corner.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Status |
-|---|---|---|---|---|---|---|
-| Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | 16 | | | | met |
-| Single-pixel addresses, worst code | at least 16 | 16 | 16 | 16 | 0 at code 11, no figure at code 01 | open |
-| Dead time, worst pixel and code | at most 30 ns | 11.65 | 9.02 | 14.32 | 13.68, no figure at code 01 | open |
-| Latency, avalanche to ADDR valid, worst pixel and code | at most 8 ns | 3.97 | 3.81 | 4.88 | 5.06 at code 10, no figure at codes 01 and 11 | open |
-| Two events 40 ns apart | at least 16 | 16 | 16 | 16 | 16 | met |
-| Setup margin, code 01, worst of 30 mismatch samples | at least 200 ps | 1718 | 1695 | | | met |
-| Setup margin, code 00, worst of 30 mismatch samples (project row) | at least 200 ps | | 1391 | | | met |
-| Power at 1 Mcount/s, VDDH and VDDL | at most 80 uW | 15.43 | | | | met |
-| Bias branch currents, total | at most 8 uA | 4.17 | 5.41 | 3.38 | 3.55 | met |
-| Bias start-up, worst of six cases | at most 20 us | 1.68 | 1.52 | 5.62 | 1.06 | met |
-| Release race, wrong addresses (project row) | at most 0 | | 0 | | 0 | met |
-| Release race, shortest EVT low (project row) | at least 0.5 ns | | 1.98 | | 2.81 | met |
-| Dead time, stretch | at most 15 ns | 11.65 | 9.02 | 14.32 | 13.68 | printed |
-| Model against transistors, count error | at most 5% | not built | | | | open |
-| Counter rows (model, addresses, reset, slack, routing) | see the specification | not built | | | | open |
-| Maximum column rate, stretch | at least 25 Mcount/s | not built | | | | printed |
+| Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | extracted array | 16 | | | | met |
+| Single-pixel addresses, every code | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
+| Dead time, worst pixel and code (ns) | at most 30 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | met |
+| Latency, avalanche to ADDR valid (ns) | at most 8 | extracted array | 3.61 | 4.11 | 5.78 | 3.67 | met |
+| Two events 40 ns apart | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
+| Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted array | 1685 | 1874 | | | met |
+| Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted array | | 1345 | | | met |
+| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 15.44 | | | | met |
+| Bias branch currents, total (uA) | at most 8 | schematic | 4.20 | 5.44 | 3.40 | 3.57 | met |
+| Bias start-up, worst of six cases (us) | at most 20 | schematic | 1.67 | 1.51 | 5.61 | 1.05 | met |
+| Stress, 40 events 25 to 200 ns apart (project row) | at least 40 | extracted array | 40 | 40 | 40 | 40 | met |
+| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.18 | 1.75 | 2.43 | 1.77 | met |
+| Release race, wrong addresses (project row) | at most 0 | extracted array | | 0 | | 0 | met |
+| Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.61 | | 1.31 | met |
+| Timing contract (project rows) | see Port timing | extracted array | met | met | met | met | met |
+| Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
+| Model against transistors, count error | at most 5% | | not built | | | | open |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | | not built | | | | open |
+| Maximum column rate, stretch | at least 25 Mcount/s | | not built | | | | printed |
 
-The figures come from the run of `.ci/run` (`make test`, which runs `signoff run signoff/caecol.toml`) on a
-clean clone of commit ac1bd37, read from the run logs under its `build/signoff/caecol/spec/`. The release race was swept over 151 offsets at each of
-its two corners. Bias start-up takes the worst of the start from rest and the 1 us and 1 ms ramps, with VDDL
-before and after VDDH. The reasons for every open row are in `signoff/pending`, and the open design
-failures are in `doc/failures.rst`.
+The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
+KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
+a dead time of 11.10, 10.88, 11.07 and 11.45 ns for one pixel at typ, slow_hot, slow_cold and fast_cold with a
+fixed 1 uA into VQ (extracted), SIGNOFF PASS in the same CI run. The layout is in `doc/pixel_array.png`.
+
+The crossings of the supply, temperature and passive ranges that CI does not run, and single_pixel under
+mismatch at slow_hot and fast_cold, were run once outside CI, on the schematic before the array was drawn.
+Their results are in the design review (section Crossings and mismatch before the corners close). The
+reasons for every open row are in `signoff/pending`, and the design failures met on the way are in the
+design failures notes.
 
 ## Ports
 
@@ -74,26 +85,26 @@ for every bit k set in n, and the inverting receivers restore the true bits, so 
 Logic that counts events must take its timing from the column, not from an ordinary clock constraint. EVT
 is the register clock itself, so ADDR changes about 0.2 ns after EVT rises. The photon counters (not built
 yet) sample ADDR on EVT falling and are constrained with the contract below. The shortest EVT low time and
-period come after a release that another pixel interrupts, and the shortest EVT high time comes at code 11
-when the bus hold is shortest (fast_cold).
+period come after a release that another pixel interrupts, and the shortest EVT high time at code 11, where
+the bus hold is shortest against the delay (fast_cold).
 
-| Parameter | Minimum | Worst measured | Rows |
+| Parameter | Minimum | Worst in CI | Rows |
 |---|---|---|---|
-| EVT high time | 1.5 ns | 2.13 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
+| EVT high time | 1.5 ns | 1.84 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
 | EVT low time | 1.0 ns | 1.31 ns (fast_cold, code 00) | contract_evt_low |
-| EVT falling-to-falling period | 4.0 ns | 5.53 ns (fast_cold, code 00) | contract_evt_period |
-| ADDR valid before EVT falls | 1.2 ns | 1.98 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
+| EVT falling-to-falling period | 4.0 ns | 5.33 ns (fast_cold, code 11) | contract_evt_period |
+| ADDR valid before EVT falls | 1.2 ns | 1.69 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
 | ADDR hold after EVT falls | 1.0 ns | 1.45 ns (fast_cold, code 00) | contract_addr_hold, contract_addr_hold_race |
 
 The rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
-fast_cold. The worst figures come from the schematic with estimated wire loads, in `signoff sim` runs of
-those benches on commit 950172c, and at code 11 on commit a1d72e4, which changes only the last timing cap
-of the delay line. At fast_cold, single_pixel at codes 01 and 10 stops with Timestep too small and gives
-no figure, so those two runs stand in `signoff/pending`.
+fast_cold. The worst figures come from the CI run named under the results (extracted array). The ff, bcs,
+0 C crossing, run once outside CI on the schematic, gave an EVT high time of 1.72 ns and a period of 4.49 ns
+after an interrupted release, which is why the period entry is 4.0 ns.
 
 ## Running it
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy and pytest,
+You need ngspice 45, KLayout with its Python module, Magic and Netgen (for the layout checks), the IHP SG13G2
+PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy and pytest,
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows are still pending, the run ends with SIGNOFF OPEN.
 
@@ -113,34 +124,36 @@ first, because the column benches simulate its extraction.
 
 ## Benches
 
-Every bench is a plain ngspice deck that writes the waveforms it needs to its run folder, and a
-measurement in `caecol/` reads them. Each run uses one ngspice thread, so the CI budget is counted in
-core-minutes, the number of runs times the minutes of a run. The minutes are the wall time of one run at
-typ, measured with three runs sharing three cores, from `signoff sim` runs of the schematic with the sign-off
-options of commit 74b31e3. In the CI run named under the results, runs of the same benches took 1.5 (bias) to
-4.6 (single_pixel) times as long, partly because the older options cost about 1.3 times as much, so a CI
-machine can be slower.
+Every bench but setup_margin is a plain ngspice deck that writes the waveforms it needs to its run folder,
+and a measurement in `caecol/` reads them. setup_margin is a command bench (`bench/setup_margin.sh`) that runs
+one column event and a setup-time search on a spare register in two decks of the same mismatch sample, since
+the search edges cost the whole column's matrix at every step when both ran in one deck. Each run uses one
+ngspice thread, so the CI budget is counted in core-minutes. The minutes below are the mean wall time of one
+run in the CI run named under the results, with eight runs sharing eight cores.
 
-| Bench | What it does | Runs in CI | Minutes a run at typ | Budget, core-minutes |
+| Bench | What it does | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.2 | 20 |
-| two_events | the same sequence 40 ns apart | 4 corners | 1.1 | 5 |
-| setup_margin | pixel 15 once, with a setup-time search from 170 to 30 ps on a spare register in the same run | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.5 | 45 |
-| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 2.7 | 11 |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 2.1 | 3 |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.1 | 0.5 |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.1 | 2 |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, in 8 segments | slow_hot and fast_cold | 2.0 to 2.5 a segment, at slow_hot and fast_cold | 8 |
-| planted faults | function_typical at typ and 4 codes for each of the two pixel faults, bias_startup at every corner for the start-up fault | 8 and 24 | 1.2 and 0.1 | 12 |
-| pixel_array, extracted | DRC, LVS and extraction once it is drawn | 1 | not built | 4 |
-| Total | | | | 110.5 |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.87 | 29.9 |
+| two_events | the same sequence 40 ns apart | 4 corners | 1.71 | 6.8 |
+| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.19 | 17.0 |
+| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 4.05 | 16.2 |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.16 | 3.2 |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.03 | 0.1 |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 61 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 3.58 a segment | 42.9 |
+| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.6 and 0.05 | 14.1 |
+| pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
+| Total | | | | 131.7 |
 
-The budget must stay within 120 core-minutes, so that `.ci/run` finishes within two hours on a machine with
-two cores. The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run,
-because a time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends,
-so you can check the budget against each CI run. The planted faults (`tests/faults/`) rerun function_typical
-and bias_startup with a patched copy of the cells (and of the layout script for the pixel array), and the LVS
-of the drawn array with one via left out.
+The CI run took 20 min 28 s on eight cores, and its runs added up to about 132 core-minutes. That is over the
+aim of 120 core-minutes for the column and its layout, which leaves too little for the model, its block runs
+and the counters' flow. release_race is the largest share: its race window moves by about 0.3 ns between
+slow_hot and fast_cold, so the sweep is 1.2 ns wide at every corner, and centring it on each corner's
+transition would halve it. A machine with two cores takes about 70 minutes for the same runs. The time-out
+of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a time-out is a
+failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The planted faults
+(`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the cells (and of the layout
+script for the pixel array), and the LVS of the drawn array with one via left out.
 
 ## Layout of the project
 
