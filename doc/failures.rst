@@ -107,3 +107,10 @@ Bias start-up test kicked the core
 Started with ``uic``, every internal bulk and drain node of the PSP devices began at 0 V, and the femtosecond
 glitch that followed started the core by itself, so the bench passed without the start-up device. The bench
 now solves the operating point with the core nodes held at their off levels by ``.ic`` and no ``uic``.
+
+Well ties failed DRC in the drawn array
+---------------------------------------
+
+The first drawing of the pixel array gave a NW.e1 error at all sixteen ntap1 ties, because a tie inside the
+thick-oxide region needs 0.62 um of NWell around it and the well began at the ties' edge. The NWell now
+starts 1 um before the ties, and the kit's DRC deck finds no error (``signoff run signoff/pixel_array.toml``).
