@@ -1,6 +1,6 @@
 caecol release race
-* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 3 minutes for each of the 3 segments.
-.param dsel=1 segment=0 segments=3 points=61 step=20p before=0.3n settle=9n
+* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 2.5 minutes for each of the 3 segments.
+.param dsel=1 segment=0 segments=3 points=41 step=20p before=0n settle=9n
 .param first=5n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
@@ -39,9 +39,9 @@ save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.eve
 
 * time the event of pixel 5 alone
 * Pixel 10 fires after the same latency, so the event's width is the offset at which its
-* pull-down meets the release at the EVENT net. The sweep runs from 0.3 ns before that offset to
-* 0.9 ns after it, since a 100 ps pilot sweep at code 00 put the first point with a second EVT
-* pulse 0.25 ns after it at fast_cold and 0.55 ns after it at slow_hot.
+* pull-down meets the release at the EVENT net. The sweep runs from that offset to 0.8 ns after it,
+* since the first point with a second EVT pulse came 0.24 ns after it at fast_cold and 0.54 ns after it
+* at slow_hot, with the shortest EVT low within 0.1 ns of that point.
 let pilot_stop = first_time + 15e-9
 tran 100p $&pilot_stop 0 1n
 let half = mean(v(vddl))/2
