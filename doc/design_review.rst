@@ -167,7 +167,8 @@ fixed or placed as stated.
        the 90 setup_margin samples each simulated a long search through the whole column.
      - degrades
      - ``.tran 100p STOP 0 1n`` in every column deck, no ``trtol=1``, the setup search in a small deck of
-       its own beside one column event, release_race cut to 61 offsets in three segments.
+       its own beside one column event, release_race cut to 41 offsets in three segments
+       (about 120 core-minutes in the CI run that the README names).
      - the bench budgets and the CI wall time in the README
    * - G1
      - With a layout key, a fault patched into ``cells/pixel_array.spice`` alone reaches no simulation.

@@ -30,8 +30,8 @@ released after about a third of the recharge (early bus release).
 The column benches simulate the drawn pixel array, extracted by Magic with capacitance only, and the rest of
 the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches simulate the
 bias schematic alone. signoff's table labels these rows "on the schematic", because the column end stays
-schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 3831ae4 (8 cores,
-20 min 28 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
+schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 7fa7d17 (8 cores,
+19 min 33 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
 the delay codes, pixels and samples that the row runs at that corner.
 
 | Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
@@ -133,23 +133,23 @@ run in the CI run named under the results, with eight runs sharing eight cores.
 
 | Bench | What it does | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.87 | 29.9 |
-| two_events | the same sequence 40 ns apart | 4 corners | 1.71 | 6.8 |
-| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.19 | 17.0 |
-| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 4.05 | 16.2 |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.16 | 3.2 |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.78 | 28.4 |
+| two_events | the same sequence 40 ns apart | 4 corners | 1.81 | 7.2 |
+| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.20 | 17.6 |
+| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 4.23 | 16.9 |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.10 | 3.1 |
 | bias | the bias alone under its gate loads, from a transient | 4 corners | 0.03 | 0.1 |
 | bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 61 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 3.58 a segment | 42.9 |
-| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.6 and 0.05 | 14.1 |
+| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 41 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 2.47 a segment | 29.6 |
+| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.7 and 0.05 | 14.7 |
 | pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
-| Total | | | | 131.7 |
+| Total | | | | 119.5 |
 
-The CI run took 20 min 28 s on eight cores, and its runs added up to about 132 core-minutes. That is over the
-aim of 120 core-minutes for the column and its layout, which leaves too little for the model, its block runs
-and the counters' flow. release_race is the largest share: its race window moves by about 0.3 ns between
-slow_hot and fast_cold, so the sweep is 1.2 ns wide at every corner, and centring it on each corner's
-transition would halve it. A machine with two cores takes about 70 minutes for the same runs. The time-out
+The CI run took 19 min 33 s on eight cores, and its runs added up to about 120 core-minutes, the whole
+budget of the column and its layout. The model, its block runs and the counters' flow must fit in the 60
+core-minutes that remain of the 180. release_race is the largest share. Its sweep starts at the offset where
+pixel 10's pull-down meets the release and runs 0.8 ns past it, because the race window moves by about
+0.3 ns between fast_cold and slow_hot. A machine with two cores takes about an hour for the same runs. The time-out
 of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a time-out is a
 failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The planted faults
 (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the cells (and of the layout
