@@ -137,12 +137,12 @@ def measure_folder(folder):
             raise MeasureError(f"point {index}: {error}") from None
         result["index"] = index
         results.append(result)
-        shortest = {key: f"{min(result[key]) * 1e9:.3f} ns" if result[key] else "none"
+        minima = {key: f"{min(result[key]) * 1e9:.3f} ns" if result[key] else "none"
                     for key in ("highs", "lows", "periods", "valids", "holds")}
         latched = " ".join("X" if address is None else str(address) for address in result["addresses"])
         print(f"point {index}, offset {result['offset'] * 1e9:.3f} ns: {result['pulses']} EVT pulses, "
-              f"shortest high {shortest['highs']}, low {shortest['lows']}, period {shortest['periods']}, "
-              f"ADDR valid {shortest['valids']}, hold {shortest['holds']}, "
+              f"shortest high {minima['highs']}, low {minima['lows']}, period {minima['periods']}, "
+              f"ADDR valid {minima['valids']}, hold {minima['holds']}, "
               f"latched {latched}, {'WRONG' if result['wrong'] else 'correct'}", flush=True)
     return results
 
