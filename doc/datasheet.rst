@@ -1,0 +1,643 @@
+caecol column readout
+=====================
+
+caecol reads a column of sixteen SPAD pixels on IHP SG13G2 without a scan. Each pixel has a passive quench
+and recharge device and an inverter. A pixel that fires pulls a shared wired bus low at once. The line NOUT
+tells that an event happened, and four address lines carry the pixel's binary address. Schmitt receivers
+clean the slow bus edges, and a current-starved delay line turns the received event into EVT, which is both
+your event strobe and the clock of four address registers. ADDR then holds the address of the last pixel
+that fired until the next event. A beta-multiplier bias sets the recharge current of every pixel and the
+delay.
+
+The first pixel that fires owns the bus until its own recharge releases it. Because the pixel inverter trips
+at about 40% of VDDH, the bus is released after about a third of the recharge, long before the pixel is
+ready again. The column is therefore busy for much less than the dead time of one pixel.
+
+.. code-block:: text
+
+    K0 ──┤quench├─┤inv├──┬── NOUT driver ──────┐
+    K1 ──┤quench├─┤inv├──┼── address drivers ──┼─────────────────┐
+    ...                  │   (one per set bit) │                 │
+    K15 ─┤quench├─┤inv├──┘                     │                 │
+           ▲ VQ                     NOUT ──────┤ rppd to VDDL    │ A0..A3, rppd to VDDL
+           │                                   │                 │
+        ┌──┴───┐                         ┌─────┴─────┐     ┌─────┴──────┐
+        │ bias ├──── VBN, VBP ──┐        │  schmitt  │     │ 4 x schmitt│
+        └──────┘                │        └─────┬─────┘     └─────┬──────┘
+                                │              │ EVENT           │ BIT0..BIT3
+                                │       ┌──────┴──────┐    ┌─────┴──────────┐
+                 DSEL1, DSEL0 ──┴──────▶│ delay_line  ├───▶│ 4 x addr_latch ├──▶ ADDR3..ADDR0
+                                        └─────────────┘ │  └────────────────┘
+                                                        └───────────────────────▶ EVT
+
+The sixteen pixel front ends, their bus drivers and the pull-ups are drawn (13,626 um² at a 25 um pixel
+pitch, CI run on commit 7fa7d17). The receivers, the delay line, the registers and the bias are schematic
+netlists. The SPAD wells are not part of the IP and are left out of the drawing.
+
+.. figure:: pixel_array.png
+   :width: 100%
+
+   The drawn pixel array. It passes the kit's KLayout DRC deck with no error (density and antenna rules not
+   run) and matches its schematic in LVS (101 devices), CI run on commit 7fa7d17.
+
+Ports
+-----
+
+.. list-table:: Column ports
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - K0..K15
+     - inout
+     - VDDH
+     - SPAD cathodes, one for each pixel
+   * - DSEL1, DSEL0
+     - input
+     - VDDL
+     - static delay code, changed only while the column is idle (code 01 is the default)
+   * - EVT
+     - output
+     - VDDL
+     - event strobe and register clock, sample ADDR on its falling edge
+   * - ADDR3..ADDR0
+     - output
+     - VDDL
+     - address of the last pixel that fired, valid from one clock-to-Q after EVT rises until the next EVT rise
+   * - VDDH, VDDL, VSS
+     - supply
+     -
+     - 3.0 to 3.6 V, 1.08 to 1.32 V, ground
+
+A pixel with address n pulls address line Ak low for every bit k set in n, and the inverting receivers
+restore the true bits, so pixel 0 drives NOUT alone. The column has no reset, and ADDR is undefined until the
+first event. Every output was simulated with a load of one sg13g2_buf_1 input and 10 fF of wire. A heavier
+load on EVT slows the clock of the address registers and was not simulated.
+
+Timing
+------
+
+.. figure:: event.png
+   :width: 100%
+
+   One event at typ and code 01, extracted array, run of the event_waveforms bench on commit 3b2e0d0.
+   Pixel 10 fired 50 ns earlier, so every ADDR bit changes.
+
+An event runs as follows. The avalanche pulls the cathode down, the pixel inverter switches and NOUT falls
+about 0.3 ns after the trigger. After the delay that DSEL selects, EVT rises and the registers take the
+address. ADDR changes 0.14 to 0.36 ns after EVT rises (every corner and code, extracted array, CI run on
+commit 7fa7d17). When the recharge crosses the inverter threshold the pixel releases the bus, NOUT rises and
+EVT falls. The cathode is back at 90% of the excess bias one dead time after the avalanche.
+
+You must sample ADDR on the falling edge of EVT. Sampled on the rising edge, each event would be booked to
+the previous pixel, because ADDR changes just after EVT rises.
+
+Delay codes
+~~~~~~~~~~~
+
+The delay code sets the time from NOUT to EVT, and with it the latch window in which a second pixel can
+corrupt the address. A longer code gives the address lines more time to settle. Every code latches every
+address at every corner. The setup margin under mismatch is held at code 01 (typ and slow_hot) and at code 00
+(slow_hot).
+
+.. list-table:: Delay line, input to EVT (ns)
+   :header-rows: 1
+
+   * - Code
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 00
+     - 1.30
+     - 1.47
+     - 1.82
+     - 1.29
+   * - 01
+     - 1.85
+     - 1.99
+     - 2.93
+     - 1.76
+   * - 10
+     - 2.51
+     - 2.63
+     - 4.09
+     - 2.54
+   * - 11
+     - 2.79
+     - 2.90
+     - 4.67
+     - 3.02
+
+The delays are from the delay line alone, fed by the column's bias and loaded like the column's EVT, on the
+schematic (``signoff sim signoff/caecol.toml delay_line --at dsel=0,1,2,3 --at own_bias=1`` on commit
+d723d01, whose cells are those of 7fa7d17). The latency below, from the avalanche to the last ADDR bit that
+changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 7fa7d17, printed by
+``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17" --table latency --format rst``.
+
+.. list-table:: Worst latency by code and corner (ns)
+   :header-rows: 1
+
+   * - Code
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - 00
+     - 2.10
+     - 2.67
+     - 2.90
+     - 1.90
+   * - 01
+     - 2.67
+     - 3.19
+     - 4.03
+     - 2.40
+   * - 10
+     - 3.34
+     - 3.84
+     - 5.19
+     - 3.19
+   * - 11
+     - 3.61
+     - 4.11
+     - 5.78
+     - 3.67
+
+Timing contract
+~~~~~~~~~~~~~~~
+
+Logic that counts events must take its timing from the column and not from an ordinary clock constraint.
+The table gives the minimum of each time that you can rely on, and the worst figure measured at each
+corner. The shortest EVT low time and period follow a release that another pixel interrupts, which the
+release race bench runs at slow_hot and fast_cold only. At typ and slow_cold only single events 100 ns
+apart were run, so their ADDR hold is the time to the next event.
+
+.. list-table:: Timing contract, worst figure by corner
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - EVT high time (ns)
+     - 1.5
+     - 2.70
+     - 2.36
+     - 3.15
+     - 1.84
+   * - EVT low time (ns)
+     - 1
+     -
+     - 1.61
+     -
+     - 1.31
+   * - EVT falling-to-falling period (ns)
+     - 4
+     -
+     - 5.56
+     -
+     - 5.33
+   * - ADDR valid before EVT falls (ns)
+     - 1.2
+     - 2.48
+     - 2.02
+     - 2.80
+     - 1.69
+   * - ADDR hold after EVT falls (ns)
+     - 1
+     - 95.72
+     - 1.95
+     - 93.97
+     - 1.45
+
+The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11, extracted
+array, CI run on commit 7fa7d17 (``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17"
+--table contract --format rst``). EVT stays high for at least 1.5 ns so that the ADDR decode of the photon
+counters fits at the slow corner.
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Maximum
+     - Note
+   * - VDDH
+     - 3.0 V
+     - 3.6 V
+     - quench devices, pixel inverters, bus drivers, bias core (sg13_hv devices)
+   * - VDDL
+     - 1.08 V
+     - 1.32 V
+     - bus pull-ups, receivers, delay line, registers
+   * - Temperature
+     - 0 C
+     - 85 C
+     -
+   * - SPAD excess bias
+     - 3.0 V
+     - 3.0 V
+     - the only value simulated, with the anode at VDDH - 13.0 V
+
+The results are given at four corners. Each pairs a transistor corner with the opposite passive corner,
+because the bias current, and with it the recharge current and the delay, rises with temperature and falls
+with resistance.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDH
+     - VDDL
+     - Temperature
+     - Resistors, capacitors
+   * - typ
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_hot
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 0 C
+     - wcs
+
+The detector
+~~~~~~~~~~~~
+
+The IP was verified with a bench model of the SPAD, which you should compare with your detector. Its anode
+is biased by the detector's own source, outside the IP, so that the excess bias is 3.0 V at every supply.
+The quenched cathode then sits near VDDH - 2.9 V, below the pixel inverter threshold, and the recharge spans
+2.6 V up to 90% of the excess bias.
+
+.. list-table:: SPAD bench model
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - What the IP expects
+   * - Junction capacitance
+     - 50 fF
+     - the dead time scales with the cathode capacitance
+   * - Breakdown voltage
+     - 10.0 V
+     - the anode is set to VDDH - 13.0 V for 3.0 V of excess bias
+   * - Series resistance
+     - 1 kOhm
+     -
+   * - Latching current
+     - 100 uA
+     - the avalanche stops below it, so the recharge current, a 15:1 mirror of the 1 uA VQ reference, must
+       stay well under it
+
+A trigger of the model starts the avalanche whenever the excess bias is above 0.1 V, also during recharge.
+
+Results by corner
+-----------------
+
+Every figure below comes from the CI run on a clean clone of commit 7fa7d17, read from its
+``build/signoff/caecol/spec/values.csv`` with ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit
+7fa7d17" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
+the worst over the delay codes, pixels and mismatch samples that the row runs at that corner. "Extracted
+array" means the drawn pixel array extracted by Magic with capacitance only, with the rest of the column as
+schematic. The bias rows simulate the bias schematic alone. The model and the photon counters are not built
+yet, so their rows are not yet measured.
+
+.. list-table:: Results by corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Netlist
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Status
+   * - Single-pixel addresses at typ, codes 00 to 11 (function_typical)
+     - at least 16
+     - extracted array
+     - 16
+     -
+     -
+     -
+     - met
+   * - Single-pixel addresses, every code
+     - at least 16
+     - extracted array
+     - 16
+     - 16
+     - 16
+     - 16
+     - met
+   * - Dead time, worst pixel and code (ns)
+     - at most 30
+     - extracted array
+     - 11.30
+     - 8.74
+     - 13.90
+     - 13.26
+     - met
+   * - Latency, avalanche to ADDR valid (ns)
+     - at most 8
+     - extracted array
+     - 3.61
+     - 4.11
+     - 5.78
+     - 3.67
+     - met
+   * - Two events 40 ns apart
+     - at least 16
+     - extracted array
+     - 16
+     - 16
+     - 16
+     - 16
+     - met
+   * - Setup margin, code 01, worst of 30 mismatch samples (ps)
+     - at least 200
+     - extracted array
+     - 1685
+     - 1874
+     -
+     -
+     - met
+   * - Setup margin, code 00, worst of 30 mismatch samples (ps, project row)
+     - at least 200
+     - extracted array
+     -
+     - 1345
+     -
+     -
+     - met
+   * - Power at 1 Mcount/s, VDDH and VDDL (uW)
+     - at most 80
+     - extracted array
+     - 15.44
+     -
+     -
+     -
+     - met
+   * - Bias branch currents, total (uA)
+     - at most 8
+     - schematic
+     - 4.20
+     - 5.44
+     - 3.40
+     - 3.57
+     - met
+   * - Bias start-up, worst of six cases (us)
+     - at most 20
+     - schematic
+     - 1.67
+     - 1.51
+     - 5.61
+     - 1.05
+     - met
+   * - Stress, 40 events 25 to 200 ns apart (project row)
+     - at least 40
+     - extracted array
+     - 40
+     - 40
+     - 40
+     - 40
+     - met
+   * - Release margin, every code (ns, project row)
+     - at least 0.5
+     - extracted array
+     - 2.18
+     - 1.75
+     - 2.42
+     - 1.77
+     - met
+   * - Release race, wrong addresses (project row)
+     - at most 0
+     - extracted array
+     -
+     - 0
+     -
+     - 0
+     - met
+   * - Release race, shortest EVT low (ns, project row)
+     - at least 0.5
+     - extracted array
+     -
+     - 1.61
+     -
+     - 1.31
+     - met
+   * - Timing contract (project rows)
+     - see the timing contract
+     - extracted array
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - Dead time, stretch (ns)
+     - at most 15
+     - extracted array
+     - 11.30
+     - 8.74
+     - 13.90
+     - 13.26
+     - printed
+   * - Model against transistors, count error (%)
+     - at most 5
+     -
+     - not yet measured
+     -
+     -
+     -
+     - open
+   * - Counter rows (model, addresses, reset, slack, routing)
+     - see the specification
+     -
+     - not yet measured
+     -
+     -
+     -
+     - open
+   * - Maximum column rate, stretch (Mcount/s)
+     - at least 25
+     -
+     - not yet measured
+     -
+     -
+     -
+     - printed
+
+The dead time does not depend on the delay code (the four codes agree within 2 ps). The timing contract rows
+are given in the timing contract above.
+
+.. figure:: corners.png
+   :width: 100%
+
+   Dead time and latency of the worst pixel at each corner and delay code, extracted array, CI run on commit
+   7fa7d17.
+
+Model parameters
+----------------
+
+The count-loss model follows each event through the pixel, the bus, the latch window and the timing spread,
+with parameters measured at each corner by short block runs. It is not built yet, so none of its parameters
+is measured. The jitter will be an estimate from a noise analysis at the inverter input, because ngspice
+devices are silent in transient.
+
+.. list-table:: Model parameters by corner (not yet measured)
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Dead time
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Bus hold, avalanche to bus release
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Release time
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Latch window
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Minimum gap after a release
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Latency
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Latency spread
+     - ns
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+   * - Jitter (estimate)
+     - ps rms
+     - not yet measured
+     - not yet measured
+     - not yet measured
+     - not yet measured
+
+Detected against input rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A plot of the detected column rate against the input rate, from the model, with the transistor point at
+10 Mcount/s, will be added here once the model exists. The plot script already draws it from a CSV of model
+rates and one transistor point. It has been run only on a hand-written test input, and no such plot is part
+of this datasheet yet.
+
+Power
+-----
+
+.. list-table:: Power at typ with a seeded 1 Mcount/s Poisson input for 20 us (uW)
+   :header-rows: 1
+
+   * - VDDH
+     - VDDL
+     - Total
+     - Limit
+   * - 12.64
+     - 2.79
+     - 15.44
+     - 80
+
+Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 7fa7d17. The anode source
+belongs to the detector and is not counted. The bias branch currents total 3.40 to 5.44 uA over the
+corners (schematic, same run). Power was simulated at typ only.
+
+Photon counters
+---------------
+
+The photon counters are not built yet, and nothing in this section has been simulated. Sixteen saturating
+16-bit counters, one for each pixel, will count on the falling edge of EVT the pixel that ADDR selects. They
+will be constrained with the timing contract above.
+
+.. list-table:: Counter ports (not built yet)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - EVT, ADDR3..ADDR0
+     - input
+     - from the column, the counter that ADDR selects advances on EVT falling
+   * - RST_N
+     - input
+     - asynchronous reset, active low, clears every counter
+   * - RD_SEL
+     - input
+     - selects one of the sixteen counters for RD_DATA
+   * - RD_DATA
+     - output
+     - count of the selected pixel, 16 bits
+
+You must read RD_DATA only while the column is idle, because a count can change on any EVT falling edge.
+
+Regenerating the plots and tables
+---------------------------------
+
+The plots and tables come from a named signoff run folder, the ``build/signoff/caecol`` of a whole
+``signoff run``. The plot script needs matplotlib (``doc/requirements.txt``), which CI does not install.
+To draw the plots from a new CI run, run from the project's root::
+
+    make plots RUN=path/to/build/signoff/caecol RUN_NAME="CI run on commit 1234abc"
+
+This draws the pixel array with ``make layout``, simulates one event at typ with ``signoff sim
+signoff/caecol.toml event_waveforms --corner typ``, and writes ``doc/corners.png`` and ``doc/event.png``.
+``MODEL=rates.csv MODEL_NAME="..."`` adds ``doc/rates.png``, from a CSV with the columns source,
+input_mcps and detected_mcps, where the source is ``model`` for the model points and ``extracted`` or
+``schematic`` for the single transistor point. Each table of this datasheet and the README's results table
+are printed by::
+
+    python3 doc/make_plots.py RUN_DIR --run "CI run on commit 1234abc" --table results --format rst
+
+with ``--table contract``, ``latency`` or ``dead_time``, and ``--format md`` for Markdown. The script fails
+with a message on a missing or garbled input.
