@@ -8,6 +8,9 @@ quench current of every pixel and the delay. Nothing scans the column. The first
 bus until its own recharge releases it, and because the pixel inverter trips at about 40% of VDDH, the bus is
 released after about a third of the recharge (early bus release).
 
+Ports, timing, operating conditions and results by corner for users of the IP are in the
+[caecol column readout datasheet](doc/datasheet.rst).
+
 ```
  K0 ──┤quench├─┤inv├──┬── NOUT driver ──────┐
  K1 ──┤quench├─┤inv├──┼── address drivers ──┼─────────────────┐
@@ -32,7 +35,9 @@ the column (receivers, delay line, registers and bias) as schematic netlists. Th
 bias schematic alone. signoff's table labels these rows "on the schematic", because the column end stays
 schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 7fa7d17 (8 cores,
 19 min 33 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
-the delay codes, pixels and samples that the row runs at that corner.
+the delay codes, pixels and samples that the row runs at that corner. The table is printed by
+`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17" --table results`, where RUN_DIR is that
+run's `build/signoff/caecol`, and the datasheet takes its results from the same file.
 
 | Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,14 +52,14 @@ the delay codes, pixels and samples that the row runs at that corner.
 | Bias branch currents, total (uA) | at most 8 | schematic | 4.20 | 5.44 | 3.40 | 3.57 | met |
 | Bias start-up, worst of six cases (us) | at most 20 | schematic | 1.67 | 1.51 | 5.61 | 1.05 | met |
 | Stress, 40 events 25 to 200 ns apart (project row) | at least 40 | extracted array | 40 | 40 | 40 | 40 | met |
-| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.18 | 1.75 | 2.43 | 1.77 | met |
+| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.18 | 1.75 | 2.42 | 1.77 | met |
 | Release race, wrong addresses (project row) | at most 0 | extracted array | | 0 | | 0 | met |
 | Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.61 | | 1.31 | met |
-| Timing contract (project rows) | see Port timing | extracted array | met | met | met | met | met |
+| Timing contract (project rows) | see the timing contract | extracted array | met | met | met | met | met |
 | Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
-| Model against transistors, count error | at most 5% | | not built | | | | open |
-| Counter rows (model, addresses, reset, slack, routing) | see the specification | | not built | | | | open |
-| Maximum column rate, stretch | at least 25 Mcount/s | | not built | | | | printed |
+| Model against transistors, count error (%) | at most 5 | | not yet measured | | | | open |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | | not yet measured | | | | open |
+| Maximum column rate, stretch (Mcount/s) | at least 25 | | not yet measured | | | | printed |
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
 KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
@@ -164,7 +169,7 @@ script for the pixel array), and the LVS of the drawn array with one via left ou
 | `caecol/` | Python measurements that read the waveforms the decks write |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet, its plots and their script, design review and design failures |
 | `layout/` | the klayout.db script that draws the pixel array |
 
 The model (`model/`), the photon counters (`rtl/`, `tb/`) and their flow (`flow/`) are not built yet. Each stands in `signoff/pending`.
