@@ -628,16 +628,16 @@ The plots and tables come from a named signoff run folder, the ``build/signoff/c
 ``signoff run``. The plot script needs matplotlib (``doc/requirements.txt``), which CI does not install.
 To draw the plots from a new CI run, run from the project's root::
 
-    make plots RUN=path/to/build/signoff/caecol RUN_NAME="CI run on commit 1234abc"
+    make plots RUN=path/to/build/signoff/caecol RUN_NAME="CI run on commit COMMIT"
 
 This draws the pixel array with ``make layout``, simulates one event at typ with ``signoff sim
 signoff/caecol.toml event_waveforms --corner typ``, and writes ``doc/corners.png`` and ``doc/event.png``.
 ``MODEL=rates.csv MODEL_NAME="..."`` adds ``doc/rates.png``, from a CSV with the columns source,
 input_mcps and detected_mcps, where the source is ``model`` for the model points and ``extracted`` or
-``schematic`` for the single transistor point. Each table of this datasheet and the README's results table
-are printed by::
+``schematic`` for the single transistor point. The results, timing contract and latency tables of this
+datasheet and the README's results table are printed by::
 
-    python3 doc/make_plots.py RUN_DIR --run "CI run on commit 1234abc" --table results --format rst
+    python3 doc/make_plots.py RUN_DIR --run "CI run on commit COMMIT" --table results --format rst
 
 with ``--table contract``, ``latency`` or ``dead_time``, and ``--format md`` for Markdown. The script fails
 with a message on a missing or garbled input.
