@@ -1,6 +1,6 @@
 caecol event waveforms
 * Pixel 10 (1010) fires, then pixel 5 (0101), so every ADDR bit changes on the second event.
-* Written for the datasheet plot, not held by a row. About a minute at typ.
+* Written for the datasheet plot, not held by a row. About 15 s at typ.
 .param dsel=1 first=50n second=100n edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 

@@ -49,7 +49,7 @@ RESULTS = [
     ("Maximum column rate, stretch (Mcount/s)", ["max_rate"], None),
 ]
 
-# timing contract: label, rows held at every corner and code, rows of the release race
+# timing contract: label, and the single-event and release race rows whose worst it shows
 CONTRACT = [
     ("EVT high time (ns)", ["contract_evt_high", "contract_evt_high_race"]),
     ("EVT low time (ns)", ["contract_evt_low"]),
