@@ -1,0 +1,16 @@
+# Column
+
+### Port timing
+
+Text before the table.
+
+| Parameter | Minimum | Worst in CI | Rows |
+|---|---|---|---|
+| EVT high time | 1.7 ns | 2.0 ns | a |
+| EVT low time | 1.1 ns | 1.3 ns | b |
+| EVT falling-to-falling period | 4.5 ns | 5.0 ns | c |
+| ADDR valid before EVT falls | 1.3 ns | 1.6 ns | d |
+
+Text after the table.
+
+## Running it

@@ -1,0 +1,10 @@
+# Column
+
+### Port timing
+
+Text before the table.
+
+
+Text after the table.
+
+## Running it
