@@ -52,9 +52,12 @@ module photon_counters_tb;
     while ($fgets(line, file)) begin
       if (line.len() >= 2 && line.substr(0, 1) == "//") continue;
       rest = "";
-      if ($sscanf(line, "%h%s", value, rest) != 1 || $isunknown(value) || value > largest
-          || count == (to_counts ? PIXELS : MAX_EVENTS)) begin
+      if ($sscanf(line, "%h%s", value, rest) != 1 || $isunknown(value) || value > largest) begin
         $display("error: %s entry %0d is not a hex value from 0 to %0h: %s", path, count + 1, largest, line);
+        $fatal(1);
+      end
+      if (count == (to_counts ? PIXELS : MAX_EVENTS)) begin
+        $display("error: %s holds more than %0d entries", path, count);
         $fatal(1);
       end
       if (to_counts) model_counts[count] = value;
@@ -84,6 +87,7 @@ module photon_counters_tb;
     #2 value = rd_data;
   endtask
 
+  // compare every counter with its expected count
   task automatic check_all(input string name);
     logic [15:0] value;
     for (int address = 0; address < PIXELS; address++) begin
@@ -95,6 +99,7 @@ module photon_counters_tb;
     end
   endtask
 
+  // pulse the reset, then read every counter for unknown bits and zero
   task automatic reset_counters(input string name);
     logic [15:0] value;
     #5 rst_n = 1'b0;
@@ -107,11 +112,12 @@ module photon_counters_tb;
         if (value[bit_index] === 1'bx || value[bit_index] === 1'bz) reset_unknown_bits++;
       if (value !== 16'd0) begin
         mismatches++;
-        $display("MISS %s: address %0d expected 0 read %0h", name, address, value);
+        $display("MISS %s: address %0d expected 0 read %0d", name, address, value);
       end
     end
   endtask
 
+  // play one saturation case on one address
   task automatic saturation(input int address, input int events_played);
     string name;
     name = $sformatf("saturation %0d events", events_played);
@@ -155,14 +161,16 @@ module photon_counters_tb;
     end
     check_all("model sequence");
 
-    // reset clears counts
+    // reset after counting
     $display("reset after the model sequence");
     reset_counters("reset after counting");
 
+    // play the saturation cases
     saturation(5, 65534);
     saturation(10, 65535);
     saturation(15, 65537);
 
+    // print the figures
     $display("mismatches = %0d", mismatches);
     $display("addresses_checked = %0d", addresses_checked);
     $display("reset_unknown_bits = %0d", reset_unknown_bits);
