@@ -12,10 +12,10 @@ module photon_counters (
   localparam int PIXELS = 16;
   localparam logic [15:0] FULL = 16'hFFFF;
 
-  logic              evt_inverted;
-  logic [PIXELS-1:0] selected;
-  logic [PIXELS-1:0] counter_clock;
-  logic [15:0]       count [PIXELS];
+  logic                    evt_inverted;
+  logic [PIXELS-1:0]       selected;
+  logic [PIXELS-1:0]       counter_clock;
+  logic [PIXELS-1:0][15:0] count;
 
   // count on the EVT falling edge
   assign evt_inverted = ~EVT;
