@@ -114,7 +114,8 @@ A second reading of the plan gave four more cases. The ones that held for the pl
        the column can give an EVT low of 0.5 ns after an interrupted release.
      - Measure the minimum EVT high, low and period and the ADDR valid and hold times from the column benches
        at every corner and code, and constrain the counter flow with them.
-     - counter_flow, once built
+     - counter_flow, whose SDC is written from the Port timing table at every run: 0.675 ns of setup and
+       0.437 ns of hold slack at the slow Liberty corner, 5% derate
    * - S3
      - Setup margin under mismatch was checked at the default code only, while code 00 is the shortest delay.
      - Run setup_margin at code 00 with the same 30 samples and 200 ps limit at slow_hot, where the shortest

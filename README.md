@@ -53,7 +53,7 @@ the delay codes, pixels and samples that the row runs at that corner.
 | Timing contract (project rows) | see Port timing | extracted array | met | met | met | met | met |
 | Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
 | Model against transistors, count error | at most 5% | | not built | | | | open |
-| Counter rows (model, addresses, reset, slack, routing) | see the specification | | not built | | | | open |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | | see Photon counters | | | | open |
 | Maximum column rate, stretch | at least 25 Mcount/s | | not built | | | | printed |
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
@@ -83,8 +83,8 @@ for every bit k set in n, and the inverting receivers restore the true bits, so 
 ### Port timing
 
 Logic that counts events must take its timing from the column, not from an ordinary clock constraint. EVT
-is the register clock itself, so ADDR changes about 0.2 ns after EVT rises. The photon counters (not built
-yet) sample ADDR on EVT falling and are constrained with the contract below. The shortest EVT low time and
+is the register clock itself, so ADDR changes about 0.2 ns after EVT rises. The photon counters sample ADDR
+on EVT falling, and their flow writes its SDC from the table below, so keep its layout. The shortest EVT low time and
 period come after a release that another pixel interrupts, and the shortest EVT high time at code 11, where
 the bus hold is shortest against the delay (fast_cold).
 
@@ -101,10 +101,58 @@ fast_cold. The worst figures come from the CI run named under the results (extra
 0 C crossing, run once outside CI on the schematic, gave an EVT high time of 1.72 ns and a period of 4.49 ns
 after an interrupted release, which is why the period entry is 4.0 ns.
 
+## Photon counters
+
+`rtl/photon_counters.sv` holds sixteen saturating 16-bit counters, one for each pixel address. Each falling
+edge of EVT adds one to the counter that ADDR selects, and a counter that has reached 65535 stays there. Every
+counter has a clock gate of its own (the kit's `sg13g2_lgcp_1` after synthesis), clocked by the inverted EVT
+and enabled by the decoded ADDR. The gate's latch closes as EVT falls, so the decode only has to settle within
+the ADDR valid time of 1.2 ns, and ADDR may change once the gate has closed. A plain decode into every
+counter's D input would need about 1.4 ns at the slow Liberty corner.
+
+| Port | Direction | Function |
+|---|---|---|
+| EVT | input | the column's EVT, one count on each falling edge |
+| ADDR[3:0] | input | the column's ADDR3..ADDR0 |
+| RST_N | input | asynchronous reset, active low, clears every counter |
+| RD_SEL[3:0] | input | address of the counter to read |
+| RD_DATA[15:0] | output | count of the counter that RD_SEL selects |
+
+To read a count, set RD_SEL while the column is idle and take RD_DATA once it has settled. The read
+multiplexer is not timed against EVT, so a read that overlaps an event can return a count that is changing.
+Release RST_N while the column is idle too, because the reset is not timed against EVT either.
+
+The counters bench (`sh bench/counters.sh`) runs the testbench in Icarus with the contract's shortest times.
+It plays the model's detected events of the seeded 10 us sequence and compares every count with the model's.
+It then plays 65,534, 65,535 and 65,537 events on one address while every other counter holds a count of its
+own, and it checks the reset from power-up and after counting. `sh bench/counters.sh EVENTS COUNTS` plays
+another pair of vector files, such as the hand-written pair in `tests/cases/`. In two_events the counters run
+in Icarus through d_cosim on the column's own EVT and ADDR, and every counter is read after the reset and
+after each event.
+
+`sh flow/counter_flow.sh` writes the SDC from the port timing table, runs the kit's stock OpenROAD flow at
+the slow and fast Liberty corners with a 5% derate, and then times the routed counters with one corner's
+Liberty loaded at a time. EVT carries two clocks in the SDC, one with the shortest high time and one with
+the shortest low time, because both don't fit in one period of 4.0 ns.
+
+| Figure (routed counters, 5% derate) | slow Liberty | fast Liberty | Rows |
+|---|---|---|---|
+| Setup slack (ns) | 0.675 | 0.992 | counter_setup_slow, counter_setup_fast |
+| Hold slack (ns) | 0.437 | 0.183 | counter_hold_slow, counter_hold_fast |
+| Pulse width violations | 0 | 0 | |
+| Router DRC and antenna violations | 0 | | counter_routing |
+
+These figures come from one run of `signoff sim signoff/caecol.toml counter_flow` outside CI.
+The worst setup path runs from ADDR through the decode to a clock gate's enable. In two_events, every one of
+the 16 scored events advanced its own pixel's counter by exactly one and moved no other (row
+two_events_counted) at typ, slow_hot, slow_cold and fast_cold, with the pixel array extracted, in one
+`signoff sim` run a corner outside CI.
+
 ## Running it
 
 You need ngspice 45, KLayout with its Python module, Magic and Netgen (for the layout checks), the IHP SG13G2
-PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy and pytest,
+PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy and pytest, Icarus Verilog 13 (with ngspice's
+`ivlng` plug-in for d_cosim), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the counters,
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows are still pending, the run ends with SIGNOFF OPEN.
 
@@ -142,6 +190,8 @@ run in the CI run named under the results, with eight runs sharing eight cores.
 | bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
 | release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 41 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 2.47 a segment | 29.6 |
 | planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.7 and 0.05 | 14.7 |
+| counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once, and once for the saturation fault | 0.2 | 0.4 |
+| counter_flow | the kit's OpenROAD flow on the counters on 2 cores, then timing at the slow and fast Liberty corners | once | 4.1 | 7.0 |
 | pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
 | Total | | | | 119.5 |
 
@@ -155,6 +205,11 @@ failure. `.ci/run` prints its wall time and the number of cores it had when it e
 (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the cells (and of the layout
 script for the pixel array), and the LVS of the drawn array with one via left out.
 
+The counter rows of the table were timed outside the CI run, each run alone. counter_flow ran with
+NUM_CORES=2 and used 6.7 core-minutes of user time and 0.3 of system time. With the counters inside, a
+two_events run at typ took 191 s on one core against 113 s before, so two_events will need about 12
+core-minutes instead of 7.2, and the total stands near 132 core-minutes before the model.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -167,4 +222,4 @@ script for the pixel array), and the LVS of the drawn array with one via left ou
 | `doc/` | design review and design failures |
 | `layout/` | the klayout.db script that draws the pixel array |
 
-The model (`model/`), the photon counters (`rtl/`, `tb/`) and their flow (`flow/`) are not built yet. Each stands in `signoff/pending`.
+The photon counters are in `rtl/`, their testbenches in `tb/` and their flow in `flow/`. The model (`model/`) is not built yet and stands in `signoff/pending`.
