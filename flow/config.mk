@@ -20,7 +20,7 @@ export PLACE_DENSITY = 0.55
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells placed as fill broke detailed routing, so fill with filler cells alone.
+# fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Tracks on the cells' grid and a lighter layer adjustment cut the routing time.

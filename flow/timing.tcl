@@ -20,15 +20,23 @@ set_propagated_clock [all_clocks]
 report_checks -path_delay max -group_path_count 2 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 2 -format full_clock_expanded
 report_check_types -min_pulse_width
-set pulse_violations [with_output_to_variable report \
-    {report_check_types -min_pulse_width -violators}]
+with_output_to_variable report {report_check_types -min_pulse_width -violators}
 set pulse_violations [regexp -all {VIOLATED} $report]
 
 # count antenna violations on the routed nets
 set antennas [check_antennas]
 
+# An unconstrained design reports an infinite slack, so print nan for it.
+proc slack {delay} {
+    set value [worst_slack $delay]
+    if {[catch {expr {abs($value) < 1e3}} finite] || !$finite} {
+        return nan
+    }
+    return [format %.4f $value]
+}
+
 # print the figures
-puts "setup_slack_${corner}_ns = [format %.4f [worst_slack -max]]"
-puts "hold_slack_${corner}_ns = [format %.4f [worst_slack -min]]"
+puts "setup_slack_${corner}_ns = [slack -max]"
+puts "hold_slack_${corner}_ns = [slack -min]"
 puts "pulse_width_violations_${corner} = $pulse_violations"
 puts "antenna_violations_${corner} = $antennas"
