@@ -133,7 +133,7 @@ after each event.
 `sh flow/counter_flow.sh` writes the SDC from the port timing table, runs the kit's stock OpenROAD flow at
 the slow and fast Liberty corners with a 5% derate, and then times the routed counters with one corner's
 Liberty loaded at a time. EVT carries two clocks in the SDC, one with the shortest high time and one with
-the shortest low time, because both don't fit in one period of 4.0 ns.
+the shortest low time, because the two don't fit in one period of 4.0 ns.
 
 | Figure (routed counters, 5% derate) | slow Liberty | fast Liberty | Rows |
 |---|---|---|---|
@@ -191,7 +191,7 @@ run in the CI run named under the results, with eight runs sharing eight cores.
 | release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 41 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 2.47 a segment | 29.6 |
 | planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.7 and 0.05 | 14.7 |
 | counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once, and once for the saturation fault | 0.2 | 0.4 |
-| counter_flow | the kit's OpenROAD flow on the counters on 2 cores, then timing at the slow and fast Liberty corners | once | 4.1 | 7.0 |
+| counter_flow | the kit's OpenROAD flow on the counters on 2 cores, then timing at the slow and fast Liberty corners | once | 3.7 | 6.1 |
 | pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
 | Total | | | | 119.5 |
 
@@ -206,9 +206,9 @@ failure. `.ci/run` prints its wall time and the number of cores it had when it e
 script for the pixel array), and the LVS of the drawn array with one via left out.
 
 The counter rows of the table were timed outside the CI run, each run alone. counter_flow ran with
-NUM_CORES=2 and used 6.7 core-minutes of user time and 0.3 of system time. With the counters inside, a
+NUM_CORES=2 and used 5.8 core-minutes of user time and 0.3 of system time. With the counters inside, a
 two_events run at typ took 191 s on one core against 113 s before, so two_events will need about 12
-core-minutes instead of 7.2, and the total stands near 132 core-minutes before the model.
+core-minutes instead of 7.2, and the total stands near 131 core-minutes before the model.
 
 ## Layout of the project
 
