@@ -53,7 +53,7 @@ the delay codes, pixels and samples that the row runs at that corner.
 | Timing contract (project rows) | see Port timing | extracted array | met | met | met | met | met |
 | Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
 | Model against transistors, count error | at most 5% | | not built | | | | open |
-| Counter rows (model, addresses, reset, slack, routing) | see the specification | | see Photon counters | | | | open |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | | not built | | | | open |
 | Maximum column rate, stretch | at least 25 Mcount/s | | not built | | | | printed |
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
