@@ -208,7 +208,10 @@ script for the pixel array), and the LVS of the drawn array with one via left ou
 The counter rows of the table were timed outside the CI run, each run alone. counter_flow ran with
 NUM_CORES=2 and used 5.8 core-minutes of user time and 0.3 of system time. With the counters inside, a
 two_events run at typ took 191 s on one core against 113 s before, so two_events will need about 12
-core-minutes instead of 7.2, and the total stands near 131 core-minutes before the model.
+core-minutes instead of 7.2, and the total stands near 131 core-minutes before the model. Most of that cost
+comes with any XSPICE event-driven instance in the deck, not with the reads. A lone digital pull-up and
+inverter added to two_events raised the accepted time points of its first 120 ns from 812 to 1473, and
+trtol no longer changed their number.
 
 ## Layout of the project
 
