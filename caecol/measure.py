@@ -21,7 +21,7 @@ class MeasureError(Exception):
     """A waveform that can't be measured."""
 
 
-def read_wrdata(path, needed=()):
+def read_wrdata(path, needed=(), scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
     try:
         with open(path) as stream:
@@ -36,8 +36,8 @@ def read_wrdata(path, needed=()):
     if lines and not lines[-1].endswith("\n"):
         raise MeasureError(f"{path}: the last line is cut short")
     rows = [line.split() for line in lines if line.strip()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line must name the vectors, beginning with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the first line must name the vectors, beginning with {scale}")
     if len(rows) < 10:
         raise MeasureError(f"{path}: only {len(rows)} rows of data")
     if bad := next((number for number, row in enumerate(rows, 2) if len(row) != len(names)), None):
@@ -49,7 +49,7 @@ def read_wrdata(path, needed=()):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {scale} does not increase")
     columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
     if missing := [name for name in needed if name not in columns]:
         raise MeasureError(f"{path}: no vector {', '.join(missing)}")
