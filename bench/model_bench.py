@@ -14,7 +14,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
 
 from caecol import blocks, pulses  # noqa: E402
 from caecol.measure import MeasureError  # noqa: E402
@@ -118,6 +117,11 @@ def block_runs(folder, code):
         latency_spread_ns=timing["latency_spread"] * 1e9, jitter_estimate_ps=noise / timing["slew"] * 1e12)
     parameters.check()
 
+    # keep the parameters beside the run, the source of model/typical.json
+    record = {"generated": f"bench/model_bench.py block runs at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
+                           f"delay code {code}, pixel array as signoff simulates it (extracted)",
+              "parameters": {name: round(value, 6) for name, value in parameters.__dict__.items()}}
+    (folder / "parameters.json").write_text(json.dumps(record, indent=2) + "\n")
     for name, value in parameters.__dict__.items():
         show(name, value)
     show("trip_v", timing["trip"])

@@ -1,7 +1,7 @@
 caecol model parameters, single column events
-* Pixel 15 primes the column, then pixels 0, 15, 5 and 10 fire once each, 40 ns apart, so every ADDR bit
+* Pixel 15 primes the column, then pixels 0, 15, 5 and 10 fire once each, 30 ns apart, so every ADDR bit
 * changes at every scored event. About half a minute at typ.
-.param dsel=1 prime=20n first=60n spacing=40n edge=50p width=200p
+.param dsel=1 prime=20n first=60n spacing=30n edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
 vtrigger0 t0 0 pwl(0 0 {first} 0 {first+edge} 1 {first+edge+width} 1 {first+2*edge+width} 0)

@@ -46,7 +46,7 @@ cwire out 0 10f
 .control
 * bisect the line gap between one that merges and one that gives two pulses
 let merged = 0
-let split = 2e-9
+let split = 3e-9
 let split_low = 0
 let merged_low = 0
 let step = 0
@@ -54,7 +54,7 @@ while step lt 7
   let trial = (merged + split)/2
   alterparam gap = $&trial
   reset
-  tran 5p 25n
+  tran 10p 20n 0 50p
 
   * count EVT crossings of half VDDL, two pulses give four
   let vh = v(vddl)[0]
