@@ -137,8 +137,9 @@ def block_runs(folder, code):
 def prepare(folder):
     os.environ.setdefault("PDK", PDK)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / PDK / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # Print ten digits, since six cannot tell apart the steps of a 12 us run.
     with open(folder / ".spiceinit", "a") as stream:
-        stream.write("\nset num_threads=1\n")
+        stream.write("\nset num_threads=1\nset numdgt=10\n")
 
 
 def report(label, triggers, detected, delay):

@@ -1,6 +1,7 @@
 caecol model parameters, single column events
 * Pixel 15 primes the column, then pixels 0, 15, 5 and 10 fire once each, 30 ns apart, so every ADDR bit
-* changes at every scored event. About half a minute at typ.
+* changes at every scored event. The run ends 60 ns after the last, so that a slow recharge is still seen.
+* About half a minute at typ.
 .param dsel=1 prime=20n first=60n spacing=30n edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
@@ -21,7 +22,7 @@ vtrigger12 t12 0 0
 vtrigger13 t13 0 0
 vtrigger14 t14 0 0
 
-.tran 100p {first+4*spacing} 0 1n
+.tran 100p {first+3*spacing+60n} 0 1n
 
 .control
 set wr_singlescale

@@ -49,7 +49,8 @@ def single_events(waves, pixels=SCORED_PIXELS):
         freed = required(first_after(event_falls, start, end), "receiver output fall", start)
         ended = required(first_after(evt_falls, clocked, end), "EVT fall", start)
         changed = required(last_before(bit_changes, start, end), "ADDR change", start)
-        recharged = required(first_after(crossings(time, cathode, high - RECOVERED, +1), start, end),
+        # a pixel fires once after the priming event, so its recovery may come after the next trigger
+        recharged = required(first_after(crossings(time, cathode, high - RECOVERED, +1), start),
                              "cathode recovery", start)
 
         # trip level and recharge slew at the bus release
