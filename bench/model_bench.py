@@ -101,6 +101,7 @@ def block_runs(folder, code):
 
     write_deck(BENCH / "model_noise.sp", folder / "noise.sp", False, {"trip": f"{timing['trip']:.4f}"})
     log = simulate(folder, "noise")
+    quench = printed(log, "quench_ua") * 1e-6
     cathode = printed(log, "cathode_v")
     if abs(cathode - timing["trip"]) > 0.05:
         raise BenchError(f"the noise run held the cathode at {cathode:.3f} V, not the trip {timing['trip']:.3f} V")
@@ -114,7 +115,8 @@ def block_runs(folder, code):
         dead_time_ns=timing["dead_time"] * 1e9, hold_ns=timing["hold"] * 1e9, release_ns=timing["release"] * 1e9,
         window_ns=timing["window"] * 1e9, gap_ns=gap, take_ns=timing["take"] * 1e9,
         evt_fall_ns=timing["evt_fall"] * 1e9, latency_ns=timing["latency"] * 1e9,
-        latency_spread_ns=timing["latency_spread"] * 1e9, jitter_estimate_ps=noise / timing["slew"] * 1e12)
+        latency_spread_ns=timing["latency_spread"] * 1e9, jitter_estimate_ps=noise / timing["slew"] * 1e12,
+        slew_v_per_ns=timing["slew"] * 1e-9, cathode_ff=quench / timing["slew"] * 1e15)
     parameters.check()
 
     # keep the parameters beside the run, the source of model/typical.json
@@ -125,7 +127,7 @@ def block_runs(folder, code):
     for name, value in parameters.__dict__.items():
         show(name, value)
     show("trip_v", timing["trip"])
-    show("slew_v_per_ns", timing["slew"] * 1e-9)
+    show("quench_ua", quench * 1e6)
     show("cathode_noise_uv", noise * 1e6)
     print("jitter_estimate_ps is an estimate from .noise at the inverter input, since ngspice devices are silent "
           "in transient")

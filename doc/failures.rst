@@ -114,3 +114,29 @@ Well ties failed DRC in the drawn array
 The first drawing of the pixel array gave a NW.e1 error at all sixteen ntap1 ties, because a tie inside the
 thick-oxide region needs 0.62 um of NWell around it and the well began at the ties' edge. The NWell now
 starts 1 um before the ties, and the kit's DRC deck finds no error (``signoff run signoff/pixel_array.toml``).
+
+Model column data repeated its time points
+------------------------------------------
+
+The first model run at typ simulated its 12 us sequence and then failed, because the waveform file gave the
+same time on consecutive rows. ngspice writes six significant digits by default, which at 10 us is a
+resolution of 10 ps, and the column's steps at an event are shorter. The model bench now sets ``numdgt=10``
+in its own ``.spiceinit``, as signoff does for its decks.
+
+Delay line gap search never merged
+----------------------------------
+
+The first gap bench drove the receiver from a source with 0.5 ns edges, so even a zero gap left the
+receiver output low for 0.5 ns and every trial gave a second EVT pulse. The line is now pulled down by a
+pixel's output NMOS against the rppd pull-up and 60 fF, so a short release stops the line partway up as a
+second pixel does. At typ the receiver output stays high for a release of 1.56 ns or less, and the delay
+line gives a second pulse from about 0.2 ns of low time on.
+
+Block run failed under the quench width fault
+---------------------------------------------
+
+With the quench PMOS at a third of its width, the dead time grew to about 40 ns, longer than the 30 ns
+between the single events of the block run. The measurement looked for the cathode's recovery only before
+the next trigger, so the bench stopped without a figure, which signoff does not count as a catch. Each
+pixel fires once after the priming event, so the recovery is now searched to the end of the run, which
+lasts 60 ns past the last event.

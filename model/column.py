@@ -12,11 +12,18 @@ from caecol.pulses import Pulse
 PIXELS = 16
 NS = 1e-9
 
-# SPAD bench model: excess bias, the latch level below which a trigger is ignored, and the recharge
-# from the quenched cathode to 90% of the excess bias
+# SPAD bench model: excess bias, the latch level below which a trigger is ignored, and the series resistance
 EXCESS_BIAS = 3.0
+RECOVERED_SHARE = 0.9
 LATCH_LEVEL = 0.1
-RECHARGE_SPAN = 2.6
+SERIES = 1e3
+
+# The bench model's avalanche state clears ten times faster than it sets while its current is under the
+# latching current, so under 1.1 V of excess bias a trigger settles the state at 1/11 and only drains the
+# cathode weakly for as long as the trigger lasts (250 ps between its half-level crossings).
+WEAK_SHARE = 1 / 11
+FULL_AVALANCHE = LATCH_LEVEL / WEAK_SHARE
+TRIGGER_ON = 250e-12
 
 
 @dataclass(frozen=True)
@@ -33,6 +40,8 @@ class Parameters:
     latency_ns: float
     latency_spread_ns: float
     jitter_estimate_ps: float
+    slew_v_per_ns: float
+    cathode_ff: float
 
     @classmethod
     def load(cls, path):
@@ -48,6 +57,8 @@ class Parameters:
         bad = [name for name, value in asdict(self).items() if not math.isfinite(value) or value < 0]
         if bad:
             raise ValueError(f"parameters not finite and positive: {', '.join(bad)}")
+        if self.slew_v_per_ns == 0 or self.cathode_ff == 0 or self.dead_time_ns == 0:
+            raise ValueError("the slew, the cathode capacitance and the dead time must be above zero")
         if self.hold_ns <= self.take_ns + self.window_ns:
             raise ValueError("the bus hold must outlast the take and the latch window")
 
@@ -69,24 +80,54 @@ class _Event:
     free: float
 
 
-def excess_bias(share):
-    """Excess bias in V after a share of the dead time since the last avalanche, recharging linearly."""
-    return min(EXCESS_BIAS, LATCH_LEVEL + RECHARGE_SPAN * share)
+class Cathode:
+    """Excess bias of one pixel's cathode, set by the moment it lets go of the bus (its release)."""
+
+    def __init__(self, parameters):
+        self.hold = parameters.hold_ns * NS
+        self.slew = parameters.slew_v_per_ns / NS
+        self.at_release = LATCH_LEVEL + self.slew * self.hold
+        recovered = RECOVERED_SHARE * EXCESS_BIAS
+        remaining = (parameters.dead_time_ns - parameters.hold_ns) * NS
+        self.late_slew = (recovered - self.at_release) / remaining if recovered > self.at_release and remaining > 0 \
+            else self.slew
+        self.weak_time = SERIES / WEAK_SHARE * parameters.cathode_ff * 1e-15
+        self.release = -math.inf
+
+    def excess(self, time):
+        """Excess bias in V: a linear recharge to the release, then the slower rest to 90% at the dead time."""
+        if time < self.release:
+            return max(LATCH_LEVEL, self.at_release - self.slew * (self.release - time))
+        return min(EXCESS_BIAS, self.at_release + self.late_slew * (time - self.release))
+
+    def trigger(self, time):
+        """Release time after a trigger, or None where the trigger leaves the bus as it was."""
+        excess = self.excess(time)
+        if excess <= LATCH_LEVEL:
+            return None
+
+        # a full avalanche quenches the cathode and restarts the hold
+        if excess > FULL_AVALANCHE:
+            return time + self.hold
+
+        # a weak one drains it for the trigger's length against the recharge
+        share = math.exp(-TRIGGER_ON / self.weak_time)
+        drained = excess * share + self.slew * self.weak_time * (1 - share)
+        if drained >= self.at_release:
+            return None
+        return time + TRIGGER_ON + (self.at_release - drained) / self.slew
 
 
 def run(photons, parameters, seed=1):
     """EVT pulses, in time order, for photons given as (time in s, pixel)."""
     rng = np.random.default_rng(seed)
-    hold = parameters.hold_ns * NS
     release = parameters.release_ns * NS
     window = parameters.window_ns * NS
     gap = parameters.gap_ns * NS
     take_delay = parameters.take_ns * NS
-    dead_time = parameters.dead_time_ns * NS
     sigma = parameters.timing_sigma
 
-    let_go = [-math.inf] * PIXELS
-    avalanche = [-math.inf] * PIXELS
+    cathodes = [Cathode(parameters) for _ in range(PIXELS)]
     pulses = []
     event = None
 
@@ -94,18 +135,18 @@ def run(photons, parameters, seed=1):
         pulses.append(Pulse(event.start + window, event.free + parameters.evt_fall_ns * NS, event.address))
 
     for time, pixel in sorted(photons):
-        # ignore a trigger while the excess bias is under the latch level
-        if excess_bias((time - avalanche[pixel]) / dead_time) <= LATCH_LEVEL:
+        cathode = cathodes[pixel]
+        holding = time < cathode.release
+        let_go = cathode.trigger(time)
+        if let_go is None:
             continue
-        avalanche[pixel] = time
-        free = time + hold + release
+        cathode.release = let_go
+        free = let_go + release
 
-        # extend the hold of a pixel that still holds the bus
-        if time < let_go[pixel]:
-            let_go[pixel] = time + hold
+        # keep the bus busy while a pixel that holds it is triggered again
+        if holding:
             event.free = max(event.free, free)
             continue
-        let_go[pixel] = time + hold
 
         # take the bus after the front end and the timing spread
         take = time + take_delay + (rng.normal(0.0, sigma) if sigma > 0 else 0.0)

@@ -12,7 +12,11 @@ NS = 1e-9
 
 # round figures near the typical corner, with no timing spread so every case is exact
 TYPICAL = dict(dead_time_ns=11.0, hold_ns=5.0, release_ns=0.5, window_ns=2.0, gap_ns=0.3, take_ns=1.2,
-               evt_fall_ns=0.3, latency_ns=3.6, latency_spread_ns=0.0, jitter_estimate_ps=0.0)
+               evt_fall_ns=0.3, latency_ns=3.6, latency_spread_ns=0.0, jitter_estimate_ps=0.0, slew_v_per_ns=0.25,
+               cathode_ff=60.0)
+
+# excess bias 1.35 V at the release, and a weak avalanche constant of 11 x 1 kOhm x 60 fF
+WEAK_SHARE = 0.684705
 
 
 @pytest.fixture
@@ -50,7 +54,11 @@ def test_single_pixel_far_above_dead_time(typical):
     photons = photons_at([100.0 + 3.0 * index for index in range(20)], 6)
     pulses = run(photons, typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx((157.0 + 5.8) * NS)
+
+    # odd photons find 0.85 V of excess bias and avalanche weakly, even ones find 1.32 V and restart the hold
+    drained = 0.85 * WEAK_SHARE + 0.25 * 0.66 * (1 - WEAK_SHARE)
+    assert pulses[0].fall == pytest.approx((157.0 + 0.25 + (1.35 - drained) / 0.25 + 0.8) * NS, abs=1e-12)
+    assert pulses[0].fall == pytest.approx(160.914 * NS, abs=1e-12)
     assert tally(outcomes(photons, pulses, typical)) == {"correct": 1, "wrong_address": 0, "lost": 19}
 
 
@@ -61,10 +69,17 @@ def test_single_pixel_just_after_release(typical):
 
 
 def test_retrigger_before_release(typical):
-    print("pixel 4 again 4 ns later, before its 5 ns release: one event, its hold restarted")
-    pulses = run(photons_at([100.0, 104.0], 4), typical)
+    print("pixel 4 again 4.5 ns later, before its 5 ns release, at 1.225 V of excess: one event, its hold restarted")
+    pulses = run(photons_at([100.0, 104.5], 4), typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx(109.8 * NS)
+    assert pulses[0].fall == pytest.approx(110.3 * NS)
+
+
+def test_weak_retrigger_before_release(typical):
+    print("pixel 4 again 2 ns later, at 0.6 V of excess: a weak avalanche delays the release by 0.8 ns")
+    pulses = run(photons_at([100.0, 102.0], 4), typical)
+    assert len(pulses) == 1
+    assert pulses[0].fall == pytest.approx(106.5986 * NS, abs=1e-13)
 
 
 def test_retrigger_after_release(typical):
@@ -140,10 +155,19 @@ def test_parameters_checked(tmp_path):
     path.write_text(json.dumps({"parameters": {**TYPICAL, "hold_ns": 3.0}}))
     with pytest.raises(ValueError, match="outlast"):
         Parameters.load(path)
+    path.write_text(json.dumps({"parameters": {**TYPICAL, "slew_v_per_ns": 0.0}}))
+    with pytest.raises(ValueError, match="above zero"):
+        Parameters.load(path)
 
 
-def test_excess_bias():
-    print("excess bias: latch level after the avalanche, 2.7 V after one dead time, never above 3.0 V")
-    assert column.excess_bias(0.0) == pytest.approx(0.1)
-    assert column.excess_bias(1.0) == pytest.approx(2.7)
-    assert column.excess_bias(5.0) == pytest.approx(3.0)
+def test_excess_bias(typical):
+    print("excess bias: latch level after the avalanche, 1.35 V at release, 2.7 V after one dead time, then 3.0 V")
+    cathode = column.Cathode(typical)
+    cathode.release = cathode.trigger(100 * NS)
+    assert cathode.release == pytest.approx(105 * NS)
+    assert cathode.excess(100 * NS) == pytest.approx(0.1)
+    assert cathode.excess(103 * NS) == pytest.approx(0.85)
+    assert cathode.excess(105 * NS) == pytest.approx(1.35)
+    assert cathode.excess(111 * NS) == pytest.approx(2.7)
+    assert cathode.excess(150 * NS) == pytest.approx(3.0)
+    assert column.FULL_AVALANCHE == pytest.approx(1.1)
