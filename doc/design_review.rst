@@ -42,8 +42,9 @@ exists in this project yet. A test that does not exist yet has a row in ``signof
        event. At 50 Mcount/s on one pixel the two differ by about 30%.
      - degrades
      - A re-trigger before release extends the hold. After hold and release it starts a new event.
-     - seeded 50 Mcount/s single-pixel run, model against transistors
-     - no (model not built)
+     - seeded 50 Mcount/s single-pixel run in the model bench, model against transistors, row
+       ``model_saturation``
+     - yes
    * - R5
      - A second pixel that takes the bus within about 0.2 ns of a release can make the delay line emit a runt
        on the net that is both CLK and EVT.
@@ -87,7 +88,7 @@ exists in this project yet. A test that does not exist yet has a row in ``signof
      - cosmetic
      - One delay of 1.9 ns, a 2.6 V recharge and the hold range.
      - the model bench prints hold, window and dead time at each corner
-     - no (model not built)
+     - yes
 
 Cases from the second review
 ----------------------------
@@ -180,8 +181,9 @@ fixed or placed as stated.
    * - G2
      - A goal cannot catch the quench fault, and a fault run measures no stretch row.
      - blocks
-     - A row of the project's own will hold ``model_rate.max_rate_mcps`` to a floor.
-     - not built yet (model), in ``signoff/pending``
+     - Row ``max_rate_floor`` of the project's own holds ``model_rate.max_rate_mcps`` to at least
+       35 Mcount/s.
+     - fault ``quench_third_width`` fails ``max_rate_floor``
    * - G3
      - Nothing held the EVT and ADDR times that the counters' flow will be constrained with.
      - blocks
@@ -197,7 +199,7 @@ fixed or placed as stated.
      - A model that credits events through single_pixel's rule can pass or fail the 5% row by luck.
      - blocks
      - EVT pulses matched one to one with triggers, lost and wrong counts printed.
-     - not built yet (model), in ``signoff/pending``
+     - model bench, rows ``model_agreement`` and ``model_saturation``
 
 Crossings and mismatch before the corners close
 -----------------------------------------------
