@@ -52,9 +52,15 @@ the delay codes, pixels and samples that the row runs at that corner.
 | Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.61 | | 1.31 | met |
 | Timing contract (project rows) | see Port timing | extracted array | met | met | met | met | met |
 | Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
-| Model against transistors, count error | at most 5% | | not built | | | | open |
+| Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted array and model | 0 | 0 | 0 | 0 | met |
+| Model against transistors, 100 photons into one pixel at 50 Mcount/s (%, project row) | at most 5 | extracted array and model | 1.45 | 1.45 | 0 | 0 | met |
+| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model | 65.1 | 67.8 | 46.0 | 69.7 | met |
 | Counter rows (model, addresses, reset, slack, routing) | see the specification | | not built | | | | open |
-| Maximum column rate, stretch | at least 25 Mcount/s | | not built | | | | printed |
+| Maximum column rate, stretch | at least 25 Mcount/s | model | 65.1 | 67.8 | 46.0 | 69.7 | printed |
+
+The three model rows come from `signoff sim` runs of the model benches on commit 36e471d, one bench at one
+corner, with four runs sharing four cores, and not from the CI run above. The model's parameters come from
+block runs of the extracted array and the schematic column end at each corner (see Model).
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
 KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
@@ -101,6 +107,102 @@ fast_cold. The worst figures come from the CI run named under the results (extra
 0 C crossing, run once outside CI on the schematic, gave an EVT high time of 1.72 ns and a period of 4.49 ns
 after an interrupted release, which is why the period entry is 4.0 ns.
 
+## Model
+
+The count-loss model (`model/column.py`) follows each photon through its pixel, the bus, the latch window
+and the timing spread, and gives the EVT pulses that the column emits, each with the address that ADDR holds
+at its falling edge. Its times run from the trigger, and the bus is judged at the output of the NOUT receiver.
+
+| A photon in pixel p at time t | Result |
+|---|---|
+| p's excess bias is at most 0.1 V, the SPAD's latch level | ignored |
+| p's excess bias is above 1.1 V | a full avalanche, and p lets go of the bus one hold after t |
+| p's excess bias is 0.1 to 1.1 V | a weak avalanche, which drains the cathode for the 250 ps of the trigger and so delays p's release |
+| p still holds the bus | p's release moves as above, and the bus stays busy until it |
+| p takes the bus (one take time after t) inside the latch window of the event in progress | p's address bits are ORed into the latched address |
+| p takes the bus after the window while the bus is busy, or less than the minimum gap after it is free | p is lost, and the bus stays busy until p's release |
+| p takes the bus later | a new event, whose EVT rises one latch window after the take |
+
+The bus is free one release time after the last holding pixel lets go, and EVT falls one EVT fall delay
+later. The 1.1 V bound comes from the SPAD bench model, whose avalanche state clears ten times faster than it
+sets while its current is below the latching current. Under 1.1 V of excess bias a trigger therefore settles
+the state at 1/11, and the cathode is drained with a time constant of 11 kOhm times its capacitance. The
+cathode recharges at the measured slew up to the release, and on to 90% of the excess bias at the dead time.
+Each take time carries a seeded Gaussian spread, made of the latency spread over the pixel positions (taken as
+uniform over its range) and the jitter estimate.
+
+A detected event is a falling edge of EVT, as the counters count it. Triggers and EVT pulses are matched by
+one rule on both sides (`caecol/pulses.py`). In order of their rise, each pulse takes the unpaired trigger
+from 0 to 8 ns before its rise whose delay to the rise is nearest the single-event delay (take time plus latch
+window), to 1 ps, and the earlier one on a tie. A matched trigger is correct when the pulse's address is its
+pixel, and a wrong address otherwise. A trigger without a pulse is lost.
+
+### Parameters
+
+The model benches (`bench/model_bench.py`) measure the parameters at their corner and at delay code 01, in
+three short runs of their own through the netlists that signoff gives them (the extracted pixel array and the
+schematic column end).
+
+| Run | Deck | Parameters |
+|---|---|---|
+| whole column, a priming event, then single events in pixels 0, 15, 5 and 10, 30 ns apart | `bench/model_events.sp` | dead time (worst), hold (trigger to NOUT at VDDL/2 rising), release time (then to the NOUT receiver output falling), take time (trigger to that output rising), latch window (then to EVT rising), EVT fall delay, latency (worst) and its spread over the four pixels, cathode slew at the bus release |
+| delay line and bias behind one receiver, whose line a pixel's output NMOS lets go for a gap found by bisection | `bench/model_gap.sp` | minimum gap, the shortest receiver output low time that gives a second EVT pulse |
+| .noise of pixel 15's cathode held at the trip level by a noiseless feed | `bench/model_noise.sp` | quench current at the trip, cathode capacitance (quench current over slew), jitter estimate |
+
+Every time is the mean over the four pixels unless marked worst. The jitter estimate is the cathode noise,
+integrated from 1/(2 pi^2 hold) to 100 GHz, divided by the slew at the trip. ngspice devices are silent in
+transient, so it is an estimate from .noise. Mismatch is not sampled in the model benches, so the latency
+spread covers the pixel positions only.
+
+| Parameter (code 01) | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| dead time, worst (ns) | 11.30 | 8.74 | 13.91 | 13.27 |
+| hold (ns) | 5.21 | 4.97 | 7.26 | 4.99 |
+| release time (ns) | 0.716 | 0.858 | 1.086 | 0.608 |
+| latch window (ns) | 1.883 | 2.046 | 3.009 | 1.782 |
+| minimum gap (ns) | 0.207 | 0.301 | 0.322 | 0.123 |
+| take time (ns) | 0.525 | 0.747 | 0.636 | 0.432 |
+| EVT fall delay (ns) | 0.209 | 0.325 | 0.341 | 0.141 |
+| latency, worst (ns) | 2.68 | 3.20 | 4.05 | 2.41 |
+| latency spread over the four pixels (ns) | 0.099 | 0.128 | 0.119 | 0.082 |
+| cathode slew at the release (V/ns) | 0.235 | 0.302 | 0.189 | 0.201 |
+| cathode capacitance (fF) | 59.4 | 60.1 | 59.5 | 59.3 |
+| jitter estimate (ps, from .noise) | 4.8 | 4.1 | 6.6 | 5.1 |
+
+The figures come from the runs named under the results (extracted array). `model/typical.json` holds the
+parameters of the typ run.
+
+### Agreement with the transistors
+
+The model bench feeds one seeded sequence (`model/sequence.py`, seed 1) to the model and to the whole column:
+96 photons over the 16 pixels in 10 us at 10 Mcount/s, each in a pixel drawn evenly, then after 100 ns a run
+of 100 photons into pixel 5 at 50 Mcount/s, in which dead-time saturation sets the count. A photon that falls
+inside the trigger pulse of its own pixel stretches that pulse in the column deck, and the model takes it as
+a weak avalanche that lasts to the same end. The bench prints the detected
+count of each side, the count error (100 times the difference over the column's count) and the correct,
+wrong-address and lost triggers of each.
+
+| Figure, model / column | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| detected, 10 us sequence | 91 / 91 | 91 / 91 | 88 / 88 | 91 / 91 |
+| correct, wrong address, lost | 90, 1, 5 / 90, 1, 5 | 90, 1, 5 / 90, 1, 5 | 85, 3, 8 / 86, 2, 8 | 90, 1, 5 / 90, 1, 5 |
+| detected, 50 Mcount/s into pixel 5 | 70 / 69 | 70 / 69 | 58 / 58 | 75 / 75 |
+| lost, 50 Mcount/s into pixel 5 | 30 / 31 | 30 / 31 | 42 / 42 | 25 / 25 |
+| maximum column rate (Mcount/s, model_rate) | 65.1 | 67.8 | 46.0 | 69.7 |
+
+model_rate sweeps the model alone over 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log and 4000
+photons each (seed 2), and prints the highest detected column rate. The project's floor of 35 Mcount/s lies
+24% under the lowest figure of the intact design (slow_cold, where the hold and the latch window are longest),
+and well above what the quench width fault leaves (about 28 Mcount/s at typ and 31 Mcount/s at fast_cold).
+
+To write the event list and counts that the counter bench reads, run
+
+    python3 -m model vectors model/typical.json EVENTS COUNTS
+
+It runs the model on the seeded 10 us sequence with the typical parameters. EVENTS holds one hex address for
+each detected event in time order, and COUNTS holds 16 hex counts, address 0 first, each saturating at ffff.
+Both begin with `//` header lines, for `$readmemh`.
+
 ## Running it
 
 You need ngspice 45, KLayout with its Python module, Magic and Netgen (for the layout checks), the IHP SG13G2
@@ -124,8 +226,9 @@ first, because the column benches simulate its extraction.
 
 ## Benches
 
-Every bench but setup_margin is a plain ngspice deck that writes the waveforms it needs to its run folder,
-and a measurement in `caecol/` reads them. setup_margin is a command bench (`bench/setup_margin.sh`) that runs
+Every bench but setup_margin, model and model_rate is a plain ngspice deck that writes the waveforms it needs
+to its run folder, and a measurement in `caecol/` reads them. model and model_rate are command benches
+(`bench/model_bench.py`) that write their block runs, and model its column run, from the corner's netlists. setup_margin is a command bench (`bench/setup_margin.sh`) that runs
 one column event and a setup-time search on a spare register in two decks of the same mismatch sample, since
 the search edges cost the whole column's matrix at every step when both ran in one deck. Each run uses one
 ngspice thread, so the CI budget is counted in core-minutes. The minutes below are the mean wall time of one
@@ -141,19 +244,25 @@ run in the CI run named under the results, with eight runs sharing eight cores.
 | bias | the bias alone under its gate loads, from a transient | 4 corners | 0.03 | 0.1 |
 | bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
 | release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 41 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 2.47 a segment | 29.6 |
-| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault | 8 and 24 | 1.7 and 0.05 | 14.7 |
+| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 17.9 | 71.6 |
+| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 0.9 | 3.6 |
+| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault, model_rate at every corner for the quench fault | 8, 24 and 4 | 1.7, 0.05 and 0.9 | 18.3 |
 | pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
-| Total | | | | 119.5 |
+| Total | | | | 198.3 |
 
 The CI run took 19 min 33 s on eight cores, and its runs added up to about 120 core-minutes, the whole
-budget of the column and its layout. The model, its block runs and the counters' flow must fit in the 60
-core-minutes that remain of the 180. release_race is the largest share. Its sweep starts at the offset where
+budget of the column and its layout. The model benches were not part of that run. Their minutes are the wall
+time of the `signoff sim` runs named under the results, with four runs sharing four cores. The model bench
+alone takes about 72 core-minutes, twice the 36 planned for it, because its column run costs 16.3 to 17.8
+minutes a corner (about 6 s of one core for each of its 160 or so events), so the total is over the 180
+core-minutes of CI before the counters' flow is added. release_race is the largest share. Its sweep starts at the offset where
 pixel 10's pull-down meets the release and runs 0.8 ns past it, because the race window moves by about
 0.3 ns between fast_cold and slow_hot. A machine with two cores takes about an hour for the same runs. The time-out
 of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a time-out is a
 failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The planted faults
 (`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the cells (and of the layout
-script for the pixel array), and the LVS of the drawn array with one via left out.
+script for the pixel array), model_rate with the quench PMOS at a third of its width, and the LVS of the
+drawn array with one via left out.
 
 ## Layout of the project
 
@@ -162,9 +271,10 @@ script for the pixel array), and the LVS of the drawn array with one via left ou
 | `cells/` | one SPICE subcircuit per block, and `column.spice`, which connects them |
 | `bench/` | ngspice decks, the SPAD bench model and the trigger generators |
 | `caecol/` | Python measurements that read the waveforms the decks write |
+| `model/` | the count-loss model, its seeded sequences, the rate sweep and the typical parameters |
 | `signoff/` | the sign-off configuration, the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | design review and design failures |
 | `layout/` | the klayout.db script that draws the pixel array |
 
-The model (`model/`), the photon counters (`rtl/`, `tb/`) and their flow (`flow/`) are not built yet. Each stands in `signoff/pending`.
+The photon counters (`rtl/`, `tb/`) and their flow (`flow/`) are not built yet. Each stands in `signoff/pending`.
