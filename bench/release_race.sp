@@ -1,6 +1,6 @@
 caecol release race
-* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 2.5 minutes for each of the 3 segments.
-.param dsel=1 segment=0 segments=3 points=41 step=20p before=0n settle=9n
+* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 2 minutes for each of the 3 segments.
+.param dsel=1 segment=0 segments=3 points=31 step=20p start=0.1n settle=9n
 .param first=5n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
@@ -28,7 +28,7 @@ vtrigger15 t15 0 0
 .csparam segment_count={segments}
 .csparam point_count={points}
 .csparam point_step={step}
-.csparam window_before={before}
+.csparam window_start={start}
 .csparam settle_time={settle}
 .csparam first_time={first}
 
@@ -39,7 +39,7 @@ save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.eve
 
 * time the event of pixel 5 alone
 * Pixel 10 fires after the same latency, so the event's width is the offset at which its
-* pull-down meets the release at the EVENT net. The sweep runs from that offset to 0.8 ns after it,
+* pull-down meets the release at the EVENT net. The sweep runs from 0.1 to 0.7 ns after that offset,
 * since the first point with a second EVT pulse came 0.24 ns after it at fast_cold and 0.54 ns after it
 * at slow_hot, with the shortest EVT low within 0.1 ns of that point.
 let pilot_stop = first_time + 15e-9
@@ -61,7 +61,7 @@ if found
   echo "segment $&segment_index of $&segment_count" > race_plan.txt
   let k = segment_index
   while k lt point_count
-    let offset_now = centre - window_before + k*point_step
+    let offset_now = centre + window_start + k*point_step
     let stop_now = first_time + offset_now + settle_time
     echo "point $&k offset $&offset_now stop $&stop_now" >> race_plan.txt
     let k = k + segment_count
@@ -72,7 +72,7 @@ if found
   * is read. Pixel 10 releases the bus about 6.2 ns after it fires at fast_cold and sooner at slow_hot.
   let k = segment_index
   while k lt point_count
-    let offset_now = centre - window_before + k*point_step
+    let offset_now = centre + window_start + k*point_step
     let stop_now = first_time + offset_now + settle_time
     alterparam offset = $&offset_now
     reset

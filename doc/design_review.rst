@@ -21,22 +21,23 @@ exists in this project yet. A test that does not exist yet has a row in ``signof
      - blocks
      - An unscored pixel-15 event primes each sequence. An event counts only when EVT rises within 8 ns of its
        trigger and ADDR then holds its address. Latency is printed for every event.
-     - fault ``pixel0_output_removed`` fails ``function_typical``
+     - fault ``pixel0_output_removed`` fails ``function_default_code``
      - yes
    * - R2
      - The counter bench never brought a counter near 65,535, so an off-by-one saturation compare passed.
      - blocks
      - Directed cases of 65,534, 65,535 and 65,537 events on one address, with a saturating reference.
-     - fault on the saturation compare fails ``counter_model``
-     - no (counters not built)
+     - fault ``saturation_off_by_one`` fails ``counter_model``
+     - yes
    * - R3
      - EVT is the register clock, so it rises about 0.5 ns before ADDR changes. Sampling ADDR on EVT rising
        books each event to the previous pixel.
      - blocks
      - ADDR is valid from one clock-to-Q after EVT rises until the next rise, and is sampled on EVT falling.
-       The counters run inside the column benches through d_cosim once built.
-     - single_pixel prints ``addr_after_evt_pixelN_ns`` for every event; two_events with the counters
-     - partly (counters not built)
+       The counters run inside two_events through d_cosim.
+     - single_pixel prints ``addr_after_evt_pixelN_ns`` for every event; row ``two_events_counted`` at
+       every corner
+     - yes
    * - R4
      - The model kept a pixel dead for its whole dead time, while a pixel that has released the bus starts a new
        event. At 50 Mcount/s on one pixel the two differ by about 30%.
@@ -177,8 +178,8 @@ fixed or placed as stated.
      - blocks
      - The two pixel faults patch the schematic and ``layout/pixel_array.py`` together, with
        ``build = "make layout"``.
-     - faults ``pixel6_address_a2`` and ``pixel0_output_removed`` against ``function_typical`` on the
-       extracted array
+     - faults ``pixel6_address_a2`` and ``pixel0_output_removed`` against ``function_default_code`` (the
+       default code at typical, one run each) on the extracted array
    * - G2
      - A goal cannot catch the quench fault, and a fault run measures no stretch row.
      - blocks
