@@ -282,3 +282,62 @@ commit 950172c (code 01 is the same on a1d72e4).
      - 2.93 ns
 
 At fast_cold, sample 5 stopped with Timestep too small at 1155 ns, so it gives no figure.
+
+Findings while building the model and the counters
+--------------------------------------------------
+
+The model, the counters and their flow were built against the plan's Model and Logic sections and design
+review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed column gave the cases below.
+
+.. list-table:: Findings on the model, the counters and the CI budget
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The bench SPAD's avalanche state clears ten times faster than it sets, so a photon that arrives with
+       less than 1.1 V of excess bias only drains the cathode weakly. A model that restarted the full hold on
+       every retrigger counted 4.35% too few events at 50 Mcount/s into one pixel at typ.
+     - degrades
+     - The model takes such a retrigger as a weak avalanche, from the cathode slew and capacitance that the
+       block runs measure.
+     - ``model_saturation`` at every corner, and the model's retrigger tests
+   * - M2
+     - Six fixed-seed mismatch samples of release_race at fast_cold, code 11, segment 0, gave a shortest EVT
+       high time of 1.53 to 2.25 ns (1.84 ns without mismatch) and an ADDR valid time of 1.37 to 2.09 ns. The
+       lowest EVT high time is 0.03 ns above the contract's 1.5 ns, so a larger sample will likely fall under
+       it at code 11.
+     - degrades
+     - None in the circuit. The counters need only the ADDR valid time before EVT falls, because each counter's
+       clock gate closes at the fall, and that held 0.17 ns above the contract. The datasheet states that the
+       contract holds without mismatch and that code 11 leaves the least EVT high time.
+     - the six samples, run once outside CI with ``signoff sim`` through a row of 6 samples in a copy of the
+       configuration on commit ff746cb (extracted array); not a CI row
+   * - M3
+     - Any XSPICE instance in a column deck, even one digital gate, almost doubled the accepted time points of
+       the analog solution, so two_events with the counters through d_cosim takes about 70% longer. The same in
+       the model bench's 10 us sequence would add about 50 core-minutes.
+     - degrades (CI budget)
+     - The counters run inside two_events only, which is held at every corner by ``two_events_counted``.
+     - the bench budget table in the README
+   * - M4
+     - Once per run at slow_hot, ngspice logged that it rejected a step after Icarus had already advanced
+       ("XSPICE time is behind vtime"). A counter event in that step could be counted twice.
+     - degrades
+     - None. The counts read after every event stayed exactly one apart, and the row fails on any other step.
+     - ``two_events_counted`` at every corner
+   * - M5
+     - With the model and the counters added, the CI budget came to about 210 core-minutes against 180. The
+       model bench alone took 72 (about 6 s of one core for each of its 160 events).
+     - blocks (CI budget)
+     - The two pixel faults rerun a row at the default code at typical (``function_default_code``, one run
+       each) in place of the four codes of ``function_typical``. Sign-off solves with KLU, which is about 6%
+       faster with the same time steps (the noise deck sets Sparse, since KLU has no .noise). release_race
+       sweeps 31 offsets from 0.1 to 0.7 ns after the centre, which holds the transitions at both corners
+       with at least 0.12 ns to spare and gave the same minima. The single-pixel run of the model bench takes
+       70 photons in place of 100, which still leaves about 40 detected events at every corner.
+     - the CI wall time, its cores and the bench budget table in the README

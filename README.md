@@ -227,7 +227,7 @@ parameters of the typ run.
 
 The model bench feeds one seeded sequence (`model/sequence.py`, seed 1) to the model and to the whole column:
 96 photons over the 16 pixels in 10 us at 10 Mcount/s, each in a pixel drawn evenly, then after 100 ns a run
-of 100 photons into pixel 5 at 50 Mcount/s, in which dead-time saturation sets the count. A photon that falls
+of 70 photons into pixel 5 at 50 Mcount/s, in which dead-time saturation sets the count. A photon that falls
 inside the trigger pulse of its own pixel stretches that pulse in the column deck, and the model takes it as
 a weak avalanche that lasts to the same end. The bench prints the detected
 count of each side, the count error (100 times the difference over the column's count) and the correct,
