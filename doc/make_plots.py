@@ -13,12 +13,40 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 CODES = [0, 1, 2, 3]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_HEADER = ["source", "input_mcps", "detected_mcps"]
 WAVEFORM_COLUMNS = ["time", "v(vddh)", "v(trigger)", "v(k5)", "v(xcolumn.nout)", "v(evt)",
                     "v(addr0)", "v(addr1)", "v(addr2)", "v(addr3)"]
 PIXEL_SIZE = (800, 450)
 DPI = 100
 EXTRACTED_MARK = "pixel_array, extracted by Magic"
+MODEL_TABLES = ["model_parameters", "model_counts"]
+BENCH_WORDS = {"model": "model", "model_rate": "rate"}
+
+# model parameters: name printed by the bench, label, unit
+MODEL_PARAMETERS = [
+    ("dead_time_ns", "Dead time, worst pixel", "ns"),
+    ("hold_ns", "Bus hold, trigger to bus release", "ns"),
+    ("release_ns", "Release time", "ns"),
+    ("take_ns", "Take time, trigger to receiver output", "ns"),
+    ("window_ns", "Latch window", "ns"),
+    ("evt_fall_ns", "EVT fall delay", "ns"),
+    ("gap_ns", "Minimum gap after a release", "ns"),
+    ("latency_ns", "Latency, worst pixel", "ns"),
+    ("latency_spread_ns", "Latency spread over pixels 0, 5, 10 and 15", "ns"),
+    ("jitter_estimate_ps", "Jitter, estimate from .noise", "ps rms"),
+]
+
+# model against column: label, name printed by the bench without its side
+MODEL_COUNTS = [
+    ("detected", "detected"),
+    ("correct", "correct"),
+    ("wrong address", "wrong_address"),
+    ("lost", "lost"),
+]
+
+ASSIGNMENT = re.compile(r"^(\w+)\s*=\s*(.*)$")
+SWEEP = re.compile(r"^input\s+(\S+) Mcount/s: detected\s+(\S+) Mcount/s, correct\s+(\S+) Mcount/s$")
+SEQUENCE = re.compile(r"^sequence: (\d+) photons over the column in (\S+) us, then (\d+) into pixel (\d+) "
+                      r"at (\S+) Mcount/s")
 
 # results table: label, rows, limit text where one row's limit cannot stand for the group
 RESULTS = [
@@ -307,40 +335,180 @@ def read_waveforms(path):
     return columns
 
 
-def read_model_rates(path):
-    """Read detected against input rate, model points and one transistor point."""
-    path = Path(path)
+def read_bench_log(folder, bench, corner):
+    """Read a model bench's command.log at one corner, failing on a line it cannot read."""
+    path = Path(folder, "command.log")
     if not path.is_file():
         raise InputError(f"{path} does not exist")
-    with path.open(newline="") as handle:
-        lines = [fields for fields in csv.reader(handle) if fields]
-    if not lines or [name.strip() for name in lines[0]] != MODEL_HEADER:
-        raise InputError(f"{path} does not start with the header {','.join(MODEL_HEADER)}")
-    model = []
-    transistors = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(MODEL_HEADER):
-            raise InputError(f"{path} line {number}: {len(fields)} fields, expected {len(MODEL_HEADER)}")
-        source = fields[0].strip()
+    lines = path.read_text(errors="replace").splitlines()
+    heading = re.fullmatch(rf"{BENCH_WORDS[bench]} bench at corner (\w+), delay code (\d)", lines[0] if lines else "")
+    if not heading:
+        raise InputError(f"{path} does not start with the {bench} bench's heading")
+    if heading.group(1) != corner:
+        raise InputError(f"{path} was run at {heading.group(1)}, not {corner}")
+    record = {"code": int(heading.group(2)), "values": {}, "rates": [], "sequence": None,
+              "netlist": corner_netlist(folder)}
+
+    # take every printed figure, sweep point and the sequence
+    for number, line in enumerate(lines[1:], start=2):
+        line = line.strip()
+        assignment = ASSIGNMENT.match(line)
+        sweep = SWEEP.match(line)
+        sequence = SEQUENCE.match(line)
         try:
-            point = (float(fields[1]), float(fields[2]))
+            if assignment:
+                name, text = assignment.groups()
+                if name in record["values"]:
+                    raise InputError(f"{path} line {number}: {name} is printed twice")
+                record["values"][name] = finite(text)
+            elif sweep:
+                record["rates"].append(tuple(finite(text) for text in sweep.groups()))
+            elif sequence:
+                record["sequence"] = {"photons": int(sequence.group(1)), "length_us": finite(sequence.group(2)),
+                                      "saturation_photons": int(sequence.group(3)),
+                                      "pixel": int(sequence.group(4)), "rate_mcps": finite(sequence.group(5))}
+            elif line.startswith("input "):
+                raise InputError(f"{path} line {number}: cannot read the sweep point '{line}'")
         except ValueError:
-            raise InputError(f"{path} line {number}: a rate is not a number") from None
-        if not all(math.isfinite(value) and value >= 0 for value in point):
-            raise InputError(f"{path} line {number}: a rate is negative or not finite")
-        if source == "model":
-            model.append(point)
-        elif source in ("schematic", "extracted"):
-            transistors.append((source,) + point)
-        else:
-            raise InputError(f"{path} line {number}: source '{source}' is not model, schematic or extracted")
-    if len(model) < 2:
-        raise InputError(f"{path} holds {len(model)} model points, at least 2 are needed")
-    if len(transistors) != 1:
-        raise InputError(f"{path} holds {len(transistors)} transistor points, exactly 1 is needed")
-    model.sort()
-    report(f"read {len(model)} model points and a {transistors[0][0]} point from {path}")
-    return model, transistors[0]
+            raise InputError(f"{path} line {number}: cannot read '{line}'") from None
+    return record
+
+
+def finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def corner_netlist(folder):
+    deck = Path(folder, "cells.spice")
+    if not deck.is_file():
+        raise InputError(f"{deck} does not exist")
+    return "extracted array" if EXTRACTED_MARK in deck.read_text() else "schematic"
+
+
+def bench_logs(run_dirs, bench, corners):
+    """The logs of a bench at each corner, or None when no run folder holds the bench."""
+    benches = [Path(run, "spec", bench) for run in run_dirs if Path(run, "spec", bench).is_dir()]
+    if not benches:
+        report(f"no {bench} bench in {', '.join(str(run) for run in run_dirs)}")
+        return None
+    logs = {}
+    for corner in corners:
+        found = [folder / corner for folder in benches if (folder / corner).is_dir()]
+        if not found:
+            raise InputError(f"the {bench} bench has no run at {corner} in {', '.join(map(str, benches))}")
+        if len(found) > 1:
+            raise InputError(f"{bench} at {corner} is in more than one run folder")
+        logs[corner] = read_bench_log(found[0], bench, corner)
+        report(f"read {bench} at {corner} from {found[0]}")
+    return logs
+
+
+def needed(log, name, corner):
+    if name not in log["values"]:
+        raise InputError(f"no {name} in the log at {corner}")
+    return log["values"][name]
+
+
+def model_source(logs):
+    """Name the block runs behind a set of logs, which must share one delay code and netlist."""
+    codes = {log["code"] for log in logs.values()}
+    netlists = {log["netlist"] for log in logs.values()}
+    if len(codes) != 1 or len(netlists) != 1:
+        raise InputError("the corners were run at different delay codes or on different netlists")
+    netlist = netlists.pop()
+    if netlist == "extracted array":
+        netlist = "extracted array with the schematic column end"
+    return f"block runs of the {netlist} at code {codes.pop():02b}"
+
+
+def parameter_rows(run_dirs, corners):
+    """Model parameters by corner, from the model bench, or from model_rate in a run without it."""
+    logs = bench_logs(run_dirs, "model", corners)
+    bench = "model"
+    if logs is None:
+        logs = bench_logs(run_dirs, "model_rate", corners)
+        bench = "model_rate"
+    if logs is None:
+        rows = [[label, unit] + ["not run"] * len(corners) for _, label, unit in MODEL_PARAMETERS]
+        return rows, "neither the model nor the model_rate bench is in the run"
+    rows = []
+    for name, label, unit in MODEL_PARAMETERS:
+        rows.append([label, unit] + [f"{needed(logs[corner], name, corner):.3g}" for corner in corners])
+    return rows, f"{model_source(logs)}, {bench} bench"
+
+
+def side_counts(log, corner, prefix, photons):
+    """Detected, outcome counts and error of one sequence, model then column."""
+    counts = {}
+    for side in ("model", "column"):
+        values = {name: needed(log, f"{prefix}{side}_{name}", corner)
+                  for name in ["detected", "unpaired_pulses"] + [name for _, name in MODEL_COUNTS[1:]]}
+        if values["correct"] + values["wrong_address"] + values["lost"] != photons:
+            raise InputError(f"{prefix}{side} outcomes at {corner} do not add up to {photons} photons")
+        if values["correct"] + values["wrong_address"] + values["unpaired_pulses"] != values["detected"]:
+            raise InputError(f"{prefix}{side} pulses at {corner} do not add up to {values['detected']:g} detected")
+        counts[side] = values
+    return counts
+
+
+def count_rows(run_dirs, corners):
+    """Model against column at each corner, for the 10 us sequence and the run into one pixel."""
+    logs = bench_logs(run_dirs, "model", corners)
+    if logs is None:
+        return [["model bench"] + ["not run"] * len(corners)], "the model bench is not in the run"
+    sequences = {tuple(sorted(log["sequence"].items())) if log["sequence"] else None for log in logs.values()}
+    if None in sequences or len(sequences) != 1:
+        raise InputError("the model bench's sequence line is missing or differs between corners")
+    sequence = logs[corners[0]]["sequence"]
+    parts = [
+        ("", sequence["photons"],
+         f"{sequence['length_us']:g} us sequence, {sequence['photons']} photons over the column"),
+        ("saturation_", sequence["saturation_photons"],
+         f"{sequence['saturation_photons']} photons into pixel {sequence['pixel']} "
+         f"at {sequence['rate_mcps']:g} Mcount/s"),
+    ]
+    rows = []
+    for prefix, photons, title in parts:
+        counts = {corner: side_counts(logs[corner], corner, prefix, photons) for corner in corners}
+        rows.append([title] + [""] * len(corners))
+        for label, name in MODEL_COUNTS:
+            rows.append([label] + [f"{counts[corner]['model'][name]:.0f} / {counts[corner]['column'][name]:.0f}"
+                                   for corner in corners])
+        error = "count_error_pct" if not prefix else "saturation_error_pct"
+        rows.append(["count error (%)"] + [f"{needed(logs[corner], error, corner):.2f}" for corner in corners])
+    return rows, f"model bench, model parameters and column from {model_source(logs)}"
+
+
+def model_rates(run_dirs, corners):
+    """Sweep of every corner from model_rate, and the points of the 10 us sequence from the model bench."""
+    sweeps = bench_logs(run_dirs, "model_rate", corners)
+    if sweeps is None:
+        raise InputError("the run has no model_rate bench, so there is no rate sweep to plot")
+    curves = {}
+    for corner, log in sweeps.items():
+        points = log["rates"]
+        if len(points) < 2:
+            raise InputError(f"model_rate at {corner} holds {len(points)} sweep points, at least 2 are needed")
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise InputError(f"model_rate at {corner}: the input rate does not rise")
+        if any(correct > detected or correct < 0 for _, detected, correct in points):
+            raise InputError(f"model_rate at {corner}: a correct rate is negative or above the detected rate")
+        curves[corner] = points
+
+    # transistor and model points of the 10 us sequence
+    events = bench_logs(run_dirs, "model", corners)
+    points = {}
+    for corner, log in (events or {}).items():
+        if not log["sequence"]:
+            raise InputError(f"the model bench at {corner} printed no sequence line")
+        length = log["sequence"]["length_us"]
+        points[corner] = (log["sequence"]["photons"] / length, needed(log, "column_detected", corner) / length,
+                          needed(log, "model_detected", corner) / length)
+    report(f"read the sweep at {', '.join(curves)} and the sequence at {', '.join(points) or 'no corner'}")
+    return curves, points, model_source(sweeps)
 
 
 def deck_code(run_dir):
@@ -444,37 +612,93 @@ def plot_event(columns, run, path):
     save(figure, path)
 
 
-def plot_rates(model, transistors, run, path):
-    """Detected against input rate from the model, with the transistor point."""
+def plot_rates(curves, points, source, run, path):
+    """Detected and correct column rate against input rate, model sweep and the 10 us sequence."""
+    import matplotlib
+    import numpy
+
     figure, axis = new_figure()
-    axis.plot([point[0] for point in model], [point[1] for point in model], marker=".", label="model")
-    source, input_rate, detected = transistors
-    axis.plot([input_rate], [detected], marker="s", color="black", linestyle="none",
-              label=f"transistors ({source})")
-    top = max(point[0] for point in model)
-    axis.plot([0, top], [0, top], color="gray", linestyle=":", linewidth=1, label="no loss")
+    colors = matplotlib.colormaps["tab10"].colors
+    for index, (corner, sweep) in enumerate(curves.items()):
+        inputs = [point[0] for point in sweep]
+        axis.plot(inputs, [point[1] for point in sweep], color=colors[index], label=f"{corner}, detected")
+        axis.plot(inputs, [point[2] for point in sweep], color=colors[index], linestyle="--", linewidth=1,
+                  label=f"{corner}, correct")
+        if corner in points:
+            rate, column, model = points[corner]
+            axis.plot([rate], [column], marker="s", color=colors[index], linestyle="none")
+            axis.plot([rate], [model], marker="o", markersize=10, markerfacecolor="none", color=colors[index],
+                      linestyle="none")
+
+    # mark the sequence points once in the legend
+    if points:
+        axis.plot([], [], marker="s", color="black", linestyle="none", label="column, 10 us sequence")
+        axis.plot([], [], marker="o", markerfacecolor="none", color="black", linestyle="none",
+                  label="model, 10 us sequence")
+    top = max(point[1] for sweep in curves.values() for point in sweep) * 1.1
+    lossless = numpy.geomspace(min(point[0] for sweep in curves.values() for point in sweep), top)
+    axis.plot(lossless, lossless, color="gray", linestyle=":", linewidth=1, label="no loss")
+    axis.set_xscale("log")
+    axis.set_ylim(0, top)
     axis.set_xlabel("input rate into the column (Mcount/s)")
-    axis.set_ylabel("detected rate (Mcount/s)")
-    axis.set_title(f"Detected against input rate, model. {run}", fontsize=10)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=9)
+    axis.set_ylabel("column output rate (Mcount/s)")
+    if not points:
+        axis.text(0.02, 0.95, "no column point, the model bench is not in the run", transform=axis.transAxes,
+                  fontsize=8, va="top")
+    axis.set_title(f"Column output rate against input rate, model. {run}\nModel parameters from {source}",
+                   fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     save(figure, path)
 
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots and tables from a signoff run folder")
-    parser.add_argument("run_dir", help="signoff run folder, such as build/signoff/caecol")
+    parser.add_argument("run_dirs", nargs="+", metavar="run_dir",
+                        help="signoff run folder, such as build/signoff/caecol; the model tables and the rate "
+                             "plot take each bench's corners from every folder given")
     parser.add_argument("--run", required=True, help="name of the run for titles and captions")
-    parser.add_argument("--table", choices=["results", "contract", "latency", "dead_time"],
+    parser.add_argument("--table", choices=["results", "contract", "latency", "dead_time"] + MODEL_TABLES,
                         help="print a table and make no plot")
     parser.add_argument("--format", choices=["md", "rst"], default="md")
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=CORNERS,
+                        help="corners of the model tables and the rate plot, every one by default")
+    parser.add_argument("--plot", action="append", choices=["corners", "event", "rates"],
+                        help="draw only these plots; corners and rates by default, and event with --waveforms")
     parser.add_argument("--waveforms", help="run folder of event_waveforms")
     parser.add_argument("--waveforms-run", help="name of the event_waveforms run")
-    parser.add_argument("--model", help="CSV of model rates and one transistor point")
-    parser.add_argument("--model-run", help="name of the model run")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
-    return parser.parse_args(argv)
+    options = parser.parse_args(argv)
+    options.corners = [corner for corner in CORNERS if corner in options.corners]
+    if options.plot is None:
+        options.plot = ["corners", "rates"] + (["event"] if options.waveforms else [])
+    return options
+
+
+def made_by(options):
+    """The line under a table that names the command and the run."""
+    folders = "RUN_DIR" if len(options.run_dirs) == 1 else " ".join(options.run_dirs)
+    command = f"python3 doc/make_plots.py {folders} --run \"{options.run}\" --table {options.table}"
+    if options.table in MODEL_TABLES and options.corners != CORNERS:
+        command += f" --corners {' '.join(options.corners)}"
+    return f"made by {command} --format {options.format}, from the {options.run}"
+
+
+def print_model_table(options):
+    if options.table == "model_parameters":
+        header = ["Parameter", "Unit"] + options.corners
+        rows, source = parameter_rows(options.run_dirs, options.corners)
+        title = "Model parameters by corner"
+    else:
+        header = ["Figure, model / column"] + options.corners
+        rows, source = count_rows(options.run_dirs, options.corners)
+        title = "Model against column by corner"
+    if options.format == "md":
+        print(markdown(header, rows))
+    else:
+        print(restructured(header, rows, title))
+    print(f"\n{made_by(options)}, {source}")
 
 
 def print_table(options, figures, specs, statuses, netlists):
@@ -490,42 +714,49 @@ def print_table(options, figures, specs, statuses, netlists):
         header = ["Code"] + CORNERS
         rows = code_rows(figures, options.table)
         title = f"Worst {options.table.replace('_', ' ')} by code and corner (ns)"
-    command = f"python3 doc/make_plots.py RUN_DIR --run \"{options.run}\" --table {options.table}"
     if options.format == "md":
         print(markdown(header, rows))
     else:
         print(restructured(header, rows, title))
-    print(f"\nmade by {command} --format {options.format}, from the {options.run}")
+    print(f"\n{made_by(options)}")
 
 
 def main(argv=None):
     options = arguments(argv)
-    spec_dir = Path(options.run_dir, "spec")
     try:
+        if options.table in MODEL_TABLES:
+            print_model_table(options)
+            return 0
+
         # read the figures and the rows
-        figures = read_values(spec_dir / "values.csv")
-        specs = read_specs([ROOT / "signoff/caecol.limits.toml", ROOT / "signoff/caecol.toml"])
-        statuses = read_statuses(spec_dir / "table.md")
-        netlists = {}
-        for name, spec in specs.items():
-            label = bench_netlist(spec_dir, spec["figure"].split(".")[0])
-            if label:
-                netlists[name] = label
+        if options.table or "corners" in options.plot:
+            if len(options.run_dirs) != 1:
+                raise InputError("the results tables and the corner plot read exactly one run folder")
+            spec_dir = Path(options.run_dirs[0], "spec")
+            figures = read_values(spec_dir / "values.csv")
+            specs = read_specs([ROOT / "signoff/caecol.limits.toml", ROOT / "signoff/caecol.toml"])
+            statuses = read_statuses(spec_dir / "table.md")
+            netlists = {}
+            for name, spec in specs.items():
+                label = bench_netlist(spec_dir, spec["figure"].split(".")[0])
+                if label:
+                    netlists[name] = label
 
         if options.table:
             print_table(options, figures, specs, statuses, netlists)
             return 0
-
-        # plot the corners
         out = Path(options.out)
         out.mkdir(parents=True, exist_ok=True)
-        column = netlist_word(netlists.get("dead_time", ""))
-        plot_corners(figures, specs, options.run, column, out / "corners.png")
+
+        # plot the corners
+        if "corners" in options.plot:
+            column = netlist_word(netlists.get("dead_time", ""))
+            plot_corners(figures, specs, options.run, column, out / "corners.png")
 
         # plot one event
-        if options.waveforms:
-            if not options.waveforms_run:
-                raise InputError("--waveforms needs --waveforms-run")
+        if "event" in options.plot:
+            if not options.waveforms or not options.waveforms_run:
+                raise InputError("the event plot needs --waveforms and --waveforms-run")
             waveforms = read_waveforms(Path(options.waveforms, "event.dat"))
             code = deck_code(options.waveforms)
             netlist = netlist_word(bench_netlist(Path(options.waveforms).parents[1],
@@ -534,12 +765,10 @@ def main(argv=None):
             name = f"{options.waveforms_run}, {corner}, code {code:02b}, {netlist}"
             plot_event(waveforms, name, out / "event.png")
 
-        # plot the model rates
-        if options.model:
-            if not options.model_run:
-                raise InputError("--model needs --model-run")
-            model, transistors = read_model_rates(options.model)
-            plot_rates(model, transistors, options.model_run, out / "rates.png")
+        # plot the column rate
+        if "rates" in options.plot:
+            curves, points, source = model_rates(options.run_dirs, options.corners)
+            plot_rates(curves, points, source, options.run, out / "rates.png")
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -111,18 +111,126 @@ def test_garbled_values_fail_main(tmp_path, capsys):
     assert "'twelve' is not a number" in capsys.readouterr().err
 
 
-def test_known_model_rates():
-    model, transistors = make_plots.read_model_rates(CASES / "model_rates.csv")
-    assert model[0] == (1.0, 0.99) and model[-1] == (80.0, 44.4)
-    assert len(model) == 6
-    assert transistors == ("extracted", 10.0, 9.2)
+def model_folder(tmp_path, benches=("model", "model_rate"), bad=None):
+    """Copy the hand-written model run, keeping some benches and putting a bad log in at typ."""
+    run = tmp_path / "model_run"
+    for bench in benches:
+        shutil.copytree(CASES / "model_run" / "spec" / bench, run / "spec" / bench)
+    if bad:
+        bench = "model_rate" if bad.startswith("rate_") else "model"
+        shutil.copy(CASES / "model_logs" / bad, run / "spec" / bench / "typ" / "command.log")
+    return run
 
 
-@pytest.mark.parametrize("case", ["model_two_points.csv", "model_garbled.csv", "values_small.csv",
-                                  "absent.csv"])
-def test_bad_model_rates_fail(case):
+def table_lines(capsys, run, table, *extra):
+    assert make_plots.main([str(run), "--run", "test run", "--table", table, "--corners", "typ", "slow_cold",
+                            *extra]) == 0
+    return capsys.readouterr().out.splitlines()
+
+
+def test_known_model_parameters(tmp_path, capsys):
+    lines = table_lines(capsys, model_folder(tmp_path), "model_parameters")
+    assert lines[0] == "| Parameter | Unit | typ | slow_cold |"
+    assert lines[2] == "| Dead time, worst pixel | ns | 11.3 | 13.9 |"
+    assert lines[3] == "| Bus hold, trigger to bus release | ns | 5.21 | 7.26 |"
+    assert lines[6] == "| Latch window | ns | 1.88 | 3.01 |"
+    assert lines[11] == "| Jitter, estimate from .noise | ps rms | 4.82 | 6.6 |"
+    assert lines[-1].endswith("from the test run, block runs of the extracted array with the schematic column end "
+                              "at code 01, model bench")
+
+
+def test_parameters_from_model_rate(tmp_path, capsys):
+    lines = table_lines(capsys, model_folder(tmp_path, ["model_rate"]), "model_parameters")
+    assert lines[9] == "| Latency, worst pixel | ns | 2.68 | 4.05 |"
+    assert lines[-1].endswith("model_rate bench")
+
+
+def test_known_model_counts(tmp_path, capsys):
+    lines = table_lines(capsys, model_folder(tmp_path), "model_counts", "--format", "rst")
+    text = "\n".join(lines)
+    assert lines[0] == ".. list-table:: Model against column by corner"
+    assert "   * - 10 us sequence, 96 photons over the column\n     -\n     -\n" in text
+    assert "   * - wrong address\n     - 1 / 2\n     - 3 / 1\n" in text
+    assert "   * - lost\n     - 5 / 6\n     - 8 / 9\n" in text
+    assert "   * - 70 photons into pixel 5 at 50 Mcount/s\n" in text
+    assert "   * - count error (%)\n     - 1.11\n     - 1.15\n" in text
+    assert "   * - count error (%)\n     - 4.17\n     - 2.44\n" in text
+    assert "--table model_counts --corners typ slow_cold --format rst" in lines[-1]
+
+
+def test_absent_bench_is_not_run(tmp_path, capsys):
+    lines = table_lines(capsys, model_folder(tmp_path, ["model_rate"]), "model_counts")
+    assert lines[2] == "| model bench | not run | not run |"
+    assert lines[-1].endswith("the model bench is not in the run")
+    lines = table_lines(capsys, model_folder(tmp_path / "none", []), "model_parameters")
+    assert lines[2] == "| Dead time, worst pixel | ns | not run | not run |"
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    run = model_folder(tmp_path)
+    for table in ("model_parameters", "model_counts"):
+        assert make_plots.main([str(run), "--run", "test run", "--table", table]) == 1
+        assert "has no run at slow_hot" in capsys.readouterr().err
+    assert make_plots.main([str(run), "--run", "test run", "--plot", "rates"]) == 1
+
+
+def test_corner_in_two_folders_fails(tmp_path, capsys):
+    first = model_folder(tmp_path / "first")
+    second = model_folder(tmp_path / "second", ["model"])
+    assert make_plots.main([str(first), str(second), "--run", "test run", "--table", "model_counts",
+                            "--corners", "typ"]) == 1
+    assert "more than one run folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_garbled.log", "cannot read 'hold_ns = 5.2l'"),
+    ("model_nan.log", "cannot read 'latency_ns = nan'"),
+    ("model_other_corner.log", "was run at slow_hot, not typ"),
+    ("model_no_lost.log", "no column_lost"),
+    ("model_unbalanced.log", "do not add up to 96 photons"),
+    ("model_twice.log", "model_detected is printed twice"),
+    ("model_no_sequence.log", "sequence line"),
+    ("empty.log", "heading"),
+])
+def test_bad_model_log_fails(tmp_path, capsys, case, message):
+    run = model_folder(tmp_path, bad=case)
+    table = "model_parameters" if case in ("model_garbled.log", "model_nan.log", "model_other_corner.log",
+                                           "model_twice.log", "empty.log") else "model_counts"
+    assert make_plots.main([str(run), "--run", "test run", "--table", table, "--corners", "typ"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    run = model_folder(tmp_path)
+    (run / "spec" / "model" / "typ" / "command.log").unlink()
+    assert make_plots.main([str(run), "--run", "test run", "--table", "model_parameters", "--corners", "typ"]) == 1
+    assert "command.log does not exist" in capsys.readouterr().err
+
+
+def test_known_rates(tmp_path):
+    curves, points, source = make_plots.model_rates([model_folder(tmp_path)], ["typ", "slow_cold"])
+    assert list(curves) == ["typ", "slow_cold"]
+    assert curves["typ"][1] == (10.0, 9.5, 9.4)
+    assert curves["slow_cold"][2] == (100.0, 45.0, 38.0)
+    assert points["typ"] == pytest.approx((9.6, 9.0, 9.1))
+    assert points["slow_cold"] == pytest.approx((9.6, 8.7, 8.8))
+    assert source == "block runs of the extracted array with the schematic column end at code 01"
+
+
+def test_rates_without_model_bench(tmp_path):
+    curves, points, _ = make_plots.model_rates([model_folder(tmp_path, ["model_rate"])], ["typ"])
+    assert list(curves) == ["typ"] and points == {}
     with pytest.raises(make_plots.InputError):
-        make_plots.read_model_rates(CASES / case)
+        make_plots.model_rates([model_folder(tmp_path / "none", ["model"])], ["typ"])
+
+
+@pytest.mark.parametrize("case", ["rate_garbled.log", "rate_falling.log", "rate_swapped.log",
+                                  "rate_one_point.log", "rate_heading.log", "empty.log"])
+def test_bad_rates_fail(tmp_path, case):
+    run = model_folder(tmp_path, ["model", "model_rate"])
+    shutil.copy(CASES / "model_logs" / case, run / "spec" / "model_rate" / "typ" / "command.log")
+    with pytest.raises(make_plots.InputError):
+        make_plots.model_rates([run], ["typ"])
 
 
 @pytest.mark.parametrize("case", ["event_short.dat", "event_no_nout.dat", "empty.dat", "absent.dat"])
