@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout plots
+.PHONY: setup sim test pytest signoff pending layout plots rates
 
 # install the Python packages the measurements and tests import
 setup:
@@ -39,7 +39,6 @@ pending:
 	@cat signoff/pending
 
 # simulate one event at typ, then draw the datasheet plots from the run folder RUN, named RUN_NAME
-# MODEL, a CSV of model rates with one transistor point, adds the rate plot.
 RUN ?= build/signoff/caecol
 WAVEFORMS := build/signoff/caecol.sim.event_waveforms/spec/event_waveforms/typ
 plots: layout
@@ -47,5 +46,10 @@ plots: layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r doc/requirements.txt
 	$(SIGNOFF) sim signoff/caecol.toml event_waveforms --corner typ
 	$(PYTHON) doc/make_plots.py $(RUN) --run "$(RUN_NAME)" \
-		--waveforms $(WAVEFORMS) --waveforms-run "run on commit $$(git describe --always --dirty)" \
-		$(if $(MODEL),--model $(MODEL) --model-run "$(MODEL_NAME)")
+		--waveforms $(WAVEFORMS) --waveforms-run "run on commit $$(git describe --always --dirty)"
+
+# draw the column rate plot alone from the model benches of RUN, at CORNERS if given
+rates:
+	@test -n "$(RUN_NAME)" || { echo "name the run: make rates RUN=... RUN_NAME=\"CI run on commit ...\""; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r doc/requirements.txt
+	$(PYTHON) doc/make_plots.py $(RUN) --run "$(RUN_NAME)" --plot rates $(if $(CORNERS),--corners $(CORNERS))
