@@ -19,6 +19,7 @@ PIXEL_SIZE = (800, 450)
 DPI = 100
 EXTRACTED_MARK = "pixel_array, extracted by Magic"
 MODEL_TABLES = ["model_parameters", "model_counts"]
+MODEL_NETLISTS = {"model": "{} and model", "model_rate": "model ({})"}
 BENCH_WORDS = {"model": "model", "model_rate": "rate"}
 
 # model parameters: name printed by the bench, label, unit
@@ -51,10 +52,12 @@ SEQUENCE = re.compile(r"^sequence: (\d+) photons over the column in (\S+) us, th
 # results table: label, rows, limit text where one row's limit cannot stand for the group
 RESULTS = [
     ("Single-pixel addresses at typ, codes 00 to 11 (function_typical)", ["function_typical"], None),
+    ("Single-pixel addresses at typ, code 01 (project row)", ["function_default_code"], None),
     ("Single-pixel addresses, every code", ["single_pixel_address"], None),
     ("Dead time, worst pixel and code (ns)", ["dead_time"], None),
     ("Latency, avalanche to ADDR valid (ns)", ["latency"], None),
     ("Two events 40 ns apart", ["two_events"], None),
+    ("Two events 40 ns apart, counted by the photon counters (project row)", ["two_events_counted"], None),
     ("Setup margin, code 01, worst of 30 mismatch samples (ps)", ["setup_margin"], None),
     ("Setup margin, code 00, worst of 30 mismatch samples (ps, project row)", ["setup_margin_code0"], None),
     ("Power at 1 Mcount/s, VDDH and VDDL (uW)", ["power"], None),
@@ -69,11 +72,14 @@ RESULTS = [
       "contract_addr_valid", "contract_addr_valid_race", "contract_addr_hold", "contract_addr_hold_race"],
      "see the timing contract"),
     ("Dead time, stretch (ns)", ["dead_time_stretch"], None),
-    ("Model against transistors, count error (%)", ["model_agreement"], None),
+    ("Model against transistors, 10 us at 10 Mcount/s, count error (%)", ["model_agreement"], None),
+    ("Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row)",
+     ["model_saturation"], None),
     ("Counter rows (model, addresses, reset, slack, routing)",
      ["counter_model", "counter_addresses", "counter_reset", "counter_setup_slow", "counter_hold_slow",
       "counter_setup_fast", "counter_hold_fast", "counter_routing"],
      "see the specification"),
+    ("Maximum column rate, floor (Mcount/s, project row)", ["max_rate_floor"], None),
     ("Maximum column rate, stretch (Mcount/s)", ["max_rate"], None),
 ]
 
@@ -738,9 +744,10 @@ def main(argv=None):
             statuses = read_statuses(spec_dir / "table.md")
             netlists = {}
             for name, spec in specs.items():
-                label = bench_netlist(spec_dir, spec["figure"].split(".")[0])
+                bench = spec["figure"].split(".")[0]
+                label = bench_netlist(spec_dir, bench)
                 if label:
-                    netlists[name] = label
+                    netlists[name] = MODEL_NETLISTS.get(bench, "{}").format(label)
 
         if options.table:
             print_table(options, figures, specs, statuses, netlists)

@@ -61,12 +61,13 @@ def test_known_table(monkeypatch):
         ["Dead time, worst pixel and code (ns)", "at most 30", "extracted array", "12.50", "9.50", "", "", "met"],
         ["Setup margin, code 01, worst of 30 mismatch samples (ps)", "at least 200", "schematic",
          "1600", "1800", "", "", "met"],
-        ["Model against transistors, count error (%)", "at most 5", "", "not yet measured", "", "", "", "open"],
+        ["Model against transistors, 10 us at 10 Mcount/s, count error (%)", "at most 5", "", "not yet measured",
+         "", "", "", "open"],
     ]
     markdown = make_plots.markdown(["Row", "Limit"], [row[:2] for row in rows])
     assert markdown.splitlines()[2] == "| Dead time, worst pixel and code (ns) | at most 30 |"
     text = make_plots.restructured(["Row", "typ"], [[rows[2][0], rows[2][3]]], "Results")
-    assert "   * - Model against transistors, count error (%)\n     - not yet measured" in text
+    assert "   * - Model against transistors, 10 us at 10 Mcount/s, count error (%)\n     - not yet measured" in text
 
 
 def test_worst_in_both_orders():
