@@ -688,7 +688,10 @@ def made_by(options):
     command = f"python3 doc/make_plots.py {folders} --run \"{options.run}\" --table {options.table}"
     if options.table in MODEL_TABLES and options.corners != CORNERS:
         command += f" --corners {' '.join(options.corners)}"
-    return f"made by {command} --format {options.format}, from the {options.run}"
+    command += f" --format {options.format}"
+    if options.format == "rst":
+        command = f"``{command}``"
+    return f"made by {command}, from the {options.run}"
 
 
 def print_model_table(options):
