@@ -682,16 +682,17 @@ def arguments(argv):
     return options
 
 
-def made_by(options):
+def made_by(options, source=""):
     """The line under a table that names the command and the run."""
     folders = "RUN_DIR" if len(options.run_dirs) == 1 else " ".join(options.run_dirs)
     command = f"python3 doc/make_plots.py {folders} --run \"{options.run}\" --table {options.table}"
     if options.table in MODEL_TABLES and options.corners != CORNERS:
         command += f" --corners {' '.join(options.corners)}"
     command += f" --format {options.format}"
+    line = f"from the {options.run}" + (f", {source}" if source else "")
     if options.format == "rst":
-        command = f"``{command}``"
-    return f"made by {command}, from the {options.run}"
+        return f"Made by ``{command}``, {line}."
+    return f"made by {command}, {line}"
 
 
 def print_model_table(options):
@@ -707,7 +708,7 @@ def print_model_table(options):
         print(markdown(header, rows))
     else:
         print(restructured(header, rows, title))
-    print(f"\n{made_by(options)}, {source}")
+    print(f"\n{made_by(options, source)}")
 
 
 def print_table(options, figures, specs, statuses, netlists):
