@@ -324,8 +324,8 @@ Every figure below comes from the CI run on a clean clone of commit 7fa7d17, rea
 7fa7d17" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
 the worst over the delay codes, pixels and mismatch samples that the row runs at that corner. "Extracted
 array" means the drawn pixel array extracted by Magic with capacitance only, with the rest of the column as
-schematic. The bias rows simulate the bias schematic alone. The model and the photon counters are not built
-yet, so their rows are not yet measured.
+schematic. The bias rows simulate the bias schematic alone. The model and the photon counters came after that
+commit, so their rows are not yet measured in this table.
 
 .. list-table:: Results by corner
    :header-rows: 1
@@ -500,79 +500,63 @@ are given in the timing contract above.
    Dead time and latency of the worst pixel at each corner and delay code, extracted array, CI run on commit
    7fa7d17.
 
-Model parameters
+Count-loss model
 ----------------
 
-The count-loss model follows each event through the pixel, the bus, the latch window and the timing spread,
-with parameters measured at each corner by short block runs. It is not built yet, so none of its parameters
-is measured. The jitter will be an estimate from a noise analysis at the inverter input, because ngspice
-devices are silent in transient.
+The count-loss model follows every photon through its pixel, the bus, the latch window and the timing spread,
+and gives the EVT pulses that the column emits, each with the address that ADDR holds at its falling edge. You
+can use it to predict the counts of your detector over times far too long for a transistor simulation. A
+photon that arrives while its own pixel holds the bus moves that pixel's release later. A photon that takes the
+bus inside the latch window of the event in progress ORs its address bits into the latched address. A photon
+that takes the bus later while the bus is busy, or within the minimum gap after it is free, is lost, and the bus
+stays busy until that pixel's release.
 
-.. list-table:: Model parameters by corner (not yet measured)
-   :header-rows: 1
+Model parameters
+~~~~~~~~~~~~~~~~
 
-   * - Parameter
-     - Unit
-     - typ
-     - slow_hot
-     - slow_cold
-     - fast_cold
-   * - Dead time
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Bus hold, avalanche to bus release
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Release time
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Latch window
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Minimum gap after a release
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Latency
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Latency spread
-     - ns
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
-   * - Jitter (estimate)
-     - ps rms
-     - not yet measured
-     - not yet measured
-     - not yet measured
-     - not yet measured
+The parameters are measured at each corner and at code 01 by three short block runs through the drawn pixel
+array, extracted by Magic, and the schematic column end. The first run fires single events in pixels 0, 15, 5
+and 10, the second searches the shortest receiver output low time that still gives a second EVT pulse, and
+the third is a noise analysis of pixel 15's cathode held at the inverter trip. Every time is the mean over the
+four pixels unless it is marked worst. The jitter is an estimate from .noise, because ngspice devices are silent
+in transient. Mismatch is not sampled, so the latency spread covers the pixel positions only.
+
+@@PARAMETERS@@
+
+The table above is a placeholder from two ``signoff sim`` runs outside CI, one corner each, on commit f7fd94f.
+It will be replaced by the table of a CI run at all four corners.
+
+Model against the column
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench feeds one seeded sequence both to the model and to the whole column with the extracted array.
+It begins with Poisson photons at 10 Mcount/s in pixels drawn evenly, and after a pause of 100 ns it sends a run
+of photons into pixel 5 at 50 Mcount/s, where the dead time sets the count. A detected event is a falling edge
+of EVT, as the photon counters count it. In order of their rise, each EVT pulse takes the unpaired photon 0 to
+8 ns before it whose delay is nearest the single-event delay. A matched photon is correct when the pulse's
+address is its pixel and a wrong address otherwise, and a photon without a pulse is lost. The count error is
+the difference of the detected counts in percent of the column's count.
+
+@@COUNTS@@
+
+This table is a placeholder from the same two runs as the parameters above.
 
 Detected against input rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A plot of the detected column rate against the input rate, from the model, with the transistor point at
-10 Mcount/s, will be added here once the model exists. The plot script already draws it from a CSV of model
-rates and one transistor point. It has been run only on a hand-written test input, and no such plot is part
-of this datasheet yet.
+.. figure:: rates.png
+   :width: 100%
+
+   Detected (solid) and correct (dashed) column output rate against the input rate, from the model with the
+   parameters of block runs of the extracted array. The square is the column's detected rate over the 10 us
+   sequence of the model bench, and the circle is the model's own. Placeholder from ``signoff sim`` runs
+   outside CI at typ only, model_rate on commit 386c5a2 and the model bench on commit f7fd94f.
+
+The sweep runs the model alone at 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log, with 4000
+photons in pixels drawn evenly at each rate (seed 2). Above the peak the column saturates, because every photon
+that arrives while the bus is busy keeps the bus busy until its own pixel releases it. The correct rate falls
+further, because more photons land in the latch window of an event and corrupt its address. The peak is the
+maximum column rate of the results table.
 
 Power
 -----
@@ -596,30 +580,45 @@ corners (schematic, same run). Power was simulated at typ only.
 Photon counters
 ---------------
 
-The photon counters are not built yet, and nothing in this section has been simulated. Sixteen saturating
-16-bit counters, one for each pixel, will count on the falling edge of EVT the pixel that ADDR selects. They
-will be constrained with the timing contract above.
+The photon counters are sixteen saturating 16-bit counters, one for each pixel address, written as RTL and
+built from the kit's standard cells. Each falling edge of EVT adds one to the counter that ADDR selects, and a
+counter that has reached 65535 stays there. Every counter has its own clock gate (``sg13g2_lgcp_1`` after
+synthesis), clocked by the inverted EVT and enabled by the decoded ADDR. The gate's latch closes as EVT falls,
+so the decode only has to settle within the ADDR valid time of the timing contract, and ADDR may change once
+the gate has closed.
 
-.. list-table:: Counter ports (not built yet)
+.. list-table:: Counter ports
    :header-rows: 1
 
    * - Port
      - Direction
      - Function
-   * - EVT, ADDR3..ADDR0
+   * - EVT
      - input
-     - from the column, the counter that ADDR selects advances on EVT falling
+     - the column's EVT, one count on each falling edge
+   * - ADDR[3:0]
+     - input
+     - the column's ADDR3..ADDR0
    * - RST_N
      - input
      - asynchronous reset, active low, clears every counter
-   * - RD_SEL
+   * - RD_SEL[3:0]
      - input
-     - selects one of the sixteen counters for RD_DATA
-   * - RD_DATA
+     - address of the counter to read
+   * - RD_DATA[15:0]
      - output
-     - count of the selected pixel, 16 bits
+     - count of the counter that RD_SEL selects
 
-You must read RD_DATA only while the column is idle, because a count can change on any EVT falling edge.
+To read a count, set RD_SEL while the column is idle and take RD_DATA once it has settled. The read multiplexer
+is not timed against EVT, so a read that overlaps an event can return a count that is changing. You must also
+release RST_N while the column is idle, because the reset is not timed against EVT either.
+
+The counters are placed and routed with the kit's OpenROAD flow and timed at the slow and fast Liberty corners
+with a 5% derate. EVT carries two clocks in their constraints, one with the shortest high time and one with the
+shortest low time of the timing contract, because the two don't fit in one period of 4.0 ns. The counter rows of
+the results table hold the RTL against the model's counts, the reset, the slack after routing and the routing
+itself. In the two_events bench the counters run on the column's own EVT and ADDR, and every counter is read
+after each event.
 
 Regenerating the plots and tables
 ---------------------------------
@@ -631,13 +630,19 @@ To draw the plots from a new CI run, run from the project's root::
     make plots RUN=path/to/build/signoff/caecol RUN_NAME="CI run on commit COMMIT"
 
 This draws the pixel array with ``make layout``, simulates one event at typ with ``signoff sim
-signoff/caecol.toml event_waveforms --corner typ``, and writes ``doc/corners.png`` and ``doc/event.png``.
-``MODEL=rates.csv MODEL_NAME="..."`` adds ``doc/rates.png``, from a CSV with the columns source,
-input_mcps and detected_mcps, where the source is ``model`` for the model points and ``extracted`` or
-``schematic`` for the single transistor point. The results, timing contract and latency tables of this
-datasheet and the README's results table are printed by::
+signoff/caecol.toml event_waveforms --corner typ``, and writes ``doc/corners.png``, ``doc/event.png`` and
+``doc/rates.png``. The rate plot is read from the run's model_rate and model benches at every corner. To draw
+it alone, for instance from ``signoff sim`` runs of the two benches, use::
+
+    make rates RUN="FOLDER ..." RUN_NAME="..." CORNERS="typ slow_cold"
+
+where RUN may name several run folders and CORNERS, if given, limits the corners. The tables of this datasheet
+and the README's results table are printed by::
 
     python3 doc/make_plots.py RUN_DIR --run "CI run on commit COMMIT" --table results --format rst
 
-with ``--table contract``, ``latency`` or ``dead_time``, and ``--format md`` for Markdown. The script fails
-with a message on a missing or garbled input.
+with ``--table contract``, ``latency``, ``dead_time``, ``model_parameters`` or ``model_counts``, and
+``--format md`` for Markdown. The model tables read the command.log of the model bench at each corner (the
+parameters come from model_rate in a run without the model bench). A corner is printed as "not run" only when
+the run holds no such bench at all. The script fails with a message on a missing corner or a missing or
+garbled input.

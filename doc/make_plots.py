@@ -485,7 +485,7 @@ def count_rows(run_dirs, corners):
                                    for corner in corners])
         error = "count_error_pct" if not prefix else "saturation_error_pct"
         rows.append(["count error (%)"] + [f"{needed(logs[corner], error, corner):.2f}" for corner in corners])
-    return rows, f"model bench, model parameters and column from {model_source(logs)}"
+    return rows, f"model bench, the whole column and the model's {model_source(logs)}"
 
 
 def model_rates(run_dirs, corners):
