@@ -521,10 +521,61 @@ the third is a noise analysis of pixel 15's cathode held at the inverter trip. E
 four pixels unless it is marked worst. The jitter is an estimate from .noise, because ngspice devices are silent
 in transient. Mismatch is not sampled, so the latency spread covers the pixel positions only.
 
-@@PARAMETERS@@
+.. list-table:: Model parameters by corner
+   :header-rows: 1
 
-The table above is a placeholder from two ``signoff sim`` runs outside CI, one corner each, on commit f7fd94f.
-It will be replaced by the table of a CI run at all four corners.
+   * - Parameter
+     - Unit
+     - typ
+     - slow_cold
+   * - Dead time, worst pixel
+     - ns
+     - 11.3
+     - 13.9
+   * - Bus hold, trigger to bus release
+     - ns
+     - 5.21
+     - 7.26
+   * - Release time
+     - ns
+     - 0.716
+     - 1.09
+   * - Take time, trigger to receiver output
+     - ns
+     - 0.525
+     - 0.636
+   * - Latch window
+     - ns
+     - 1.88
+     - 3.01
+   * - EVT fall delay
+     - ns
+     - 0.209
+     - 0.341
+   * - Minimum gap after a release
+     - ns
+     - 0.207
+     - 0.322
+   * - Latency, worst pixel
+     - ns
+     - 2.68
+     - 4.05
+   * - Latency spread over pixels 0, 5, 10 and 15
+     - ns
+     - 0.0992
+     - 0.119
+   * - Jitter, estimate from .noise
+     - ps rms
+     - 4.82
+     - 6.59
+
+Made by ``python3 doc/make_plots.py build/scratch/model_typ build/scratch/model_sc --run "signoff sim runs of
+commit f7fd94f outside CI, typ and slow_cold only" --table model_parameters --corners typ slow_cold --format
+rst``, from the signoff sim runs of commit f7fd94f outside CI, typ and slow_cold only, block runs of the
+extracted array with the schematic column end at code 01, model bench.
+
+This table is a placeholder from two ``signoff sim`` runs outside CI, one corner each, and will be replaced by
+the table of a CI run at all four corners.
 
 Model against the column
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -537,7 +588,53 @@ of EVT, as the photon counters count it. In order of their rise, each EVT pulse 
 address is its pixel and a wrong address otherwise, and a photon without a pulse is lost. The count error is
 the difference of the detected counts in percent of the column's count.
 
-@@COUNTS@@
+.. list-table:: Model against column by corner
+   :header-rows: 1
+
+   * - Figure, model / column
+     - typ
+     - slow_cold
+   * - 10 us sequence, 96 photons over the column
+     -
+     -
+   * - detected
+     - 91 / 91
+     - 88 / 88
+   * - correct
+     - 90 / 90
+     - 85 / 86
+   * - wrong address
+     - 1 / 1
+     - 3 / 2
+   * - lost
+     - 5 / 5
+     - 8 / 8
+   * - count error (%)
+     - 0.00
+     - 0.00
+   * - 70 photons into pixel 5 at 50 Mcount/s
+     -
+     -
+   * - detected
+     - 47 / 46
+     - 38 / 39
+   * - correct
+     - 47 / 46
+     - 38 / 39
+   * - wrong address
+     - 0 / 0
+     - 0 / 0
+   * - lost
+     - 23 / 24
+     - 32 / 31
+   * - count error (%)
+     - 2.17
+     - 2.56
+
+Made by ``python3 doc/make_plots.py build/scratch/model_typ build/scratch/model_sc --run "signoff sim runs of
+commit f7fd94f outside CI, typ and slow_cold only" --table model_counts --corners typ slow_cold --format
+rst``, from the signoff sim runs of commit f7fd94f outside CI, typ and slow_cold only, model bench, the whole
+column and the model's block runs of the extracted array with the schematic column end at code 01.
 
 This table is a placeholder from the same two runs as the parameters above.
 

@@ -651,7 +651,7 @@ def plot_rates(curves, points, source, run, path):
     if not points:
         axis.text(0.02, 0.95, "no column point, the model bench is not in the run", transform=axis.transAxes,
                   fontsize=8, va="top")
-    axis.set_title(f"Column output rate against input rate, model. {run}\nModel parameters from {source}",
+    axis.set_title(f"Column output rate, model. {run}\nModel parameters from {source}",
                    fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=2)
