@@ -218,8 +218,13 @@ apart were run, so their ADDR hold is the time to the next event.
 
 The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11, extracted
 array, CI run on commit 7fa7d17 (``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17"
---table contract --format rst``). EVT stays high for at least 1.5 ns so that the ADDR decode of the photon
-counters fits at the slow corner.
+--table contract --format rst``).
+
+The contract holds without mismatch. Mismatch shortens EVT high most at code 11, where the delay is longest
+against the bus hold. Six fixed-seed mismatch samples of the interrupted release at fast_cold and code 11 gave
+an EVT high time of 1.53 to 2.25 ns and an ADDR valid time of 1.37 to 2.09 ns (extracted array, ``signoff
+sim`` on commit ff746cb, outside CI). If your logic needs the whole 1.5 ns of EVT high, use codes 00 to 10.
+The photon counters need only the ADDR valid time, because each counter's clock gate closes as EVT falls.
 
 Operating conditions
 --------------------
