@@ -1,6 +1,6 @@
 caecol release race
-* Pixel 10 fires across the bus release of pixel 5 in 20 ps steps. About 2 minutes for each of the 3 segments.
-.param dsel=1 segment=0 segments=3 points=31 step=20p start=0.1n settle=9n
+* Pixel 10 fires across the bus release of pixel 5 on a 20 ps grid. About 4 minutes.
+.param dsel=1 step=20p span=40 before=3 after=6 settle=9n
 .param first=5n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
@@ -24,11 +24,10 @@ vtrigger13 t13 0 0
 vtrigger14 t14 0 0
 vtrigger15 t15 0 0
 
-.csparam segment_index={segment}
-.csparam segment_count={segments}
-.csparam point_count={points}
 .csparam point_step={step}
-.csparam window_start={start}
+.csparam grid_span={span}
+.csparam steps_before={before}
+.csparam steps_after={after}
 .csparam settle_time={settle}
 .csparam first_time={first}
 
@@ -39,7 +38,7 @@ save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.eve
 
 * time the event of pixel 5 alone
 * Pixel 10 fires after the same latency, so the event's width is the offset at which its
-* pull-down meets the release at the EVENT net. The sweep runs from 0.1 to 0.7 ns after that offset,
+* pull-down meets the release at the EVENT net. The grid runs from that offset to 0.8 ns after it,
 * since the first point with a second EVT pulse came 0.24 ns after it at fast_cold and 0.54 ns after it
 * at slow_hot, with the shortest EVT low within 0.1 ns of that point.
 let pilot_stop = first_time + 15e-9
@@ -55,34 +54,83 @@ let found = (tran1.event_rise gt 0) and (tran1.event_fall gt tran1.event_rise)
 destroy all
 
 if found
-  echo "pixel 5 alone holds the EVENT net for $&centre s, the window is centred there"
+  echo "pixel 5 alone holds the EVENT net for $&centre s, the grid starts there"
+  echo "release race on a grid of $&point_step s from the centre" > race_plan.txt
 
-  * list the points of this segment first, so that a run cut short leaves files missing
-  echo "segment $&segment_index of $&segment_count" > race_plan.txt
-  let k = segment_index
-  while k lt point_count
-    let offset_now = centre + window_start + k*point_step
-    let stop_now = first_time + offset_now + settle_time
-    echo "point $&k offset $&offset_now stop $&stop_now" >> race_plan.txt
-    let k = k + segment_count
-  end
+  * Check both ends of the grid, bisect to the first point with a second EVT pulse, then step
+  * across it. Only the last second-pulse measure of a point may fail, when the point merges.
+  let pulses_at = vector(grid_span + 1)*0
+  let low = 0
+  let high = grid_span
+  let phase = 0
+  let k = 0
+  while phase lt 4
+    if phase eq 0
+      let k = 0
+    end
+    if phase eq 1
+      let k = grid_span
+    end
+    if phase eq 2
+      let k = floor((low + high)/2)
+    end
 
-  * sweep pixel 10, each point from the start
-  * End each point settle after pixel 10 fires, past its own release, so the period of its EVT pulse
-  * is read. Pixel 10 releases the bus about 6.2 ns after it fires at fast_cold and sooner at slow_hot.
-  let k = segment_index
-  while k lt point_count
-    let offset_now = centre + window_start + k*point_step
-    let stop_now = first_time + offset_now + settle_time
-    alterparam offset = $&offset_now
-    reset
-    tran 100p $&stop_now 0 1n
-    set pointfile = "race_$&k"
-    wrdata {$pointfile}.dat v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.event)
-    echo "point $&k written, offset $&offset_now s"
-    setplot const
-    destroy all
-    let k = k + segment_count
+    * run the point unless it ran before
+    if pulses_at[$&k] eq 0
+      let offset_now = centre + k*point_step
+      let stop_now = first_time + offset_now + settle_time
+      echo "point $&k offset $&offset_now stop $&stop_now" >> race_plan.txt
+      alterparam offset = $&offset_now
+      reset
+      tran 100p $&stop_now 0 1n
+      set pointfile = "race_$&k"
+      wrdata {$pointfile}.dat v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.event)
+      let level = mean(v(vddl))/2
+      let second_rise = -1
+      meas tran second_rise when v(evt)=$&level rise=2
+      let point_pulses = 1 + (second_rise gt 0)
+      set point_pulses = "$&point_pulses"
+      echo "point $&k written, offset $&offset_now s, $point_pulses EVT pulses"
+      setplot const
+      destroy all
+      let pulses_at[$&k] = $point_pulses
+    end
+
+    * move the bisection or the steps on
+    if phase eq 3
+      let k = k + 1
+      if k gt high + steps_after
+        let phase = 4
+      end
+    end
+    if phase eq 2
+      if pulses_at[$&k] eq 2
+        let high = k
+      else
+        let low = k
+      end
+      if high - low le 1
+        let phase = 3
+        let k = high - steps_before
+        if k lt 0
+          let k = 0
+        end
+      end
+    end
+    if phase eq 1
+      let phase = 2
+      if pulses_at[grid_span] ne 2
+        echo "the end of the grid gave no second EVT pulse, so the grid misses the release"
+        let phase = 4
+      end
+    end
+    if phase eq 0
+      let phase = 1
+      if pulses_at[0] ne 1
+        echo "the start of the grid already gave a second EVT pulse, so the grid misses the release"
+        let phase = 4
+      end
+    end
   end
 else
   echo "pixel 5 alone gave no complete event on the EVENT net, so the sweep was skipped"

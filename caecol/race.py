@@ -22,14 +22,14 @@ _PLAN_LINE = re.compile(r"point\s+(\d+)\s+offset\s+(\S+)\s+stop\s+(\S+)")
 
 
 def read_plan(folder):
-    """The points that the deck planned for its segment, as (index, offset, stop) in seconds."""
+    """The points that the deck ran, as (index, offset, stop) in seconds."""
     path = Path(folder) / PLAN
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith("segment "):
-        raise MeasureError(f"{path}: the first line must name the segment")
+    if not lines or not lines[0].startswith("release race "):
+        raise MeasureError(f"{path}: the first line must name the release race grid")
     points = []
     for number, line in enumerate(lines[1:], 2):
         match = _PLAN_LINE.fullmatch(line.strip())
@@ -119,8 +119,8 @@ def measure_point(waves):
 
 def measure_folder(folder):
     """Per-point results in plan order. Raises MeasureError on the first point that can't be measured."""
-    segment, plan = read_plan(folder)
-    print(f"measuring {len(plan)} points of {segment} in {folder}", flush=True)
+    grid, plan = read_plan(folder)
+    print(f"measuring {len(plan)} points of the {grid[len('release race '):]} in {folder}", flush=True)
     results = []
     for index, offset, stop in plan:
         path = Path(folder) / f"race_{index}.dat"
@@ -153,7 +153,7 @@ def shortest(results, key):
 
 
 def figures(results):
-    """The segment's figures; the times are nan where no point has a pulse of that kind."""
+    """The figures of the grid; the times are nan where no point has a pulse of that kind."""
     return {
         "points": len(results),
         "one_pulse_points": sum(result["pulses"] == 1 for result in results),
@@ -168,7 +168,7 @@ def figures(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure the release race sweep in a run folder.")
+    parser = argparse.ArgumentParser(description="Measure the release race grid in a run folder.")
     parser.add_argument("folder")
     args = parser.parse_args(argv)
     try:

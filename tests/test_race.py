@@ -76,7 +76,7 @@ def write_case(name, points, plan=None):
             for row in data:
                 file.write(" " + " ".join(f"{value: .7e}" for value in row) + "\n")
         listed.append((index, offset, data[-1, 0] * 1e9))
-    lines = ["segment 0 of 1"] + [f"point {index} offset {offset * 1e-9:.6e} stop {stop * 1e-9:.6e}"
+    lines = ["release race on a grid of 2E-11 s from the centre"] + [f"point {index} offset {offset * 1e-9:.6e} stop {stop * 1e-9:.6e}"
                                   for index, offset, stop in (plan or listed)]
     (folder / "race_plan.txt").write_text("\n".join(lines) + "\n")
     return folder
@@ -294,7 +294,7 @@ def test_garbled_plan_fails():
 
 def test_empty_plan_fails():
     folder = write_case("race_empty_plan", [separate(6.0, low=1.0)])
-    (folder / "race_plan.txt").write_text("segment 0 of 1\n")
+    (folder / "race_plan.txt").write_text("release race on a grid of 2E-11 s from the centre\n")
     expect_failure(folder, "no points")
 
 
