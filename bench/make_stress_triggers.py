@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 PIXELS = 16
-EVENTS = 40
+EVENTS = 24
 SEED = 7
 SHORTEST = 25.0
 LONGEST = 200.0

@@ -1,5 +1,5 @@
 caecol stress sequence
-* Forty single events in varied pixels, 25 to 200 ns apart, at the code dsel.
+* Twenty-four single events in varied pixels, 25 to 200 ns apart, at the code dsel.
 .param dsel=1
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/stress_triggers.inc

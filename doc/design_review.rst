@@ -154,8 +154,8 @@ fixed or placed as stated.
      - blocks
      - One rppd leg per pull-up and in the bias core, 5 fF wire loads on the receiver outputs, and sign-off
        options that judge small charges by their own size.
-     - ``stress``: 40 seeded single events in every pixel, 25 to 200 ns apart, at every corner, row
-       ``stress_events``
+     - ``stress``: 24 seeded single events in every pixel, 25 to 200 ns apart, at every corner, row
+       ``stress_events`` (40 events until the CI budget of M5)
    * - F2
      - At fast_cold and code 11 no address latched, because each starved stage was driven by the slow ramp
        of the one before and the step grew from 0.6 ns at typ to 1.6 ns, so the bus was released first.
@@ -331,13 +331,19 @@ review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed co
      - None. The counts read after every event stayed exactly one apart, and the row fails on any other step.
      - ``two_events_counted`` at every corner
    * - M5
-     - With the model and the counters added, the CI budget came to about 210 core-minutes against 180. The
-       model bench alone took 72 (about 6 s of one core for each of its 160 events).
+     - With the model and the counters added, the CI run on commit 68f0cf2 summed 227 core-minutes over its
+       runs (31 min on 8 cores) against 180. The model bench alone took 75 (about 7 s of one core for each of
+       the 166 photons of its two sequences), and every bench ran 10 to 30% slower than in the CI run before it,
+       with eight runs sharing eight cores.
      - blocks (CI budget)
      - The two pixel faults rerun a row at the default code at typical (``function_default_code``, one run
-       each) in place of the four codes of ``function_typical``. Sign-off solves with KLU, which is about 6%
-       faster with the same time steps (the noise deck sets Sparse, since KLU has no .noise). release_race
-       sweeps 31 offsets from 0.1 to 0.7 ns after the centre, which holds the transitions at both corners
-       with at least 0.12 ns to spare and gave the same minima. The single-pixel run of the model bench takes
-       70 photons in place of 100, which still leaves about 40 detected events at every corner.
+       each) in place of the four codes of ``function_typical``, and the start-up fault reruns the start from
+       rest (``bias_startup_from_rest``, four runs) in place of all six cases. Sign-off solves with KLU, which
+       took about 6% less time with the same time steps (the noise deck sets Sparse, since KLU has no .noise).
+       release_race bisects a 20 ps grid from the centre to 0.8 ns after it for the first offset with a second
+       EVT pulse and then steps from 60 ps before it to 120 ps after it, 13 points in place of 41, with the
+       same minima at both corners and codes; two rows check that the grid holds a merged point and a second
+       pulse. The stress sequence has 24 events, which still give every pixel and every 25 ns band of
+       spacings, as design review G4 asks. The single-pixel run of the model bench takes 70 photons in place
+       of 100, which leaves about 40 detected events at every corner. The counter flow runs on one core.
      - the CI wall time, its cores and the bench budget table in the README

@@ -63,7 +63,7 @@ RESULTS = [
     ("Power at 1 Mcount/s, VDDH and VDDL (uW)", ["power"], None),
     ("Bias branch currents, total (uA)", ["bias_current"], None),
     ("Bias start-up, worst of six cases (us)", ["bias_startup"], None),
-    ("Stress, 40 events 25 to 200 ns apart (project row)", ["stress_events"], None),
+    ("Stress, 24 events 25 to 200 ns apart (project row)", ["stress_events"], None),
     ("Release margin, every code (ns, project row)", ["release_margin"], None),
     ("Release race, wrong addresses (project row)", ["release_race_addresses"], None),
     ("Release race, shortest EVT low (ns, project row)", ["release_race_clock"], None),
