@@ -345,5 +345,5 @@ review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed co
        same minima at both corners and codes; two rows check that the grid holds a merged point and a second
        pulse. The stress sequence has 24 events, which still give every pixel and every 25 ns band of
        spacings, as design review G4 asks. The single-pixel run of the model bench takes 70 photons in place
-       of 100, which leaves about 40 detected events at every corner. The counter flow runs on one core.
+       of 100, which leaves about 40 detected events at every corner.
      - the CI wall time, its cores and the bench budget table in the README
