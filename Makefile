@@ -17,8 +17,12 @@ sim: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml single_pixel two_events --corner typ --at dsel=$(DSEL)
 
 # draw the pixel array into build/gds
+# The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and
+# deletes it after loading, so two drawings at once must not share that folder.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pixel_array.py
+	@scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pixel_array.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # run the unit tests, then every sign-off configuration whole
 test: setup pytest layout signoff

@@ -205,23 +205,22 @@ integrated from 1/(2 pi^2 hold) to 100 GHz, divided by the slew at the trip. ngs
 transient, so it is an estimate from .noise. Mismatch is not sampled in the model benches, so the latency
 spread covers the pixel positions only.
 
-| Parameter (code 01) | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| dead time, worst (ns) | 11.30 | 8.74 | 13.91 | 13.27 |
-| hold (ns) | 5.21 | 4.97 | 7.26 | 4.99 |
-| release time (ns) | 0.716 | 0.858 | 1.086 | 0.608 |
-| latch window (ns) | 1.883 | 2.046 | 3.009 | 1.782 |
-| minimum gap (ns) | 0.207 | 0.301 | 0.322 | 0.123 |
-| take time (ns) | 0.525 | 0.747 | 0.636 | 0.432 |
-| EVT fall delay (ns) | 0.209 | 0.325 | 0.341 | 0.141 |
-| latency, worst (ns) | 2.68 | 3.20 | 4.05 | 2.41 |
-| latency spread over the four pixels (ns) | 0.099 | 0.128 | 0.119 | 0.082 |
-| cathode slew at the release (V/ns) | 0.235 | 0.302 | 0.189 | 0.201 |
-| cathode capacitance (fF) | 59.4 | 60.1 | 59.5 | 59.3 |
-| jitter estimate (ps, from .noise) | 4.8 | 4.1 | 6.6 | 5.1 |
+| Parameter | Unit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Dead time, worst pixel | ns | 11.3 | 8.74 | 13.9 | 13.3 |
+| Bus hold, trigger to bus release | ns | 5.21 | 4.97 | 7.26 | 4.99 |
+| Release time | ns | 0.716 | 0.858 | 1.09 | 0.608 |
+| Take time, trigger to receiver output | ns | 0.525 | 0.747 | 0.636 | 0.432 |
+| Latch window | ns | 1.88 | 2.05 | 3.01 | 1.78 |
+| EVT fall delay | ns | 0.209 | 0.325 | 0.341 | 0.141 |
+| Minimum gap after a release | ns | 0.207 | 0.301 | 0.322 | 0.123 |
+| Latency, worst pixel | ns | 2.68 | 3.2 | 4.05 | 2.41 |
+| Latency spread over pixels 0, 5, 10 and 15 | ns | 0.0992 | 0.128 | 0.119 | 0.0824 |
+| Jitter, estimate from .noise | ps rms | 4.82 | 4.1 | 6.59 | 5.13 |
 
-The figures come from the runs named under the results (extracted array). `model/typical.json` holds the
-parameters of the typ run.
+The figures come from the CI run named under the results (extracted array), printed by
+`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_parameters --format md`.
+`model/typical.json` holds the parameters of a typ run of the same cells, made by the model bench.
 
 ### Agreement with the transistors
 
@@ -235,11 +234,20 @@ wrong-address and lost triggers of each.
 
 | Figure, model / column | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| detected, 10 us sequence | 91 / 91 | 91 / 91 | 88 / 88 | 91 / 91 |
-| correct, wrong address, lost | 90, 1, 5 / 90, 1, 5 | 90, 1, 5 / 90, 1, 5 | 85, 3, 8 / 86, 2, 8 | 90, 1, 5 / 90, 1, 5 |
-| detected, 50 Mcount/s into pixel 5 | 70 / 69 | 70 / 69 | 58 / 58 | 75 / 75 |
-| lost, 50 Mcount/s into pixel 5 | 30 / 31 | 30 / 31 | 42 / 42 | 25 / 25 |
-| maximum column rate (Mcount/s, model_rate) | 65.1 | 67.8 | 46.0 | 69.7 |
+| 10 us sequence, 96 photons over the column | | | | |
+| detected | 91 / 91 | 91 / 91 | 88 / 88 | 91 / 91 |
+| correct | 90 / 90 | 90 / 90 | 85 / 86 | 90 / 90 |
+| wrong address | 1 / 1 | 1 / 1 | 3 / 2 | 1 / 1 |
+| lost | 5 / 5 | 5 / 5 | 8 / 8 | 5 / 5 |
+| count error (%) | 0.00 | 0.00 | 0.00 | 0.00 |
+| 70 photons into pixel 5 at 50 Mcount/s | | | | |
+| detected | 47 / 46 | 48 / 47 | 38 / 39 | 52 / 51 |
+| correct | 47 / 46 | 48 / 47 | 38 / 39 | 52 / 51 |
+| wrong address | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| lost | 23 / 24 | 22 / 23 | 32 / 31 | 18 / 19 |
+| count error (%) | 2.17 | 2.13 | 2.56 | 1.96 |
+
+The table comes from the same CI run (`--table model_counts`), the column side from the extracted array.
 
 model_rate sweeps the model alone over 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log and 4000
 photons each (seed 2), and prints the highest detected column rate. The project's floor of 35 Mcount/s lies
