@@ -31,14 +31,14 @@ ready again. The column is therefore busy for much less than the dead time of on
                                                         └───────────────────────▶ EVT
 
 The sixteen pixel front ends, their bus drivers and the pull-ups are drawn (13,626 um² at a 25 um pixel
-pitch, CI run on commit 7fa7d17). The receivers, the delay line, the registers and the bias are schematic
+pitch, CI run on commit 4cd56ce). The receivers, the delay line, the registers and the bias are schematic
 netlists. The SPAD wells are not part of the IP and are left out of the drawing.
 
 .. figure:: pixel_array.png
    :width: 100%
 
    The drawn pixel array. It passes the kit's KLayout DRC deck with no error (density and antenna rules not
-   run) and matches its schematic in LVS (101 devices), CI run on commit 7fa7d17.
+   run) and matches its schematic in LVS (101 devices), CI run on commit 4cd56ce.
 
 Ports
 -----
@@ -135,8 +135,8 @@ address at every corner. The setup margin under mismatch is held at code 01 (typ
 The delays are from the delay line alone, fed by the column's bias and loaded like the column's EVT, on the
 schematic (``signoff sim signoff/caecol.toml delay_line --at dsel=0,1,2,3 --at own_bias=1`` on commit
 d723d01, whose cells are those of 7fa7d17). The latency below, from the avalanche to the last ADDR bit that
-changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 7fa7d17, printed by
-``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17" --table latency --format rst``.
+changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 4cd56ce, printed by
+``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table latency --format rst``.
 
 .. list-table:: Worst latency by code and corner (ns)
    :header-rows: 1
@@ -190,7 +190,7 @@ apart were run, so their ADDR hold is the time to the next event.
      - 2.70
      - 2.36
      - 3.15
-     - 1.84
+     - 1.85
    * - EVT low time (ns)
      - 1
      -
@@ -208,7 +208,7 @@ apart were run, so their ADDR hold is the time to the next event.
      - 2.48
      - 2.02
      - 2.80
-     - 1.69
+     - 1.70
    * - ADDR hold after EVT falls (ns)
      - 1
      - 95.72
@@ -217,7 +217,7 @@ apart were run, so their ADDR hold is the time to the next event.
      - 1.45
 
 The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11, extracted
-array, CI run on commit 7fa7d17 (``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17"
+array, CI run on commit 4cd56ce (``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce"
 --table contract --format rst``).
 
 The contract holds without mismatch. Mismatch shortens EVT high most at code 11, where the delay is longest
@@ -324,13 +324,12 @@ A trigger of the model starts the avalanche whenever the excess bias is above 0.
 Results by corner
 -----------------
 
-Every figure below comes from the CI run on a clean clone of commit 7fa7d17, read from its
+Every figure below comes from the CI run on a clean clone of commit 4cd56ce on two cores, read from its
 ``build/signoff/caecol/spec/values.csv`` with ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit
-7fa7d17" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
+4cd56ce" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
 the worst over the delay codes, pixels and mismatch samples that the row runs at that corner. "Extracted
 array" means the drawn pixel array extracted by Magic with capacitance only, with the rest of the column as
-schematic. The bias rows simulate the bias schematic alone. The model and the photon counters came after that
-commit, so their rows are not yet measured in this table.
+schematic. The bias rows simulate the bias schematic alone.
 
 .. list-table:: Results by corner
    :header-rows: 1
@@ -344,6 +343,14 @@ commit, so their rows are not yet measured in this table.
      - fast_cold
      - Status
    * - Single-pixel addresses at typ, codes 00 to 11 (function_typical)
+     - at least 16
+     - extracted array
+     - 16
+     -
+     -
+     -
+     - met
+   * - Single-pixel addresses at typ, code 01 (project row)
      - at least 16
      - extracted array
      - 16
@@ -383,6 +390,14 @@ commit, so their rows are not yet measured in this table.
      - 16
      - 16
      - met
+   * - Two events 40 ns apart, counted by the photon counters (project row)
+     - at least 16
+     - extracted array
+     - 16
+     - 16
+     - 16
+     - 16
+     - met
    * - Setup margin, code 01, worst of 30 mismatch samples (ps)
      - at least 200
      - extracted array
@@ -402,7 +417,7 @@ commit, so their rows are not yet measured in this table.
    * - Power at 1 Mcount/s, VDDH and VDDL (uW)
      - at most 80
      - extracted array
-     - 15.44
+     - 20.81
      -
      -
      -
@@ -423,13 +438,13 @@ commit, so their rows are not yet measured in this table.
      - 5.61
      - 1.05
      - met
-   * - Stress, 40 events 25 to 200 ns apart (project row)
-     - at least 40
+   * - Stress, 24 events 25 to 200 ns apart (project row)
+     - at least 24
      - extracted array
-     - 40
-     - 40
-     - 40
-     - 40
+     - 24
+     - 24
+     - 24
+     - 24
      - met
    * - Release margin, every code (ns, project row)
      - at least 0.5
@@ -471,29 +486,45 @@ commit, so their rows are not yet measured in this table.
      - 13.90
      - 13.26
      - printed
-   * - Model against transistors, count error (%)
+   * - Model against transistors, 10 us at 10 Mcount/s, count error (%)
      - at most 5
-     -
-     - not yet measured
-     -
-     -
-     -
-     - open
+     - extracted array and model
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - met
+   * - Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row)
+     - at most 5
+     - extracted array and model
+     - 2.17
+     - 2.13
+     - 2.56
+     - 1.96
+     - met
    * - Counter rows (model, addresses, reset, slack, routing)
      - see the specification
+     - schematic
+     - met
      -
-     - not yet measured
      -
      -
-     -
-     - open
+     - met
+   * - Maximum column rate, floor (Mcount/s, project row)
+     - at least 35
+     - model (extracted array)
+     - 65.10
+     - 67.79
+     - 45.95
+     - 69.79
+     - met
    * - Maximum column rate, stretch (Mcount/s)
      - at least 25
-     -
-     - not yet measured
-     -
-     -
-     -
+     - model (extracted array)
+     - 65.10
+     - 67.79
+     - 45.95
+     - 69.79
      - printed
 
 The dead time does not depend on the delay code (the four codes agree within 2 ps). The timing contract rows
@@ -503,7 +534,7 @@ are given in the timing contract above.
    :width: 100%
 
    Dead time and latency of the worst pixel at each corner and delay code, extracted array, CI run on commit
-   7fa7d17.
+   4cd56ce.
 
 Count-loss model
 ----------------
@@ -532,55 +563,73 @@ in transient. Mismatch is not sampled, so the latency spread covers the pixel po
    * - Parameter
      - Unit
      - typ
+     - slow_hot
      - slow_cold
+     - fast_cold
    * - Dead time, worst pixel
      - ns
      - 11.3
+     - 8.74
      - 13.9
+     - 13.3
    * - Bus hold, trigger to bus release
      - ns
      - 5.21
+     - 4.97
      - 7.26
+     - 4.99
    * - Release time
      - ns
      - 0.716
+     - 0.858
      - 1.09
+     - 0.608
    * - Take time, trigger to receiver output
      - ns
      - 0.525
+     - 0.747
      - 0.636
+     - 0.432
    * - Latch window
      - ns
      - 1.88
+     - 2.05
      - 3.01
+     - 1.78
    * - EVT fall delay
      - ns
      - 0.209
+     - 0.325
      - 0.341
+     - 0.141
    * - Minimum gap after a release
      - ns
      - 0.207
+     - 0.301
      - 0.322
+     - 0.123
    * - Latency, worst pixel
      - ns
      - 2.68
+     - 3.2
      - 4.05
+     - 2.41
    * - Latency spread over pixels 0, 5, 10 and 15
      - ns
      - 0.0992
+     - 0.128
      - 0.119
+     - 0.0824
    * - Jitter, estimate from .noise
      - ps rms
      - 4.82
+     - 4.1
      - 6.59
+     - 5.13
 
-Made by ``python3 doc/make_plots.py build/scratch/model_typ build/scratch/model_sc --run "signoff sim runs of
-commit f7fd94f outside CI, typ and slow_cold only" --table model_parameters --corners typ slow_cold --format
-rst``, from the signoff sim runs of commit f7fd94f outside CI, typ and slow_cold only, block runs of the
-extracted array with the schematic column end at code 01, model bench.
-
-This table is a placeholder from two ``signoff sim`` runs outside CI, one corner each, and will be replaced by
-the table of a CI run at all four corners.
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_parameters --format rst``,
+from the CI run on commit 4cd56ce, block runs of the extracted array with the schematic column end at code 01,
+model bench.
 
 Model against the column
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -598,50 +647,72 @@ the difference of the detected counts in percent of the column's count.
 
    * - Figure, model / column
      - typ
+     - slow_hot
      - slow_cold
+     - fast_cold
    * - 10 us sequence, 96 photons over the column
+     -
+     -
      -
      -
    * - detected
      - 91 / 91
+     - 91 / 91
      - 88 / 88
+     - 91 / 91
    * - correct
      - 90 / 90
+     - 90 / 90
      - 85 / 86
+     - 90 / 90
    * - wrong address
      - 1 / 1
+     - 1 / 1
      - 3 / 2
+     - 1 / 1
    * - lost
      - 5 / 5
+     - 5 / 5
      - 8 / 8
+     - 5 / 5
    * - count error (%)
+     - 0.00
+     - 0.00
      - 0.00
      - 0.00
    * - 70 photons into pixel 5 at 50 Mcount/s
      -
      -
+     -
+     -
    * - detected
      - 47 / 46
+     - 48 / 47
      - 38 / 39
+     - 52 / 51
    * - correct
      - 47 / 46
+     - 48 / 47
      - 38 / 39
+     - 52 / 51
    * - wrong address
+     - 0 / 0
+     - 0 / 0
      - 0 / 0
      - 0 / 0
    * - lost
      - 23 / 24
+     - 22 / 23
      - 32 / 31
+     - 18 / 19
    * - count error (%)
      - 2.17
+     - 2.13
      - 2.56
+     - 1.96
 
-Made by ``python3 doc/make_plots.py build/scratch/model_typ build/scratch/model_sc --run "signoff sim runs of
-commit f7fd94f outside CI, typ and slow_cold only" --table model_counts --corners typ slow_cold --format
-rst``, from the signoff sim runs of commit f7fd94f outside CI, typ and slow_cold only, model bench, the whole
-column and the model's block runs of the extracted array with the schematic column end at code 01.
-
-This table is a placeholder from the same two runs as the parameters above.
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_counts --format rst``,
+from the CI run on commit 4cd56ce, model bench, the whole column with the extracted array.
 
 Detected against input rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -651,8 +722,8 @@ Detected against input rate
 
    Detected (solid) and correct (dashed) column output rate against the input rate, from the model with the
    parameters of block runs of the extracted array. The square is the column's detected rate over the 10 us
-   sequence of the model bench, and the circle is the model's own. Placeholder from ``signoff sim`` runs
-   outside CI at typ only, model_rate on commit 386c5a2 and the model bench on commit f7fd94f.
+   sequence of the model bench, and the circle is the model's own, at every corner of the CI run on commit
+   4cd56ce.
 
 The sweep runs the model alone at 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log, with 4000
 photons in pixels drawn evenly at each rate (seed 2). Above the peak the column saturates, because every photon
@@ -675,7 +746,7 @@ Power
      - 15.44
      - 80
 
-Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 7fa7d17. The anode source
+Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 4cd56ce. The anode source
 belongs to the detector and is not counted. The bias branch currents total 3.40 to 5.44 uA over the
 corners (schematic, same run). Power was simulated at typ only.
 

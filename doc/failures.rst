@@ -140,3 +140,13 @@ between the single events of the block run. The measurement looked for the catho
 the next trigger, so the bench stopped without a figure, which signoff does not count as a catch. Each
 pixel fires once after the priming event, so the recovery is now searched to the end of the run, which
 lasts 60 ns past the last event.
+
+Two drawings of the array at once
+---------------------------------
+
+The CI run on commit 4cd56ce stopped in its faults stage, because the build of the pixel 0 fault failed in
+KLayout with "'NoneType' object has no attribute 'cell_index'" at the first PCell of the drawing. The other
+pixel fault was drawn at the same moment. The kit's PCell library writes each module it preprocesses to one
+fixed file name in the temporary folder and deletes it once loaded, so the second KLayout found the file
+gone. ``make layout`` now gives each drawing a temporary folder of its own (``TMPDIR``), and two drawings
+started together both finished.

@@ -33,38 +33,40 @@ Ports, timing, operating conditions and results by corner for users of the IP ar
 The column benches simulate the drawn pixel array, extracted by Magic with capacitance only, and the rest of
 the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches simulate the
 bias schematic alone. signoff's table labels these rows "on the schematic", because the column end stays
-schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 7fa7d17 (8 cores,
-19 min 33 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
+schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 4cd56ce (2 cores,
+81 min 30 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
 the delay codes, pixels and samples that the row runs at that corner. The table is printed by
-`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 7fa7d17" --table results`, where RUN_DIR is that
+`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table results`, where RUN_DIR is that
 run's `build/signoff/caecol`, and the datasheet takes its results from the same file.
 
 | Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | extracted array | 16 | | | | met |
+| Single-pixel addresses at typ, code 01 (project row) | at least 16 | extracted array | 16 | | | | met |
 | Single-pixel addresses, every code | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
 | Dead time, worst pixel and code (ns) | at most 30 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | met |
 | Latency, avalanche to ADDR valid (ns) | at most 8 | extracted array | 3.61 | 4.11 | 5.78 | 3.67 | met |
 | Two events 40 ns apart | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
+| Two events 40 ns apart, counted by the photon counters (project row) | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
 | Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted array | 1685 | 1874 | | | met |
 | Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted array | | 1345 | | | met |
-| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 15.44 | | | | met |
+| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 20.81 | | | | met |
 | Bias branch currents, total (uA) | at most 8 | schematic | 4.20 | 5.44 | 3.40 | 3.57 | met |
 | Bias start-up, worst of six cases (us) | at most 20 | schematic | 1.67 | 1.51 | 5.61 | 1.05 | met |
-| Stress, 40 events 25 to 200 ns apart (project row) | at least 40 | extracted array | 40 | 40 | 40 | 40 | met |
+| Stress, 24 events 25 to 200 ns apart (project row) | at least 24 | extracted array | 24 | 24 | 24 | 24 | met |
 | Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.18 | 1.75 | 2.42 | 1.77 | met |
 | Release race, wrong addresses (project row) | at most 0 | extracted array | | 0 | | 0 | met |
 | Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.61 | | 1.31 | met |
 | Timing contract (project rows) | see the timing contract | extracted array | met | met | met | met | met |
 | Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
-| Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted array and model | 0 | 0 | 0 | 0 | met |
-| Model against transistors, 100 photons into one pixel at 50 Mcount/s (%, project row) | at most 5 | extracted array and model | 1.45 | 1.45 | 0 | 0 | met |
-| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model | 65.1 | 67.8 | 46.0 | 69.7 | met |
-| Maximum column rate, stretch | at least 25 Mcount/s | model | 65.1 | 67.8 | 46.0 | 69.7 | printed |
+| Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted array and model | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row) | at most 5 | extracted array and model | 2.17 | 2.13 | 2.56 | 1.96 | met |
+| Counter rows (model, addresses, reset, slack, routing) | see the specification | schematic | met | | | | met |
+| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | met |
+| Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | printed |
 
-The three model rows come from `signoff sim` runs of the model benches on commit 36e471d, one bench at one
-corner, with four runs sharing four cores, and not from the CI run above. The model's parameters come from
-block runs of the extracted array and the schematic column end at each corner (see Model).
+The model rows come from the model benches of the same CI run. The model's parameters come from block runs
+of the extracted array and the schematic column end at each corner (see Model).
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
 KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
@@ -286,53 +288,54 @@ first, because the column benches simulate its extraction.
 
 ## Benches
 
-Every bench but setup_margin, model and model_rate is a plain ngspice deck that writes the waveforms it needs
-to its run folder, and a measurement in `caecol/` reads them. model and model_rate are command benches
-(`bench/model_bench.py`) that write their block runs, and model its column run, from the corner's netlists. setup_margin is a command bench (`bench/setup_margin.sh`) that runs
-one column event and a setup-time search on a spare register in two decks of the same mismatch sample, since
-the search edges cost the whole column's matrix at every step when both ran in one deck. Each run uses one
-ngspice thread, so the CI budget is counted in core-minutes. The minutes below are the mean wall time of one
-run in the CI run named under the results, with eight runs sharing eight cores.
+Every bench but setup_margin, model, model_rate, counters and counter_flow is a plain ngspice deck that
+writes the waveforms it needs to its run folder, and a measurement in `caecol/` reads them. model and
+model_rate are command benches (`bench/model_bench.py`) that write their block runs, and model its column
+run, from the corner's netlists. setup_margin is a command bench (`bench/setup_margin.sh`) that runs one
+column event and a setup-time search on a spare register in two decks of the same mismatch sample, since the
+search edges cost the whole column's matrix at every step when both ran in one deck. Each ngspice run uses
+one thread, so the CI budget is counted in core-minutes: the CI wall time times the cores it had, which must
+stay within 180 so that a machine with two cores finishes in its 120 minutes. The minutes below are the mean
+wall time of one run in the CI run named under the results, which had two cores (`taskset -c 0,1 .ci/run`
+on a machine with eight; two single_pixel runs outside CI ran on the other cores for a few minutes).
 
 | Bench | What it does | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.78 | 28.4 |
-| two_events | the same sequence 40 ns apart | 4 corners | 1.81 | 7.2 |
-| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.20 | 17.6 |
-| stress | 40 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 4.23 | 16.9 |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.10 | 3.1 |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.03 | 0.1 |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
-| release_race | pixel 10 swept in 20 ps steps across the bus release of pixel 5, 41 offsets in 3 segments | codes 00 and 11 at slow_hot and fast_cold | 2.47 a segment | 29.6 |
-| counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once, and once for the saturation fault | 0.2 | 0.4 |
-| counter_flow | the kit's OpenROAD flow on the counters on 2 cores, then timing at the slow and fast Liberty corners | once | 3.7 | 6.1 |
-| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 17.9 | 71.6 |
-| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 0.9 | 3.6 |
-| planted faults | function_typical at typ and 4 codes for each pixel fault, bias_startup at every corner for the start-up fault, model_rate at every corner for the quench fault | 8, 24 and 4 | 1.7, 0.05 and 0.9 | 18.3 |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.95 | 31.1 |
+| two_events | the same sequence 40 ns apart, with the photon counters in Icarus through d_cosim, read after each event | 4 corners | 3.09 | 12.3 |
+| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.21 | 18.7 |
+| stress | 24 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 2.55 | 10.2 |
+| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.42 | 3.4 |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.04 | 0.2 |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.06 | 1.4 |
+| release_race | pixel 10 across the bus release of pixel 5, a bisection on a 20 ps grid and 20 ps steps across the first second pulse, 13 points | codes 00 and 11 at slow_hot and fast_cold | 2.53 | 10.1 |
+| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 14.39 | 57.6 |
+| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 0.90 | 3.6 |
+| counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once | 0.11 | 0.1 |
+| counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 6.10 | 12.2 |
+| planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault, model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 0.74 | 7.4 |
 | pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
-| Total | | | | 198.3 |
+| Total | | | | 168.7 |
 
-The CI run took 19 min 33 s on eight cores, and its runs added up to about 120 core-minutes, the whole
-budget of the column and its layout. The model benches were not part of that run. Their minutes are the wall
-time of the `signoff sim` runs named under the results, with four runs sharing four cores. The model bench
-alone takes about 72 core-minutes, twice the 36 planned for it, because its column run costs 16.3 to 17.8
-minutes a corner (about 6 s of one core for each of its 160 or so events), so the total is over the 180
-core-minutes of CI before the counters' flow is added. release_race is the largest share. Its sweep starts at the offset where
-pixel 10's pull-down meets the release and runs 0.8 ns past it, because the race window moves by about
-0.3 ns between fast_cold and slow_hot. A machine with two cores takes about an hour for the same runs. The time-out
-of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a time-out is a
-failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The planted faults
-(`tests/faults/`) rerun function_typical and bias_startup with a patched copy of the cells (and of the layout
-script for the pixel array), model_rate with the quench PMOS at a third of its width, and the LVS of the
-drawn array with one via left out.
+The CI run on commit 4cd56ce took 81 min 30 s on two cores, 163 core-minutes, and its runs add up to
+169 core-minutes (counter_flow counted at two cores for its whole run). Its faults stage stopped at the
+build of the pixel 0 fault (see the design failures notes, "Two drawings of the array at once"), so that
+fault's one single_pixel run, about 2 core-minutes, is not in the table; the run on commit 8c00d17 that
+followed the fix is the one that passed whole. In the CI run on commit 68f0cf2 on eight cores the same runs took up to
+30% longer (single_pixel as long, the model bench 29% longer), with eight runs sharing the machine.
 
-The counter rows of the table were timed outside the CI run, each run alone. counter_flow ran with
-NUM_CORES=2 and used 5.8 core-minutes of user time and 0.3 of system time. With the counters inside, a
-two_events run at typ took 191 s on one core against 113 s before, so two_events will need about 12
-core-minutes instead of 7.2, and the total stands near 131 core-minutes before the model. Most of that cost
-comes with any XSPICE event-driven instance in the deck, not with the reads. A lone digital pull-up and
-inverter added to two_events raised the accepted time points of its first 120 ns from 812 to 1473, and
-trtol no longer changed their number.
+The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a
+time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The
+planted faults (`tests/faults/`) rerun function_default_code and bias_startup_from_rest with a patched copy
+of the cells (and of the layout script for the pixel array), model_rate with the quench PMOS at a third of
+its width, the counter bench with the saturation compare off by one, and the LVS of the drawn array with one
+via left out.
+
+The model bench is the largest share, and its 10 us sequence and its 50 Mcount/s run are fixed by the
+specification and the design review. Any XSPICE event-driven instance in a deck almost doubles the accepted
+time points of the analog solution (a lone digital pull-up and inverter in two_events raised those of its
+first 120 ns from 812 to 1473), so the counters run in two_events only. The cuts that brought the CI run
+within its budget are in the design review (finding M5).
 
 ## Layout of the project
 
