@@ -347,3 +347,14 @@ review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed co
        spacings, as design review G4 asks. The single-pixel run of the model bench takes 70 photons in place
        of 100, which leaves about 40 detected events at every corner.
      - the CI wall time, its cores and the bench budget table in the README
+   * - M6
+     - The power bench at typ read 15.44 uW with the Sparse solver (CI run on commit 7fa7d17, and again with
+       ``signoff sim`` on commit 8c00d17) and 20.81 uW with KLU (CI run on commit 4cd56ce), on the same cells
+       and stimulus. VDDH gave 12.64 uW both times and VDDL 2.79 against 8.17 uW, so the two solvers start the
+       run from different operating points, and some VDDL node keeps a state that draws about 4.5 uA more
+       through the 20 us window and its 20 events. The node was not traced.
+     - degrades (the figure depends on the state the column starts in; both meet the 80 uW of the
+       specification)
+     - None yet. The node must be found and given a defined state, or the bench must start from a state that
+       an event sets.
+     - ``power`` at typ

@@ -65,7 +65,9 @@ run's `build/signoff/caecol`, and the datasheet takes its results from the same 
 | Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | met |
 | Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | printed |
 
-The model rows come from the model benches of the same CI run. The model's parameters come from block runs
+Power reads 20.81 uW with the KLU solver of this run and 15.44 uW with the Sparse solver on the same cells,
+because the two start from different operating points. The design review (finding M6) keeps it open. The
+model rows come from the model benches of the same CI run. The model's parameters come from block runs
 of the extracted array and the schematic column end at each corner (see Model).
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
