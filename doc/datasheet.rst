@@ -742,11 +742,13 @@ Power
      - Total
      - Limit
    * - 12.64
-     - 2.79
-     - 15.44
+     - 8.17
+     - 20.81
      - 80
 
-Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 4cd56ce. The anode source
+Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 4cd56ce. The same run with the
+Sparse solver in place of KLU gives 2.79 uW from VDDL and 15.44 uW in all, because the column starts from a
+different operating point. Until that node is found, take the higher figure. The anode source
 belongs to the detector and is not counted. The bias branch currents total 3.40 to 5.44 uA over the
 corners (schematic, same run). Power was simulated at typ only.
 
