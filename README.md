@@ -156,7 +156,7 @@ the shortest low time, because the two don't fit in one period of 4.0 ns.
 | Pulse width violations | 0 | 0 | |
 | Router DRC and antenna violations | 0 | | counter_routing |
 
-These figures come from one run of `signoff sim signoff/caecol.toml counter_flow` outside CI.
+These figures come from the CI run on commit 4cd56ce (the same as the run of `signoff sim` outside CI that came first).
 The worst setup path runs from ADDR through the decode to a clock gate's enable. In two_events, every one of
 the 16 scored events advanced its own pixel's counter by exactly one and moved no other (row
 two_events_counted) at typ, slow_hot, slow_cold and fast_cold, with the pixel array extracted, in one
