@@ -73,7 +73,8 @@ of the extracted array and the schematic column end at each corner (see Model).
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
 KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
 a dead time of 11.10, 10.88, 11.07 and 11.45 ns for one pixel at typ, slow_hot, slow_cold and fast_cold with a
-fixed 1 uA into VQ (extracted), SIGNOFF PASS in the same CI run. The layout is in `doc/pixel_array.png`.
+fixed 1 uA into VQ (extracted), SIGNOFF PASS in the CI run on commit 8c00d17 (the run on 4cd56ce stopped
+before it, see Benches). The layout is in `doc/pixel_array.png`.
 
 The crossings of the supply, temperature and passive ranges that CI does not run, and single_pixel under
 mismatch at slow_hot and fast_cold, were run once outside CI, on the schematic before the array was drawn.
@@ -322,8 +323,10 @@ on a machine with eight; two single_pixel runs outside CI ran on the other cores
 The CI run on commit 4cd56ce took 81 min 30 s on two cores, 163 core-minutes, and its runs add up to
 169 core-minutes (counter_flow counted at two cores for its whole run). Its faults stage stopped at the
 build of the pixel 0 fault (see the design failures notes, "Two drawings of the array at once"), so that
-fault's one single_pixel run, about 2 core-minutes, is not in the table; the run on commit 8c00d17 that
-followed the fix is the one that passed whole. In the CI run on commit 68f0cf2 on eight cores the same runs took up to
+fault's one single_pixel run, about 2 core-minutes, is not in the table. The run on commit 8c00d17, which
+has the fix, passed whole on eight cores: SIGNOFF PASS for caecol and pixel_array in 25 min 41 s, with its
+runs adding up to 166 core-minutes (205 by wall time times cores, since the four model runs of about 15 min
+each end the run). In the CI run on commit 68f0cf2 on eight cores the same runs took up to
 30% longer (single_pixel as long, the model bench 29% longer), with eight runs sharing the machine.
 
 The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a
