@@ -328,6 +328,10 @@ has the fix, passed whole on eight cores: SIGNOFF PASS for caecol and pixel_arra
 runs adding up to 166 core-minutes (205 by wall time times cores, since the four model runs of about 15 min
 each end the run). In the CI run on commit 68f0cf2 on eight cores the same runs took up to
 30% longer (single_pixel as long, the model bench 29% longer), with eight runs sharing the machine.
+The host speed varies a lot from day to day. A run of `.ci/run` on a clean clone of commit 46aea3f
+(which changes only the README and `doc/` since 8c00d17) passed whole on eight cores of a slower host in
+69 min 31 s, and one single_pixel run at typ, code 01, alone on that host took 4.0 min against the 1.95 min
+above. A two-core machine of that speed would need about twice the budget above, over its 120 minutes.
 
 The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a
 time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The
