@@ -99,7 +99,7 @@ if found
     * move the bisection or the steps on
     if phase eq 3
       let k = k + 1
-      if k gt high + steps_after
+      if (k gt high + steps_after) or (k gt grid_span)
         let phase = 4
       end
     end

@@ -22,7 +22,7 @@ _PLAN_LINE = re.compile(r"point\s+(\d+)\s+offset\s+(\S+)\s+stop\s+(\S+)")
 
 
 def read_plan(folder):
-    """The points that the deck ran, as (index, offset, stop) in seconds."""
+    """The plan's first line, and the points that the deck ran as (index, offset, stop) in seconds."""
     path = Path(folder) / PLAN
     try:
         lines = path.read_text().splitlines()
@@ -120,7 +120,7 @@ def measure_point(waves):
 def measure_folder(folder):
     """Per-point results in plan order. Raises MeasureError on the first point that can't be measured."""
     grid, plan = read_plan(folder)
-    print(f"measuring {len(plan)} points of the {grid[len('release race '):]} in {folder}", flush=True)
+    print(f"measuring {len(plan)} points of the {grid} in {folder}", flush=True)
     results = []
     for index, offset, stop in plan:
         path = Path(folder) / f"race_{index}.dat"
