@@ -59,7 +59,7 @@ let static_low_na = -i(vddl)*1e9
 print static_low_na
 
 * measure both delays
-tran 5p 20n
+tran 5p 20n 0 20p
 meas tran trise when v(in)={vddl/2} rise=1
 meas tran orise when v(out)={vddl/2} rise=1
 meas tran tfall when v(in)={vddl/2} fall=1
