@@ -4,9 +4,10 @@ caecol power at 1 Mcount/s
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/power_triggers.inc
 
-* store the Poisson window only
-* The operating point already holds the bias and the column at rest, so a short lead-in is enough.
-.tran 1n {start+window} {start}
+* The column has no reset, and the operating point can leave the registers' slave latches at their metastable
+* point, which draws tens of microamperes from VDDL. The priming event at prime sets every register, and the
+* window opens at start, once that event has settled. The lead-in is stored too, so the measurement can check it.
+.tran 1n {start+window}
 
 .control
 set wr_singlescale
