@@ -10,16 +10,22 @@ from caecol import power
 HEADER = "time i(vsupply_h) i(vsupply_l) v(supply_h) v(supply_l) v(trigger)"
 
 
-def waveform(span=20e-6, step=1e-9, current_h=-10e-6, current_l=-2e-6, pulses=(1e-6, 5e-6)):
-    """Constant supply currents with a 30 ns, 1 mA VDDH pulse at each trigger."""
-    time = np.arange(0.0, span + step / 2, step) + 0.5e-6
+def waveform(span=20e-6, step=1e-9, current_h=-10e-6, current_l=-2e-6, pulses=(1e-6, 5e-6), prime=50e-9,
+             lead=0.5e-6, unset_l=-84e-6):
+    """Constant supply currents with a 30 ns, 1 mA VDDH pulse at each trigger, window pulses from lead.
+
+    VDDL draws unset_l until the priming event, as it does with the registers at their metastable point.
+    """
+    time = np.arange(0.0, lead + span + step / 2, step)
     supply_h = np.full_like(time, current_h)
+    supply_l = np.full_like(time, current_l)
     trigger = np.zeros_like(time)
-    for at in pulses:
-        on = (time >= 0.5e-6 + at) & (time < 0.5e-6 + at + 30e-9)
-        supply_h[on] -= 1e-3
-        trigger[(time >= 0.5e-6 + at) & (time < 0.5e-6 + at + 0.3e-9 + step)] = 1.0
-    return np.column_stack([time, supply_h, np.full_like(time, current_l), np.full_like(time, 3.3),
+    starts = ([] if prime is None else [prime]) + [lead + at for at in pulses]
+    for at in starts:
+        supply_h[(time >= at) & (time < at + 30e-9)] -= 1e-3
+        trigger[(time >= at) & (time < at + 0.3e-9 + step)] = 1.0
+    supply_l[time < (lead if prime is None else prime)] = unset_l
+    return np.column_stack([time, supply_h, supply_l, np.full_like(time, 3.3),
                             np.full_like(time, 1.2), trigger])
 
 
@@ -44,6 +50,34 @@ def test_known_answer(tmp_path, capsys):
     assert values["power_vddl_uw"] == pytest.approx(2.4, rel=1e-6)
     assert values["power_uw"] == pytest.approx(35.4 + pulse_uw, rel=0.01)
     assert values["window_triggers"] == 2
+    assert values["idle_vddl_ua"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_odd_steps_known_answer(tmp_path, capsys):
+    data = waveform(step=0.7e-9)
+    assert power.main([str(write(tmp_path, data))]) == 0
+    values = figures(capsys)
+    assert values["power_vddl_uw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_no_priming_event_fails(tmp_path, capsys):
+    assert power.main([str(write(tmp_path, waveform(prime=None)))]) == 1
+    assert math.isnan(figures(capsys)["power_uw"])
+
+
+def test_late_priming_event_fails(tmp_path, capsys):
+    assert power.main([str(write(tmp_path, waveform(prime=0.4e-6)))]) == 1
+    assert math.isnan(figures(capsys)["power_uw"])
+
+
+def test_priming_event_in_window_fails(tmp_path, capsys):
+    assert power.main([str(write(tmp_path, waveform(prime=None, pulses=(0.05e-6, 1e-6, 5e-6))))]) == 1
+    assert math.isnan(figures(capsys)["power_uw"])
+
+
+def test_no_lead_in_fails(tmp_path, capsys):
+    assert power.main([str(write(tmp_path, waveform(lead=0.1e-6, prime=20e-9)))]) == 1
+    assert math.isnan(figures(capsys)["power_uw"])
 
 
 def test_short_window_fails(tmp_path, capsys):
