@@ -150,3 +150,18 @@ pixel fault was drawn at the same moment. The kit's PCell library writes each mo
 fixed file name in the temporary folder and deletes it once loaded, so the second KLayout found the file
 gone. ``make layout`` now gives each drawing a temporary folder of its own (``TMPDIR``), and two drawings
 started together both finished.
+
+Power depended on the solver
+----------------------------
+
+The power bench at typ read 20.81 uW with KLU and 15.44 uW with the Sparse solver, on the same cells and
+stimulus. At the operating point KLU left the slave latch of all four address registers at its metastable
+point (s1 and sf at about 0.62 V, s2 at 0.57 V, ADDR at 1.12 V), and the column drew 84.2 uA from VDDL until
+the first event clocked the registers, 1.07 us into the window. Sparse found a settled state, which draws
+0.81 uA. The column has no reset, so the state that the solver picks is not a property of the design.
+
+The bench now fires pixel 15 at 50 ns, 450 ns before the window opens, and stores the lead-in with the
+window. The measurement takes the run's last 20 us and fails unless an event lies at least 200 ns ahead of
+it. With the priming event, VDDL is back at 0.813 uA within 200 ns, and both solvers read 15.44 uW (VDDH
+12.64 uW, VDDL 2.79 uW), the same to five digits (``signoff sim`` at typ with KLU, and its ``run.sp`` rerun
+with ``klu`` left out).
