@@ -1,10 +1,12 @@
 caecol release race
 * Pixel 10 fires across the bus release of pixel 5 on a 20 ps grid. About 4 minutes.
 .param dsel=1 step=20p span=40 before=3 after=6 settle=9n
-.param first=5n offset=1u edge=50p width=200p
+.param prime=5n first=30n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
-* fire pixel 5 (0101) once and pixel 10 (1010) offset later
+* prime every register with pixel 15, then fire pixel 5 (0101) once and pixel 10 (1010) offset later
+* The column has no reset, and the first ADDR edges of pixel 5 count in the ADDR valid time, so the
+* registers must not start from whatever state the operating point leaves.
 vtrigger5 t5 0 pwl(0 0 {first} 0 {first+edge} 1 {first+edge+width} 1 {first+2*edge+width} 0)
 vtrigger10 t10 0 pwl(0 0 {first+offset} 0 {first+offset+edge} 1 {first+offset+edge+width} 1 {first+offset+2*edge+width} 0)
 
@@ -22,7 +24,7 @@ vtrigger11 t11 0 0
 vtrigger12 t12 0 0
 vtrigger13 t13 0 0
 vtrigger14 t14 0 0
-vtrigger15 t15 0 0
+vtrigger15 t15 0 pwl(0 0 {prime} 0 {prime+edge} 1 {prime+edge+width} 1 {prime+2*edge+width} 0)
 
 .csparam point_step={step}
 .csparam grid_span={span}
@@ -46,8 +48,8 @@ tran 100p $&pilot_stop 0 1n
 let half = mean(v(vddl))/2
 let event_rise = -1
 let event_fall = -1
-meas tran event_rise when v(xcolumn.event)=$&half rise=1
-meas tran event_fall when v(xcolumn.event)=$&half fall=1
+meas tran event_rise when v(xcolumn.event)=$&half rise=2
+meas tran event_fall when v(xcolumn.event)=$&half fall=2
 setplot const
 let centre = tran1.event_fall - tran1.event_rise
 let found = (tran1.event_rise gt 0) and (tran1.event_fall gt tran1.event_rise)
@@ -87,7 +89,7 @@ if found
       wrdata {$pointfile}.dat v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.event)
       let level = mean(v(vddl))/2
       let second_rise = -1
-      meas tran second_rise when v(evt)=$&level rise=2
+      meas tran second_rise when v(evt)=$&level rise=3
       let point_pulses = 1 + (second_rise gt 0)
       set point_pulses = "$&point_pulses"
       echo "point $&k written, offset $&offset_now s, $point_pulses EVT pulses"

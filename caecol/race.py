@@ -56,8 +56,12 @@ def measure_point(waves):
     vddl = float(np.median(waves["v(vddl)"]))
     half = vddl / 2
     triggers = crossings(time, waves["v(trigger)"], 0.5, +1)
-    if triggers.size != 2:
-        raise MeasureError(f"found {triggers.size} triggers where pixel 5 and pixel 10 fire once each")
+    if triggers.size != 3:
+        raise MeasureError(f"found {triggers.size} triggers where a priming event comes first and pixel 5 and "
+                           f"pixel 10 fire once each")
+
+    # skip the priming event, which sets every register before pixel 5
+    triggers = triggers[1:]
     rises = crossings(time, waves["v(evt)"], half, +1)
     rises = rises[rises > triggers[0]]
     falls = crossings(time, waves["v(evt)"], half, -1)

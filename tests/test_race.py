@@ -15,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 from caecol import race
 
 VDDL = 1.2
+PRIME = 1.0
 FIRST = 5.0
 SETTLE = 8.0
 RISE = 0.1
@@ -48,9 +49,10 @@ def pulses(*spans):
 
 
 def point(offset, evt, addresses, end=None):
-    """Columns of one sweep point; addresses are (time, value) changes from an idle value of 15."""
+    """Columns of one sweep point, primed by pixel 15; addresses are (time, value) changes from 15."""
     end = FIRST + offset + SETTLE if end is None else end
-    trigger = edges([(FIRST, 1.0), (FIRST + 0.25, 0.0), (FIRST + offset, 1.0), (FIRST + offset + 0.25, 0.0)], 0.0, 0.05)
+    trigger = edges([(PRIME, 1.0), (PRIME + 0.25, 0.0), (FIRST, 1.0), (FIRST + 0.25, 0.0), (FIRST + offset, 1.0),
+                     (FIRST + offset + 0.25, 0.0)], 0.0, 0.05)
     bits = [edges([(moment, VDDL * (value >> bit & 1)) for moment, value in addresses], VDDL, BIT_EDGE)
             for bit in range(4)]
     event = edges([(FIRST + 0.5, VDDL), (FIRST + 5.8, 0.0)], 0.0, 0.05)
@@ -247,6 +249,13 @@ def expect_failure(folder, message):
 def test_evt_never_rising_fails():
     data = point(4.0, [(0.0, 0.0)], [])
     expect_failure(write_case("race_no_evt", [(4.0, data), separate(7.0, low=2.0)]), "EVT never rises")
+
+
+def test_point_without_priming_event_fails():
+    offset, data = separate(6.0, low=1.0)
+    early = data[:, 0] < (PRIME + 1.0) * 1e-9
+    data[early, 2] = 0.0
+    expect_failure(write_case("race_unprimed", [(offset, data)]), "a priming event comes first")
 
 
 def test_missing_point_file_fails():
