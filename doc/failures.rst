@@ -165,3 +165,14 @@ window. The measurement takes the run's last 20 us and fails unless an event lie
 it. With the priming event, VDDL is back at 0.813 uA within 200 ns, and both solvers read 15.44 uW (VDDH
 12.64 uW, VDDL 2.79 uW), the same to five digits (``signoff sim`` at typ with KLU, and its ``run.sp`` rerun
 with ``klu`` left out).
+
+Release race started from the solver's register state
+-----------------------------------------------------
+
+The release race fired pixel 5 first from the operating point, so the ADDR edges of its event, and with them
+the ADDR valid time of its pulse, depended on the state that the solver left in the registers. At slow_hot
+and code 00 KLU left ADDR at 0000, the first pulse gave the shortest ADDR valid time of the grid (3.471 ns,
+two rising bits), and a start at 0101 would have given no edge in that pulse at all. The deck now fires
+pixel 15 at 5 ns and pixel 5 at 30 ns, and the measurement skips the priming trigger. The same run then
+read 3.477 ns with bits 1 and 3 falling, with the same 13 points and no wrong address (``signoff sim`` at
+slow_hot, code 00). The run took 187 s of CPU against 121 s before.
