@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout plots rates
+.PHONY: setup sim test pytest signoff pending layout plots rates solver-check
 
 # install the Python packages the measurements and tests import
 setup:
@@ -36,6 +36,17 @@ signoff:
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# rerun, outside CI, the column cases that once stopped the solver
+# The counter reads of two_events are placed for events 40 ns apart, so at 35 ns its counted_events reads
+# nothing and signoff reports that row unmeasured. The case is there to show that the run finishes with
+# every event correct, so its status is not taken.
+solver-check: setup layout
+	$(SIGNOFF) sim signoff/caecol.toml stress
+	$(SIGNOFF) sim signoff/caecol.toml single_pixel --corner fast_cold --at dsel=0,1,2,3
+	$(SIGNOFF) sim signoff/caecol.toml dsel_change --corner typ,fast_cold
+	$(SIGNOFF) sim signoff/caecol.toml release_race --corner fast_cold --at dsel=0,3
+	-$(SIGNOFF) sim signoff/caecol.toml two_events --corner typ --at spacing=35e-9
 
 # print what is not met or not built yet
 pending:

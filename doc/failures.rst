@@ -44,18 +44,78 @@ the receivers' internal nodes (about 2 fC on LOW and HIGH). Their error was held
 the other nodes, and steps of 120 to 160 ps ran into the snap. The nearly singular matrix is the likely
 mechanism, but it was not traced inside the solver.
 
-The sign-off options now judge small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=1e-4``,
+The sign-off options then judged small nodes by their own charge, with ``chgtol=3e-16`` and ``reltol=1e-4``,
 in place of ``trtol=1``. ``chgtol=3e-16`` with ``reltol=3e-4`` first finished every run, but once the delay
 line was redesigned and the pixel array extracted it stopped single_pixel at fast_cold and code 10 at 155 ns.
 ``chgtol=1e-15`` with ``reltol=1e-4`` then finished every single_pixel run at the four corners and four
 codes and two_events and stress at the four corners (24 runs, ``signoff sim``, extracted array), but stopped
 one point of release_race (fast_cold, code 11, point 30, at 15.4 ns). That point finished with
 ``chgtol=3e-16``, ``chgtol=1e-16`` or ``reltol=5e-5`` (run directly in ngspice from the run folder), and
-``chgtol=3e-16`` at ``reltol=1e-4`` was kept. Whether every run finishes with it is shown by the CI run
-that the README names. Latency and dead time moved by less than 10 ps against ``trtol=1``. The
-estimated wire loads of 5 fF on the receiver outputs stay, because these nets are wires to the delay line
-and the registers. The ``stress`` bench, 40 events at spacings from 25 to 200 ns at every corner, is kept
-as a row so that the next numerical failure of this kind shows in CI.
+``chgtol=3e-16`` at ``reltol=1e-4`` was kept until the receivers were changed (next section).
+
+Column runs took twice as long for the receivers
+------------------------------------------------
+
+``chgtol=3e-16`` doubled the cost of every column run, because it tightens the step on every small charge of
+the column, not only on the receivers. The cause sat in the receivers themselves: the stack nodes LOW and
+HIGH of each Schmitt inverter carried only the junctions of three devices. Each now also carries the gate of a
+0.5 um by 0.5 um device (about 3 fF), a pmos held in inversion on LOW and an nmos on HIGH, which slows the
+snap to a few time steps and leaves the thresholds as they were. The sign-off options are back to ngspice's
+default ``chgtol`` (``reltol=1e-4 method=gear klu``).
+
+The cases below were run on single_pixel at fast_cold and code 11 (directly in ngspice from the run folder of
+``signoff sim``, extracted array, CPU time of one core):
+
+.. list-table:: Receiver change and options
+   :header-rows: 1
+
+   * - Receivers
+     - Options
+     - Result
+     - CPU
+   * - as before
+     - ``chgtol=3e-16``
+     - finished
+     - 92 s
+   * - as before
+     - default ``chgtol``
+     - Timestep too small at 155 ns, at the snap after the first scored event
+     - 7 s
+   * - 2 fF ideal capacitors on LOW and HIGH
+     - default ``chgtol``
+     - finished
+     - 45 s
+   * - feedback devices 0.5 um long
+     - default ``chgtol``
+     - finished, but the hysteresis shrinks, so this was not kept
+     - 45 s
+   * - gate capacitance on LOW and HIGH (kept)
+     - default ``chgtol``
+     - finished
+     - 51 s
+   * - gate capacitance on LOW and HIGH
+     - ``reltol=3e-4``, ``chgtol=3e-16``
+     - finished
+     - 72 s
+
+A bench SPAD whose avalanche state capacitor was scaled to 1 pF (with its currents scaled to match) stopped
+with Timestep too small at 1655 ns on the old receivers at default ``chgtol``, and at 555 ns with the new
+receivers at ``reltol=3e-4`` and the default ``chgtol``, so the state node was left as it is.
+
+With the new receivers and the kept options, ``make solver-check`` reran the cases that had stopped before,
+and every one finished (``signoff sim``, extracted array): stress at the four corners (24 of 24 events
+each), single_pixel at fast_cold at the four codes (16 of 16 each), a delay code stepped between the
+sixteen events at typ and fast_cold (``bench/dsel_change.sp``, 16 of 16 each), release_race at fast_cold and
+code 11 (13 points, no wrong address), and two_events with the events 35 ns apart at typ (16 of 16 events;
+its counter reads are placed for 40 ns, so its counted figure is not read there).
+
+The default ``chgtol`` costs some accuracy on the bus release. The SPAD bench model ends its avalanche on a
+step function of its current, and where the solver places that step moves the start of the recharge. Against
+``chgtol=3e-16`` (whose figures agree with ``chgtol=1e-16`` within 20 ps), the release of a pixel comes up to
+0.25 ns earlier at fast_cold and code 11, and about 0.1 ns earlier at typ and code 01, from event to event.
+Release margin, EVT high and ADDR valid read that much shorter, so they err on the safe side. Latency and dead
+time move by less than 30 ps. At typ and code 01 the release margin reads 3.04 ns against 3.13 ns, and at
+fast_cold and code 11 1.56 ns against 1.77 ns.
 
 No clock at fast_cold and code 11
 ---------------------------------
