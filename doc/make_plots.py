@@ -89,7 +89,8 @@ CONTRACT = [
     ("EVT low time (ns)", ["contract_evt_low"]),
     ("EVT falling-to-falling period (ns)", ["contract_evt_period"]),
     ("ADDR valid before EVT falls (ns)", ["contract_addr_valid", "contract_addr_valid_race"]),
-    ("ADDR hold after EVT falls (ns)", ["contract_addr_hold", "contract_addr_hold_race"]),
+    # A single event holds ADDR until the next event, so only the race gives a hold worth showing
+    ("ADDR hold after EVT falls (ns)", ["contract_addr_hold_race"]),
 ]
 
 
