@@ -5,10 +5,15 @@
 * The latch decides a partial dip on IN either way, and a reset once taken is held until the
 * delayed copy of reset is high, so every stage and the select path are cleared before the
 * output latch can be set again.
+* While hold is high a low IN can't take the reset, so OUT stays high for the timer below. A second event
+* that comes before the timer ends merges into the first.
 * wider devices on the IN side speed up the reset edge
 xmln1 resetlatch IN latchmid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmlh1 resetlatch hold latchmid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmln2 latchmid1 resetlatchn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xmlp1 resetlatch IN VDDL VDDL sg13_lv_pmos w=1.5u l=0.13u ng=1
+* 3u in series, twice the IN device, keeps the reset edge fast
+xmlh2 resetpull hold VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1
+xmlp1 resetlatch IN resetpull VDDL sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmlp2 resetlatch resetlatchn VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmln3 resetlatchn release latchmid2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmln4 latchmid2 resetlatch VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -130,5 +135,26 @@ xmon2 OUT select holdmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmon3 holdmid outn VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmfn outn OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmfp outn OUT VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* start the timer as select sets the output latch
+* Take the timer and the hold from select, not OUT. Started from OUT, the hold came 0.1 ns too late at typ,
+* and an IN that fell right after OUT rose still took the reset.
+* The starving device sits on the timer side of its switch, so the charge on the node between them can't
+* jump the timer towards its trip.
+xmtp timersource select VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+* mirrors VBP 5 to 1, two fingers halve its drain on the timer node
+xmts timer VBP timersource VDDL sg13_lv_pmos w=10u l=1u ng=2
+* clear the timer at once as select returns
+xmtn timer select VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* timing gate cap, trimmed for an EVT high time of 2.2 ns at typ
+* The drain of the starving device and the hold gate make most of the node's capacitance.
+xmtc VDDL timer VDDL VDDL sg13_lv_pmos w=0.5u l=0.4u ng=1
+
+* hold while select is low and the timer runs
+* Strong nmos and weak pmos on the timer input put its trip near the nmos threshold, as in the taps.
+xmhp1 holdpull select VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
+xmhp2 hold timer holdpull VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmhn1 hold select VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmhn2 hold timer VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 .ends delay_line
