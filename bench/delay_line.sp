@@ -1,6 +1,6 @@
 delay line testbench
 * run time 0.1 min at typ
-.param dsel=1 ibias=0.8u own_bias=0
+.param dsel=1 width=10n
 .include $ROOT/cells/delay_line.spice
 .include $ROOT/cells/bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -9,27 +9,24 @@ delay line testbench
 vddl vddl 0 {vddl}
 vbench vbench 0 {vddl}
 
-* make VBN and VBP in the bias cell, run from VDDH (own_bias=1) or fed fixed currents into its diodes
-vddh vddh 0 {vdd*own_bias}
+* bias the cell from the column's own bias cell
+vddh vddh 0 {vdd}
 xbias vq vbn vbp vddh vbench 0 bias
-ibn vbench vbn {ibias*(1-own_bias)}
-ibp vbp 0 {ibias*(1-own_bias)}
 
 * drive the delay code
 vdsel1 dsel1 0 {floor(dsel/2)*vddl}
 vdsel0 dsel0 0 {(dsel-2*floor(dsel/2))*vddl}
 
-* drive IN through an lv inverter
-vsrc srcp 0 pwl(0 {vddl} 2n {vddl} 2.1n 0 12n 0 12.1n {vddl})
-vhold src srcp 0
+* drive IN high for one width through an lv inverter
+vsrc src 0 pwl(0 {vddl} 2n {vddl} 2.1n 0 {2n+width} 0 {2.1n+width} {vddl})
 xdrn in src 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xdrp in src vbench vbench sg13_lv_pmos w=2u l=0.13u ng=1
 
-* start the operating point search with the reset latch released
-* The reset loop also has a mid-rail solution with IN high, which the search can land on otherwise.
+* start the operating point search with the reset latch released and the bias core running
+* The reset loop also has a mid-rail solution with IN high, and source stepping alone can stall the core
+* at slow_cold.
 .nodeset v(xdut.resetlatch)=0 v(xdut.reset)=0 v(xdut.delayed)=0 v(xdut.run)={vddl} v(xdut.release)={vddl} v(xdut.resetlatchn)={vddl}
-* hint the bias core at its running point too, since source stepping alone can stall it at slow_cold
-.nodeset v(xbias.n1)={0.6*own_bias} v(xbias.p1)={(vdd-0.9)*own_bias} v(vq)={(vdd-0.9)*own_bias} v(xbias.rt)={0.07*own_bias}
+.nodeset v(xbias.n1)=0.6 v(xbias.p1)={vdd-0.9} v(vq)={vdd-0.9} v(xbias.rt)=0.07
 
 xdut in dsel0 dsel1 vbn vbp out vddl 0 delay_line
 
@@ -46,26 +43,47 @@ xlbuf evt out vbench 0 sg13g2_buf_1
 cwire out 0 10f
 
 .control
-* measure static current with IN high, then with IN low
-* Source stepping lands on the released reset latch, where gmin stepping can stop at mid-rail.
-option srcsteps=1 gminsteps=0
-alter vhold dc=-1.5
-op
-let static_high_na = -i(vddl)*1e9
-print static_high_na
-alter vhold dc=0
-op
-let static_low_na = -i(vddl)*1e9
-print static_low_na
+save v(vddl) v(in) v(out)
 
-* measure both delays
-tran 5p 20n 0 20p
+* measure both delays with a long IN pulse
+tran 5p 14n 0 20p
+let trise = -1
+let orise = -1
+let tfall = -1
+let ofall = -1
 meas tran trise when v(in)={vddl/2} rise=1
 meas tran orise when v(out)={vddl/2} rise=1
 meas tran tfall when v(in)={vddl/2} fall=1
 meas tran ofall when v(out)={vddl/2} fall=1
-let delay_rise_ns = (orise - trise)*1e9
-let delay_fall_ns = (ofall - tfall)*1e9
+let found = (trise gt 0) and (orise gt trise) and (tfall gt orise) and (ofall gt tfall)
+let delay_rise_ns = found*(orise - trise)*1e9
+let delay_fall_ns = found*(ofall - tfall)*1e9
 print delay_rise_ns delay_fall_ns
+
+* hold IN high for the delay plus 0.1 ns, so that only the timer holds OUT
+* The source width is corrected by the skew of the IN driver's two edges in the long run.
+setplot const
+let skew = tran1.tfall - tran1.trise - 10e-9
+let found = tran1.found
+let short = found*(tran1.delay_rise_ns*1e-9 + 0.1e-9 - skew) + (1 - found)*10e-9
+let stop = 2e-9 + short + 6e-9
+destroy all
+alterparam width = $&short
+reset
+tran 5p $&stop 0 20p
+
+* time EVT high and IN high in the short run
+let trise = -1
+let orise = -1
+let tfall = -1
+let ofall = -1
+meas tran trise when v(in)={vddl/2} rise=1
+meas tran orise when v(out)={vddl/2} rise=1
+meas tran tfall when v(in)={vddl/2} fall=1
+meas tran ofall when v(out)={vddl/2} fall=1
+let found = found and (trise gt 0) and (orise gt trise) and (tfall gt orise) and (ofall gt tfall)
+let in_high_ns = found*(tfall - trise)*1e9
+let evt_high_ns = found*(ofall - orise)*1e9
+print in_high_ns evt_high_ns
 .endc
 .end
