@@ -94,6 +94,21 @@ A release that came while the chain was still running could clear the stages onl
 gave a short pulse on the net that clocks the registers. The reset is now latched and held until a delayed
 copy of itself has cleared every stage, so the output latch can be set again only from a cleared chain.
 
+EVT timer started too late
+--------------------------
+
+The first timer was started by an inverter on OUT, and its hold gate blocked the reset latch. With IN held
+high for the code's delay plus 0.1 ns, EVT stayed high for only 0.31 ns at typ and code 11. OUT's edge is
+slow under the register clocks, so the hold rose about 0.1 ns after OUT crossed VDDL/2, and the falling IN
+had already taken the reset. The timer and the hold are now started by select, which leads OUT by a gate,
+and EVT stays high for 2.24 ns (bench/delay_line.sp, schematic).
+
+In the same first timer, the starving PMOS sat between VDDL and the switch, as in stages 2 to 4. The node
+between them rests at VDDL, and its charge jumped the timing node to about 0.2 V within 0.1 ns of the switch
+closing, close to the hold gate's trip near 0.5 V. The starving device now sits on the timer side of its
+switch, and the timing node starts from 0 V. Its drain is then most of the node's capacitance, so it has two
+fingers, and a small gate cap trims the time.
+
 Register captured new data on a slow clock edge
 -----------------------------------------------
 
