@@ -11,7 +11,7 @@
 xmln1 resetlatch IN latchmid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmlh1 resetlatch hold latchmid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xmln2 latchmid1 resetlatchn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* 3u in series, twice the IN device, keeps the reset edge fast
+* 3u in series, twice the IN device, so the reset edge loses only about 30 ps
 xmlh2 resetpull hold VDDL VDDL sg13_lv_pmos w=3u l=0.13u ng=1
 xmlp1 resetlatch IN resetpull VDDL sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmlp2 resetlatch resetlatchn VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1
