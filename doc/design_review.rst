@@ -312,11 +312,10 @@ review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed co
        lowest EVT high time is 0.03 ns above the contract's 1.5 ns, so a larger sample will likely fall under
        it at code 11.
      - degrades
-     - None in the circuit. The counters need only the ADDR valid time before EVT falls, because each counter's
-       clock gate closes at the fall, and that held 0.17 ns above the contract. The datasheet states that the
-       contract holds without mismatch and that code 11 leaves the least EVT high time.
+     - First none, since the counters need only the ADDR valid time. Later the delay line got a timer of its
+       own that holds EVT high (C3 below).
      - the six samples, run once outside CI with ``signoff sim`` through a row of 6 samples in a copy of the
-       configuration on commit ff746cb (extracted array); not a CI row
+       configuration on commit ff746cb (extracted array); now row ``contract_evt_high_timer`` (C3)
    * - M3
      - Any XSPICE instance in a column deck, even one digital gate, almost doubled the accepted time points of
        the analog solution, so two_events with the counters through d_cosim takes about 70% longer. The same in
@@ -355,6 +354,149 @@ review findings R2 to R5, R10, G2, G3 and G5. Working them through the landed co
        through the 20 us window and its 20 events. The node was not traced.
      - degrades (the figure depends on the state the column starts in; both meet the 80 uW of the
        specification)
-     - None yet. The node must be found and given a defined state, or the bench must start from a state that
-       an event sets.
+     - The node was the registers' slave latches, and the power bench now primes them (C2 below).
      - ``power`` at typ
+
+Findings while fitting CI on two cores
+--------------------------------------
+
+With every row of the specification met, the column was made cheaper to simulate, every figure was made to
+start from a set state, and the timing contract was made to hold under mismatch by construction. The plan's
+third review (H2 and H5) is taken up here too.
+
+.. list-table:: Findings on the simulation cost, the start state and the timing contract
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The sign-off options set ``chgtol=3e-16`` so that the receivers' stack nodes (about 2 fC of swing) were
+       judged by their own charge. It tightened the step on every small charge of the column and doubled the
+       cost of every column run (92 s against 45 s of CPU for single_pixel at fast_cold and code 11), so CI
+       could not finish on two cores.
+     - blocks (CI budget)
+     - Each receiver's stack nodes carry the gate of a 1.5 um by 1 um device (about 20 fF), so over most of
+       their swing they hold about the default ``chgtol`` of 10 fC or more and the snap is judged by the step
+       control. The options are back to the default ``chgtol``. The release reads up to 0.25 ns early with it,
+       on the safe side, so the model's two short block runs (single events and the gap search) keep
+       ``chgtol=3e-16`` for themselves (Design failures, "Column runs took twice as long for the receivers"
+       and "Model saturation count moved with the options").
+     - ``make solver-check`` (the runs that had stopped before), ``stress_events`` at every corner and every
+       column run of CI; ``model_saturation``
+   * - C2
+     - KLU's operating point leaves the four registers' slave latches at their metastable point, which draws
+       84 uA from VDDL until the first event. Power read 20.81 uW with KLU and 15.44 uW with Sparse (M6). The
+       release race started its pixel-5 event from the same state, and its shortest ADDR valid time came from
+       two bits that rose from it.
+     - degrades (figures depend on the solver)
+     - The power bench fires pixel 15 at 50 ns and opens its window at 500 ns, and its measurement fails
+       without a settled event ahead of the window. The release race fires pixel 15 before pixel 5 and skips
+       it. KLU and Sparse now both read 15.4386 uW at typ (``signoff sim`` and the same run folder without
+       ``klu``, on the cells before C1 and C3).
+     - ``power`` at typ; ``release_race`` rows; the power and race measurement tests
+   * - C3
+     - EVT high after an interrupted release rested on the bus hold outlasting the delay. Six mismatch samples
+       at fast_cold and code 11 gave 1.53 ns against the contract's 1.5 ns (M2), and CI sampled none.
+     - degrades (timing contract)
+     - The delay line holds EVT high for a starved timer of its own, started by select and about 2.2 ns at
+       typ. While it runs, a low IN can't take the reset, so a second event before its end merges into the
+       first and gives no EVT low pulse.
+     - row ``contract_evt_high_timer`` (H5), and the release race rows at slow_hot and fast_cold
+   * - H2
+     - Halving every column run leaves about 200 core-minutes against 180 once the column end is drawn and
+       the 112-pixel column is added.
+     - blocks (CI budget)
+     - Each bench's core-minutes were measured on the CI host after C1, and stand in the README.
+     - the README's bench table and ``taskset -c 0,1 .ci/run``
+   * - H5
+     - A release race with mismatch checks the timer only indirectly, misses the crossing where a starved
+       timer is shortest, and costs about 3 core-minutes a sample.
+     - degrades
+     - The delay line's own bench holds IN high for the code's delay plus 0.1 ns, so nothing but the timer
+       holds EVT, at code 11 with 30 fixed-seed samples at every corner.
+     - row ``contract_evt_high_timer``; the ff, bcs, 85 C crossing once outside CI
+
+Start state of each bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The column has no reset, so each bench was read for the state it starts from.
+
+.. list-table:: Start state
+   :header-rows: 1
+
+   * - Bench
+     - Starts from
+     - Figure depends on it
+   * - single_pixel, two_events, stress, dsel_change
+     - an unscored event that writes every register before the first scored event (pixel 15, and pixel 8 in
+       stress, whose first scored pixel is 0)
+     - no
+   * - power
+     - a pixel-15 event at 50 ns, 450 ns before the window
+     - no (primed, C2)
+   * - release_race
+     - a pixel-15 event at 5 ns, before pixel 5 at 30 ns
+     - no (primed, C2)
+   * - setup_margin
+     - pixel 15 from the operating point, whose ADDR was 0000 with KLU and 1111 with Sparse in one sample at
+       typ
+     - no, the D-to-CLK separation moved by 0.23 ps, because the registers sit after both paths
+   * - setup_margin search deck
+     - the spare register's operating point
+     - no, its first clock writes it before any scored clock
+   * - model block runs
+     - ``model_events.sp`` is primed by pixel 15; ``model_gap.sp`` has one state with IN low; ``model_noise.sp``
+       is an operating point without registers or delay line
+     - no
+   * - model column run
+     - not primed
+     - no, it counts EVT pulses, which come before the registers, and each pulse writes every register before
+       its address is read
+   * - pixel_dead_time, bias, bias_startup
+     - array and receivers with the bus high; the bias from zero supplies, read after 30 us; the bias start-up
+       from its own held state
+     - no
+   * - delay_line
+     - the delay line alone with IN low, whose reset latch has one state
+     - no
+
+The power and release race runs were made with ``signoff sim`` at typ and at slow_hot and code 00. The
+model_gap, model_noise and model column rows of the table come from reading the decks, without a run.
+
+The timer
+~~~~~~~~~
+
+The delay line's row ``contract_evt_high_timer`` gave these EVT high times at code 11 with 30 fixed-seed
+mismatch samples (``signoff sim`` on the delay line alone with the column's bias cell, schematic).
+
+.. list-table:: EVT high held by the timer alone
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 30 samples
+     - Margin over 1.5 ns
+   * - typ
+     - 2.04 ns
+     - 0.54 ns
+   * - slow_hot
+     - 2.12 ns
+     - 0.62 ns
+   * - slow_cold
+     - 2.94 ns
+     - 1.44 ns
+   * - fast_cold
+     - 2.02 ns
+     - 0.52 ns
+   * - ff, bcs, 85 C, VDDH 3.0 V, VDDL 1.08 V (once, outside CI)
+     - 1.63 ns
+     - 0.13 ns
+
+Without mismatch the timer gives 2.24 ns at typ and 1.75 ns at the crossing. The crossing's corner was added
+to a copy of the configuration that is not kept. The timer loads select, which adds 40 to 70 ps to every code
+(1.34, 1.92, 2.59 and 2.85 ns at typ). At code 01 the timer never sets EVT high: the shortest single-event EVT
+high times were 3.61, 3.28, 4.90 and 3.42 ns at typ, slow_hot, slow_cold and fast_cold. At fast_cold and code
+11 it does, for single events too.

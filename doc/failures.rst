@@ -57,14 +57,24 @@ Column runs took twice as long for the receivers
 ------------------------------------------------
 
 ``chgtol=3e-16`` doubled the cost of every column run, because it tightens the step on every small charge of
-the column, not only on the receivers. The cause sat in the receivers themselves: the stack nodes LOW and
-HIGH of each Schmitt inverter carried only the junctions of three devices. Each now also carries the gate of a
-0.5 um by 0.5 um device (about 3 fF), a pmos held in inversion on LOW and an nmos on HIGH, which slows the
-snap to a few time steps and leaves the thresholds as they were. The sign-off options are back to ngspice's
-default ``chgtol`` (``reltol=1e-4 method=gear klu``).
+the column, not only on the receivers. The cause sat in the receivers. The stack nodes LOW and HIGH of each
+Schmitt inverter carried only the junctions of three devices, about 2 fC, far under the default ``chgtol`` of
+10 fC, so the step control never judged them. Each node now carries the gate of a 1.5 um by 1 um device (about
+20 fF, a pmos held in inversion on LOW and an nmos on HIGH), so over most of its swing it holds about 10 fC or
+more, and the receiver is about 15 ps slower. The sign-off options are back to ngspice's default ``chgtol``
+(``reltol=1e-4 method=gear klu``).
 
-The cases below were run on single_pixel at fast_cold and code 11 (directly in ngspice from the run folder of
-``signoff sim``, extracted array, CPU time of one core):
+The first cure gave each node a 0.5 um by 0.5 um gate (about 3 fF). It finished single_pixel at fast_cold
+and code 11, the solver checks below and stress at every corner, but once the delay line had its EVT timer a
+whole ``signoff run`` stopped four fast_cold runs with Timestep too small at a receiver snap (single_pixel at
+code 00 at 1255 ns, release_race at codes 00 and 11 at 40 ns, the model's column run at 4.8 us). On those
+three column cases any small change let the run finish (2 fF or 8 fF ideal capacitors, longer feedback
+devices, the Sparse solver, ``rshunt=1e12``, ``chgtol=1e-15``), and ``rshunt`` with the 3 fF gates stopped
+single_pixel at 155 ns in its place. Finishing one case was therefore no proof. The 20 fF gates then finished
+every run of a whole ``signoff run`` (spec and faults, on seven cores).
+
+The cases below were run on single_pixel at fast_cold and code 11 before the timer (directly in ngspice from
+the run folder of ``signoff sim``, extracted array, CPU time of one core):
 
 .. list-table:: Receiver change and options
    :header-rows: 1
@@ -89,25 +99,25 @@ The cases below were run on single_pixel at fast_cold and code 11 (directly in n
      - default ``chgtol``
      - finished, but the hysteresis shrinks, so this was not kept
      - 45 s
-   * - gate capacitance on LOW and HIGH (kept)
+   * - 3 fF gates on LOW and HIGH
      - default ``chgtol``
      - finished
      - 51 s
-   * - gate capacitance on LOW and HIGH
+   * - 3 fF gates on LOW and HIGH
      - ``reltol=3e-4``, ``chgtol=3e-16``
      - finished
      - 72 s
 
 A bench SPAD whose avalanche state capacitor was scaled to 1 pF (with its currents scaled to match) stopped
-with Timestep too small at 1655 ns on the old receivers at default ``chgtol``, and at 555 ns with the new
-receivers at ``reltol=3e-4`` and the default ``chgtol``, so the state node was left as it is.
+with Timestep too small at 1655 ns on the old receivers at default ``chgtol``, and at 555 ns with the 3 fF
+gates at ``reltol=3e-4`` and the default ``chgtol``, so the state node was left as it is.
 
-With the new receivers and the kept options, ``make solver-check`` reran the cases that had stopped before,
-and every one finished (``signoff sim``, extracted array): stress at the four corners (24 of 24 events
-each), single_pixel at fast_cold at the four codes (16 of 16 each), a delay code stepped between the
-sixteen events at typ and fast_cold (``bench/dsel_change.sp``, 16 of 16 each), release_race at fast_cold and
-code 11 (13 points, no wrong address), and two_events with the events 35 ns apart at typ (16 of 16 events;
-its counter reads are placed for 40 ns, so its counted figure is not read there).
+``make solver-check`` reruns the cases that had stopped before the receivers were changed: stress at the four
+corners, single_pixel at fast_cold at the four codes, a delay code stepped between the sixteen events at typ
+and fast_cold (``bench/dsel_change.sp``), release_race at fast_cold at codes 00 and 11, and two_events with
+the events 35 ns apart at typ. With the 20 fF gates and the timer every one finished with every event correct
+(``signoff sim``, extracted array). The counter reads of two_events are placed for 40 ns, so its counted
+figure is not read at 35 ns.
 
 The default ``chgtol`` costs some accuracy on the bus release. The SPAD bench model ends its avalanche on a
 step function of its current, and where the solver places that step moves the start of the recharge. Against
@@ -115,7 +125,22 @@ step function of its current, and where the solver places that step moves the st
 0.25 ns earlier at fast_cold and code 11, and about 0.1 ns earlier at typ and code 01, from event to event.
 Release margin, EVT high and ADDR valid read that much shorter, so they err on the safe side. Latency and dead
 time move by less than 30 ps. At typ and code 01 the release margin reads 3.04 ns against 3.13 ns, and at
-fast_cold and code 11 1.56 ns against 1.77 ns.
+fast_cold and code 11 1.56 ns against 1.77 ns (3 fF gates, before the timer).
+
+Model saturation count moved with the options
+---------------------------------------------
+
+At the default ``chgtol`` the model's run into one pixel at 50 Mcount/s counted 50 events against the
+column's 46 at slow_hot (8.7%) and 53 against 49 at fast_cold (8.2%), over the 5% of row
+``model_saturation``. The column's counts were the same with ``chgtol=3e-16`` (46 and 49), but the model's
+parameters were not, because the hold and the release are means over only four events of the block run, and
+each release moved with the solver's step, and so did the minimum gap of the delay line's gap search (0.134 ns
+against 0.175 ns at fast_cold), which sits on a receiver snap. The two short block runs
+(``bench/model_events.sp`` and ``bench/model_gap.sp``) now set ``chgtol=3e-16`` for themselves, which costs
+about 40 s a corner, and the long column run keeps the sign-off options. With only the single-event run
+tightened, fast_cold still read 52 against 49. With both, the counts were 47 against 47 at typ, 48 against 46
+at slow_hot, 38 against 38 at slow_cold and 50 against 49 at fast_cold (``signoff sim``, extracted array),
+the same as with the whole model bench at ``chgtol=3e-16`` at slow_hot and fast_cold.
 
 No clock at fast_cold and code 11
 ---------------------------------
