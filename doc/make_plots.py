@@ -67,9 +67,12 @@ RESULTS = [
     ("Release margin, every code (ns, project row)", ["release_margin"], None),
     ("Release race, wrong addresses (project row)", ["release_race_addresses"], None),
     ("Release race, shortest EVT low (ns, project row)", ["release_race_clock"], None),
+    ("EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row)",
+     ["contract_evt_high_timer"], None),
     ("Timing contract (project rows)",
-     ["contract_evt_high", "contract_evt_high_race", "contract_evt_low", "contract_evt_period",
-      "contract_addr_valid", "contract_addr_valid_race", "contract_addr_hold", "contract_addr_hold_race"],
+     ["contract_evt_high", "contract_evt_high_race", "contract_evt_high_timer", "contract_evt_low",
+      "contract_evt_period", "contract_addr_valid", "contract_addr_valid_race", "contract_addr_hold",
+      "contract_addr_hold_race"],
      "see the timing contract"),
     ("Dead time, stretch (ns)", ["dead_time_stretch"], None),
     ("Model against transistors, 10 us at 10 Mcount/s, count error (%)", ["model_agreement"], None),
@@ -85,7 +88,7 @@ RESULTS = [
 
 # timing contract: label, and the single-event and release race rows whose worst it shows
 CONTRACT = [
-    ("EVT high time (ns)", ["contract_evt_high", "contract_evt_high_race"]),
+    ("EVT high time (ns)", ["contract_evt_high", "contract_evt_high_race", "contract_evt_high_timer"]),
     ("EVT low time (ns)", ["contract_evt_low"]),
     ("EVT falling-to-falling period (ns)", ["contract_evt_period"]),
     ("ADDR valid before EVT falls (ns)", ["contract_addr_valid", "contract_addr_valid_race"]),
