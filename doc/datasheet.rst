@@ -31,14 +31,14 @@ ready again. The column is therefore busy for much less than the dead time of on
                                                         └───────────────────────▶ EVT
 
 The sixteen pixel front ends, their bus drivers and the pull-ups are drawn (13,626 um² at a 25 um pixel
-pitch, CI run on commit 4cd56ce). The receivers, the delay line, the registers and the bias are schematic
+pitch, CI run on commit 954d10b). The receivers, the delay line, the registers and the bias are schematic
 netlists. The SPAD wells are not part of the IP and are left out of the drawing.
 
 .. figure:: pixel_array.png
    :width: 100%
 
    The drawn pixel array. It passes the kit's KLayout DRC deck with no error (density and antenna rules not
-   run) and matches its schematic in LVS (101 devices), CI run on commit 4cd56ce.
+   run) and matches its schematic in LVS (101 devices), CI run on commit 954d10b.
 
 Ports
 -----
@@ -83,13 +83,13 @@ Timing
 .. figure:: event.png
    :width: 100%
 
-   One event at typ and code 01, extracted array, run of the event_waveforms bench on commit 3b2e0d0.
+   One event at typ and code 01, extracted array, run of the event_waveforms bench on commit 2b625f0.
    Pixel 10 fired 50 ns earlier, so every ADDR bit changes.
 
 An event runs as follows. The avalanche pulls the cathode down, the pixel inverter switches and NOUT falls
 about 0.3 ns after the trigger. After the delay that DSEL selects, EVT rises and the registers take the
 address. ADDR changes 0.14 to 0.36 ns after EVT rises (every corner and code, extracted array, CI run on
-commit 7fa7d17). When the recharge crosses the inverter threshold the pixel releases the bus, NOUT rises and
+commit 954d10b). When the recharge crosses the inverter threshold the pixel releases the bus, NOUT rises and
 EVT falls. The cathode is back at 90% of the excess bias one dead time after the avalanche.
 
 You must sample ADDR on the falling edge of EVT. Sampled on the rising edge, each event would be booked to
@@ -112,31 +112,31 @@ address at every corner. The setup margin under mismatch is held at code 01 (typ
      - slow_cold
      - fast_cold
    * - 00
-     - 1.30
-     - 1.47
-     - 1.82
-     - 1.29
+     - 1.34
+     - 1.54
+     - 1.89
+     - 1.32
    * - 01
-     - 1.85
-     - 1.99
-     - 2.93
-     - 1.76
-   * - 10
-     - 2.51
-     - 2.63
-     - 4.09
-     - 2.54
-   * - 11
-     - 2.79
-     - 2.90
-     - 4.67
+     - 1.92
+     - 2.06
      - 3.02
+     - 1.83
+   * - 10
+     - 2.59
+     - 2.71
+     - 4.18
+     - 2.62
+   * - 11
+     - 2.86
+     - 2.97
+     - 4.76
+     - 3.10
 
 The delays are from the delay line alone, fed by the column's bias and loaded like the column's EVT, on the
-schematic (``signoff sim signoff/caecol.toml delay_line --at dsel=0,1,2,3 --at own_bias=1`` on commit
-d723d01, whose cells are those of 7fa7d17). The latency below, from the avalanche to the last ADDR bit that
-changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 4cd56ce, printed by
-``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table latency --format rst``.
+schematic, without mismatch (``signoff sim signoff/caecol.toml delay_line --at dsel=0,1,2,3 --samples 0`` on
+commit 954d10b). The latency below, from the avalanche to the last ADDR bit that
+changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 954d10b, printed by
+``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table latency --format rst``.
 
 .. list-table:: Worst latency by code and corner (ns)
    :header-rows: 1
@@ -147,25 +147,25 @@ changes, is the worst over the sixteen pixels of the extracted array, CI run on 
      - slow_cold
      - fast_cold
    * - 00
-     - 2.10
-     - 2.67
-     - 2.90
-     - 1.90
+     - 2.18
+     - 2.80
+     - 3.02
+     - 1.95
    * - 01
-     - 2.67
-     - 3.19
-     - 4.03
-     - 2.40
+     - 2.77
+     - 3.33
+     - 4.15
+     - 2.48
    * - 10
-     - 3.34
-     - 3.84
-     - 5.19
-     - 3.19
+     - 3.44
+     - 3.97
+     - 5.32
+     - 3.27
    * - 11
-     - 3.61
-     - 4.11
-     - 5.78
-     - 3.67
+     - 3.70
+     - 4.23
+     - 5.89
+     - 3.77
 
 Timing contract
 ~~~~~~~~~~~~~~~
@@ -173,8 +173,12 @@ Timing contract
 Logic that counts events must take its timing from the column and not from an ordinary clock constraint.
 The table gives the minimum of each time that you can rely on, and the worst figure measured at each
 corner. The shortest EVT low time and period follow a release that another pixel interrupts, which the
-release race bench runs at slow_hot and fast_cold only. At typ and slow_cold only single events 100 ns
-apart were run, so their ADDR hold is the time to the next event.
+release race bench runs at slow_hot and fast_cold only. A single event holds ADDR until the next one, so the
+ADDR hold comes from the release race alone.
+
+The delay line holds EVT high for a timer of its own, about 2.2 ns at typ, whatever the bus does. While the
+timer runs, a release of the bus can't reset the delay line, so a second event that takes the bus before the
+timer ends merges into the first and gives no EVT low pulse.
 
 .. list-table:: Timing contract, worst figure by corner
    :header-rows: 1
@@ -187,44 +191,42 @@ apart were run, so their ADDR hold is the time to the next event.
      - fast_cold
    * - EVT high time (ns)
      - 1.5
-     - 2.70
-     - 2.36
-     - 3.15
-     - 1.85
+     - 2.04
+     - 2.12
+     - 2.95
+     - 2.02
    * - EVT low time (ns)
      - 1
      -
-     - 1.61
+     - 1.68
      -
-     - 1.31
+     - 1.35
    * - EVT falling-to-falling period (ns)
      - 4
      -
-     - 5.56
+     - 5.52
      -
-     - 5.33
+     - 5.18
    * - ADDR valid before EVT falls (ns)
      - 1.2
-     - 2.48
-     - 2.02
-     - 2.80
-     - 1.70
+     - 2.31
+     - 1.87
+     - 2.78
+     - 2.06
    * - ADDR hold after EVT falls (ns)
      - 1
-     - 95.72
-     - 1.95
-     - 93.97
-     - 1.45
+     -
+     - 2.03
+     -
+     - 1.49
 
-The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11, extracted
-array, CI run on commit 4cd56ce (``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce"
---table contract --format rst``).
-
-The contract holds without mismatch. Mismatch shortens EVT high most at code 11, where the delay is longest
-against the bus hold. Six fixed-seed mismatch samples of the interrupted release at fast_cold and code 11 gave
-an EVT high time of 1.53 to 2.25 ns and an ADDR valid time of 1.37 to 2.09 ns (extracted array, ``signoff
-sim`` on commit ff746cb, outside CI). If your logic needs the whole 1.5 ns of EVT high, use codes 00 to 10.
-The photon counters need only the ADDR valid time, because each counter's clock gate closes as EVT falls.
+The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11 (extracted
+array), and of the delay line alone at code 11 with IN high for the delay plus 0.1 ns and 30 fixed-seed
+mismatch samples (schematic), CI run on commit 954d10b (``python3 doc/make_plots.py RUN_DIR --run "CI run
+on commit 954d10b" --table contract --format rst``). The EVT high entry is the timer's worst sample at
+every corner. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a starved timer is
+shortest, the timer's worst of 30 samples was 1.63 ns. The other entries were run without mismatch. The
+photon counters need only the ADDR valid time, because each counter's clock gate closes as EVT falls.
 
 Operating conditions
 --------------------
@@ -324,12 +326,12 @@ A trigger of the model starts the avalanche whenever the excess bias is above 0.
 Results by corner
 -----------------
 
-Every figure below comes from the CI run on a clean clone of commit 4cd56ce on two cores, read from its
+Every figure below comes from the CI run on a clean clone of commit 954d10b on two cores, read from its
 ``build/signoff/caecol/spec/values.csv`` with ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit
-4cd56ce" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
+954d10b" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
 the worst over the delay codes, pixels and mismatch samples that the row runs at that corner. "Extracted
 array" means the drawn pixel array extracted by Magic with capacitance only, with the rest of the column as
-schematic. The bias rows simulate the bias schematic alone.
+schematic. The bias rows and the timer row simulate their schematic alone.
 
 .. list-table:: Results by corner
    :header-rows: 1
@@ -369,18 +371,18 @@ schematic. The bias rows simulate the bias schematic alone.
    * - Dead time, worst pixel and code (ns)
      - at most 30
      - extracted array
-     - 11.30
-     - 8.74
-     - 13.90
+     - 11.32
+     - 8.67
+     - 13.88
      - 13.26
      - met
    * - Latency, avalanche to ADDR valid (ns)
      - at most 8
      - extracted array
-     - 3.61
-     - 4.11
-     - 5.78
-     - 3.67
+     - 3.70
+     - 4.23
+     - 5.89
+     - 3.77
      - met
    * - Two events 40 ns apart
      - at least 16
@@ -401,8 +403,8 @@ schematic. The bias rows simulate the bias schematic alone.
    * - Setup margin, code 01, worst of 30 mismatch samples (ps)
      - at least 200
      - extracted array
-     - 1685
-     - 1874
+     - 1704
+     - 1889
      -
      -
      - met
@@ -410,14 +412,14 @@ schematic. The bias rows simulate the bias schematic alone.
      - at least 200
      - extracted array
      -
-     - 1345
+     - 1444
      -
      -
      - met
    * - Power at 1 Mcount/s, VDDH and VDDL (uW)
      - at most 80
      - extracted array
-     - 20.81
+     - 15.55
      -
      -
      -
@@ -449,10 +451,10 @@ schematic. The bias rows simulate the bias schematic alone.
    * - Release margin, every code (ns, project row)
      - at least 0.5
      - extracted array
-     - 2.18
-     - 1.75
-     - 2.42
-     - 1.77
+     - 2.03
+     - 1.57
+     - 2.34
+     - 1.53
      - met
    * - Release race, wrong addresses (project row)
      - at most 0
@@ -466,9 +468,17 @@ schematic. The bias rows simulate the bias schematic alone.
      - at least 0.5
      - extracted array
      -
-     - 1.61
+     - 1.68
      -
-     - 1.31
+     - 1.35
+     - met
+   * - EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row)
+     - at least 1.5
+     - schematic
+     - 2.04
+     - 2.12
+     - 2.95
+     - 2.02
      - met
    * - Timing contract (project rows)
      - see the timing contract
@@ -481,9 +491,9 @@ schematic. The bias rows simulate the bias schematic alone.
    * - Dead time, stretch (ns)
      - at most 15
      - extracted array
-     - 11.30
-     - 8.74
-     - 13.90
+     - 11.32
+     - 8.67
+     - 13.88
      - 13.26
      - printed
    * - Model against transistors, 10 us at 10 Mcount/s, count error (%)
@@ -497,10 +507,10 @@ schematic. The bias rows simulate the bias schematic alone.
    * - Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row)
      - at most 5
      - extracted array and model
-     - 2.17
-     - 2.13
-     - 2.56
-     - 1.96
+     - 0.00
+     - 4.35
+     - 0.00
+     - 2.04
      - met
    * - Counter rows (model, addresses, reset, slack, routing)
      - see the specification
@@ -514,27 +524,28 @@ schematic. The bias rows simulate the bias schematic alone.
      - at least 35
      - model (extracted array)
      - 65.10
-     - 67.79
-     - 45.95
-     - 69.79
+     - 67.47
+     - 45.75
+     - 68.95
      - met
    * - Maximum column rate, stretch (Mcount/s)
      - at least 25
      - model (extracted array)
      - 65.10
-     - 67.79
-     - 45.95
-     - 69.79
+     - 67.47
+     - 45.75
+     - 68.95
      - printed
 
-The dead time does not depend on the delay code (the four codes agree within 2 ps). The timing contract rows
+The dead time does not depend on the delay code. The four codes agree within 0.11 ns, which is how far the end
+of the bench SPAD's avalanche moves with the solver's step at the sign-off options. The timing contract rows
 are given in the timing contract above.
 
 .. figure:: corners.png
    :width: 100%
 
    Dead time and latency of the worst pixel at each corner and delay code, extracted array, CI run on commit
-   4cd56ce.
+   954d10b.
 
 Count-loss model
 ----------------
@@ -571,55 +582,55 @@ in transient. Mismatch is not sampled, so the latency spread covers the pixel po
      - 11.3
      - 8.74
      - 13.9
-     - 13.3
+     - 13.2
    * - Bus hold, trigger to bus release
      - ns
-     - 5.21
-     - 4.97
-     - 7.26
+     - 5.2
+     - 4.96
+     - 7.27
      - 4.99
    * - Release time
      - ns
-     - 0.716
-     - 0.858
-     - 1.09
-     - 0.608
+     - 0.755
+     - 0.904
+     - 1.13
+     - 0.644
    * - Take time, trigger to receiver output
      - ns
-     - 0.525
-     - 0.747
-     - 0.636
-     - 0.432
+     - 0.56
+     - 0.804
+     - 0.683
+     - 0.456
    * - Latch window
      - ns
-     - 1.88
-     - 2.05
-     - 3.01
-     - 1.78
+     - 1.95
+     - 2.11
+     - 3.09
+     - 1.84
    * - EVT fall delay
      - ns
-     - 0.209
-     - 0.325
-     - 0.341
-     - 0.141
+     - 0.238
+     - 0.37
+     - 0.386
+     - 0.161
    * - Minimum gap after a release
      - ns
-     - 0.207
-     - 0.301
-     - 0.322
-     - 0.123
+     - 0.213
+     - 0.34
+     - 0.358
+     - 0.175
    * - Latency, worst pixel
      - ns
-     - 2.68
-     - 3.2
-     - 4.05
-     - 2.41
+     - 2.78
+     - 3.33
+     - 4.18
+     - 2.49
    * - Latency spread over pixels 0, 5, 10 and 15
      - ns
-     - 0.0992
-     - 0.128
-     - 0.119
-     - 0.0824
+     - 0.0948
+     - 0.124
+     - 0.103
+     - 0.0785
    * - Jitter, estimate from .noise
      - ps rms
      - 4.82
@@ -627,8 +638,8 @@ in transient. Mismatch is not sampled, so the latency spread covers the pixel po
      - 6.59
      - 5.13
 
-Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_parameters --format rst``,
-from the CI run on commit 4cd56ce, block runs of the extracted array with the schematic column end at code 01,
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_parameters --format rst``,
+from the CI run on commit 954d10b, block runs of the extracted array with the schematic column end at code 01,
 model bench.
 
 Model against the column
@@ -686,33 +697,33 @@ the difference of the detected counts in percent of the column's count.
      -
      -
    * - detected
-     - 47 / 46
-     - 48 / 47
-     - 38 / 39
-     - 52 / 51
+     - 47 / 47
+     - 48 / 46
+     - 38 / 38
+     - 50 / 49
    * - correct
-     - 47 / 46
-     - 48 / 47
-     - 38 / 39
-     - 52 / 51
+     - 47 / 47
+     - 48 / 46
+     - 38 / 38
+     - 50 / 49
    * - wrong address
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - lost
-     - 23 / 24
-     - 22 / 23
-     - 32 / 31
-     - 18 / 19
+     - 23 / 23
+     - 22 / 24
+     - 32 / 32
+     - 20 / 21
    * - count error (%)
-     - 2.17
-     - 2.13
-     - 2.56
-     - 1.96
+     - 0.00
+     - 4.35
+     - 0.00
+     - 2.04
 
-Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_counts --format rst``,
-from the CI run on commit 4cd56ce, model bench, the whole column with the extracted array.
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_counts --format rst``,
+from the CI run on commit 954d10b, model bench, the whole column with the extracted array.
 
 Detected against input rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -723,7 +734,7 @@ Detected against input rate
    Detected (solid) and correct (dashed) column output rate against the input rate, from the model with the
    parameters of block runs of the extracted array. The square is the column's detected rate over the 10 us
    sequence of the model bench, and the circle is the model's own, at every corner of the CI run on commit
-   4cd56ce.
+   954d10b.
 
 The sweep runs the model alone at 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log, with 4000
 photons in pixels drawn evenly at each rate (seed 2). Above the peak the column saturates, because every photon
@@ -742,13 +753,14 @@ Power
      - Total
      - Limit
    * - 12.64
-     - 8.17
-     - 20.81
+     - 2.91
+     - 15.55
      - 80
 
-Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 4cd56ce. The same run with the
-Sparse solver in place of KLU gives 2.79 uW from VDDL and 15.44 uW in all, because the column starts from a
-different operating point. Until that node is found, take the higher figure. The anode source
+Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 954d10b. A pixel-15 event
+450 ns before the window sets every address register, so the figure does not depend on the state that the
+solver finds at the operating point. The same run with the Sparse solver in place of KLU gives the same
+15.55 uW. The anode source
 belongs to the detector and is not counted. The bias branch currents total 3.40 to 5.44 uA over the
 corners (schematic, same run). Power was simulated at typ only.
 

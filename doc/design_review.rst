@@ -395,8 +395,8 @@ third review (H2 and H5) is taken up here too.
      - degrades (figures depend on the solver)
      - The power bench fires pixel 15 at 50 ns and opens its window at 500 ns, and its measurement fails
        without a settled event ahead of the window. The release race fires pixel 15 before pixel 5 and skips
-       it. KLU and Sparse now both read 15.4386 uW at typ (``signoff sim`` and the same run folder without
-       ``klu``, on the cells before C1 and C3).
+       it. KLU and Sparse now both read 15.5456 uW at typ (the power run of the CI run on commit 954d10b, and
+       its deck rerun without ``klu``).
      - ``power`` at typ; ``release_race`` rows; the power and race measurement tests
    * - C3
      - EVT high after an interrupted release rested on the bus hold outlasting the delay. Six mismatch samples
@@ -410,7 +410,12 @@ third review (H2 and H5) is taken up here too.
      - Halving every column run leaves about 200 core-minutes against 180 once the column end is drawn and
        the 112-pixel column is added.
      - blocks (CI budget)
-     - Each bench's core-minutes were measured on the CI host after C1, and stand in the README.
+     - Each bench's core-minutes were measured on the CI host after C1, and stand in the README. The CI run on
+       commit 954d10b under ``taskset -c 0,1`` took 56 min 49 s, and its runs add up to 117.6 core-minutes:
+       the model bench 32.5, single_pixel 18.2, counter_flow 12.3, setup_margin 10.7, the planted faults
+       8.5, release_race 8.4, two_events 8.1, the timer row 5.9, stress 5.1 and the rest 7.9. About 60
+       core-minutes are left for the column end drawn and extracted and for the 112-pixel column, whose
+       events cost about seven times those of the 16-pixel column to simulate.
      - the README's bench table and ``taskset -c 0,1 .ci/run``
    * - H5
      - A release race with mismatch checks the timer only indirectly, misses the crossing where a starved

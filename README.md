@@ -31,54 +31,62 @@ Ports, timing, operating conditions and results by corner for users of the IP ar
 ## Results
 
 The column benches simulate the drawn pixel array, extracted by Magic with capacitance only, and the rest of
-the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches simulate the
-bias schematic alone. signoff's table labels these rows "on the schematic", because the column end stays
-schematic. Every figure below comes from the run of `.ci/run` on a clean clone of commit 4cd56ce (2 cores,
-81 min 30 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each figure is the worst over
-the delay codes, pixels and samples that the row runs at that corner. The table is printed by
-`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table results`, where RUN_DIR is that
-run's `build/signoff/caecol`, and the datasheet takes its results from the same file.
+the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches and the delay
+line's timer row simulate their schematic alone. signoff's table labels the column rows "on the schematic",
+because the column end stays schematic. Every figure below comes from the run of `.ci/run` on a clean clone of
+commit 954d10b on two cores (`taskset -c 0,1`, 56 min 49 s), read from `build/signoff/caecol/spec/values.csv`
+of that run. Each figure is the worst over the delay codes, pixels and samples that the row runs at that
+corner. The table is printed by `python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table
+results`, where RUN_DIR is that run's `build/signoff/caecol`, and the datasheet takes its results from the same
+file.
 
 | Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
 | Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | extracted array | 16 | | | | met |
 | Single-pixel addresses at typ, code 01 (project row) | at least 16 | extracted array | 16 | | | | met |
 | Single-pixel addresses, every code | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
-| Dead time, worst pixel and code (ns) | at most 30 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | met |
-| Latency, avalanche to ADDR valid (ns) | at most 8 | extracted array | 3.61 | 4.11 | 5.78 | 3.67 | met |
+| Dead time, worst pixel and code (ns) | at most 30 | extracted array | 11.32 | 8.67 | 13.88 | 13.26 | met |
+| Latency, avalanche to ADDR valid (ns) | at most 8 | extracted array | 3.70 | 4.23 | 5.89 | 3.77 | met |
 | Two events 40 ns apart | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
 | Two events 40 ns apart, counted by the photon counters (project row) | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
-| Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted array | 1685 | 1874 | | | met |
-| Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted array | | 1345 | | | met |
-| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 20.81 | | | | met |
+| Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted array | 1704 | 1889 | | | met |
+| Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted array | | 1444 | | | met |
+| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 15.55 | | | | met |
 | Bias branch currents, total (uA) | at most 8 | schematic | 4.20 | 5.44 | 3.40 | 3.57 | met |
 | Bias start-up, worst of six cases (us) | at most 20 | schematic | 1.67 | 1.51 | 5.61 | 1.05 | met |
 | Stress, 24 events 25 to 200 ns apart (project row) | at least 24 | extracted array | 24 | 24 | 24 | 24 | met |
-| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.18 | 1.75 | 2.42 | 1.77 | met |
+| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.03 | 1.57 | 2.34 | 1.53 | met |
 | Release race, wrong addresses (project row) | at most 0 | extracted array | | 0 | | 0 | met |
-| Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.61 | | 1.31 | met |
+| Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.68 | | 1.35 | met |
+| EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row) | at least 1.5 | schematic | 2.04 | 2.12 | 2.95 | 2.02 | met |
 | Timing contract (project rows) | see the timing contract | extracted array | met | met | met | met | met |
-| Dead time, stretch (ns) | at most 15 | extracted array | 11.30 | 8.74 | 13.90 | 13.26 | printed |
+| Dead time, stretch (ns) | at most 15 | extracted array | 11.32 | 8.67 | 13.88 | 13.26 | printed |
 | Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted array and model | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row) | at most 5 | extracted array and model | 2.17 | 2.13 | 2.56 | 1.96 | met |
+| Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row) | at most 5 | extracted array and model | 0.00 | 4.35 | 0.00 | 2.04 | met |
 | Counter rows (model, addresses, reset, slack, routing) | see the specification | schematic | met | | | | met |
-| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | met |
-| Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted array) | 65.10 | 67.79 | 45.95 | 69.79 | printed |
+| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted array) | 65.10 | 67.47 | 45.75 | 68.95 | met |
+| Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted array) | 65.10 | 67.47 | 45.75 | 68.95 | printed |
 
-Power reads 20.81 uW with the KLU solver of this run and 15.44 uW with the Sparse solver on the same cells,
-because the two start from different operating points. The design review (finding M6) keeps it open. The
-model rows come from the model benches of the same CI run. The model's parameters come from block runs
-of the extracted array and the schematic column end at each corner (see Model).
+Power reads 15.55 uW (VDDH 12.64, VDDL 2.91 uW), because the bench primes every register with a pixel-15 event
+450 ns before its window. Before that, the solver's operating point could leave the registers' slave latches
+metastable, and KLU read 20.81 uW where Sparse read 15.44 uW on the same cells. With the priming event the
+power deck of the CI run, rerun with the Sparse solver in place of KLU, reads the same 15.5456 uW (design
+review finding C2). The model rows come from the model benches of the same CI run. The
+model's parameters come from block runs of the extracted array and the schematic column end at each corner
+(see Model).
 
 The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
 KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
 a dead time of 11.10, 10.88, 11.07 and 11.45 ns for one pixel at typ, slow_hot, slow_cold and fast_cold with a
-fixed 1 uA into VQ (extracted), SIGNOFF PASS in the CI run on commit 8c00d17 (the run on 4cd56ce stopped
-before it, see Benches). The layout is in `doc/pixel_array.png`.
+fixed 1 uA into VQ (extracted), SIGNOFF PASS in the CI run on commit 954d10b. The layout is in
+`doc/pixel_array.png`.
 
 The crossings of the supply, temperature and passive ranges that CI does not run, and single_pixel under
 mismatch at slow_hot and fast_cold, were run once outside CI, on the schematic before the array was drawn.
-Their results are in the design review (section Crossings and mismatch before the corners close). The
+Their results are in the design review (section Crossings and mismatch before the corners close). The delay
+line's timer was run once at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a starved timer is
+shortest, and gave 1.63 ns in the worst of 30 samples (design review, section Findings while fitting CI on two
+cores). The
 reasons for every open row are in `signoff/pending`, and the design failures met on the way are in the
 design failures notes.
 
@@ -105,16 +113,26 @@ the bus hold is shortest against the delay (fast_cold).
 
 | Parameter | Minimum | Worst in CI | Rows |
 |---|---|---|---|
-| EVT high time | 1.5 ns | 1.84 ns (fast_cold, code 11, interrupted release) | contract_evt_high, contract_evt_high_race |
-| EVT low time | 1.0 ns | 1.31 ns (fast_cold, code 00) | contract_evt_low |
-| EVT falling-to-falling period | 4.0 ns | 5.33 ns (fast_cold, code 11) | contract_evt_period |
-| ADDR valid before EVT falls | 1.2 ns | 1.69 ns (fast_cold, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
-| ADDR hold after EVT falls | 1.0 ns | 1.45 ns (fast_cold, code 00) | contract_addr_hold, contract_addr_hold_race |
+| EVT high time | 1.5 ns | 2.02 ns (fast_cold, code 11, delay line alone, worst of 30 mismatch samples) | contract_evt_high, contract_evt_high_race, contract_evt_high_timer |
+| EVT low time | 1.0 ns | 1.35 ns (fast_cold, code 00) | contract_evt_low |
+| EVT falling-to-falling period | 4.0 ns | 5.18 ns (fast_cold, code 00) | contract_evt_period |
+| ADDR valid before EVT falls | 1.2 ns | 1.87 ns (slow_hot, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
+| ADDR hold after EVT falls | 1.0 ns | 1.49 ns (fast_cold, code 00, interrupted release) | contract_addr_hold_race |
 
-The rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
-fast_cold. The worst figures come from the CI run named under the results (extracted array). The ff, bcs,
-0 C crossing, run once outside CI on the schematic, gave an EVT high time of 1.72 ns and a period of 4.49 ns
-after an interrupted release, which is why the period entry is 4.0 ns.
+The delay line holds EVT high for a timer of its own, about 2.2 ns at typ, whatever the bus does. While the
+timer runs, a release of the bus can't reset the delay line, so a second event that takes the bus before the
+timer ends merges into the first and gives no EVT low pulse. Row contract_evt_high_timer checks the timer on
+the delay line alone, with IN high only for the code's delay plus 0.1 ns, at code 11 with 30 fixed-seed
+mismatch samples at every corner. At fast_cold and code 11 the timer, not the bus, sets EVT high, for single
+events too. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, the worst of 30 samples
+was 1.63 ns.
+
+The other rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
+fast_cold. The worst figures come from the CI run named under the results (extracted array, and the delay
+line schematic for the timer row). A single event holds ADDR until the next one, so the hold entry comes from
+the release race alone, although row contract_addr_hold holds single_pixel's figure too. The ff, bcs, 0 C
+crossing, run once outside CI on the schematic before the timer, gave a period of 4.49 ns after an interrupted
+release, which is why the period entry is 4.0 ns.
 
 ## Photon counters
 
@@ -157,7 +175,7 @@ the shortest low time, because the two don't fit in one period of 4.0 ns.
 | Pulse width violations | 0 | 0 | |
 | Router DRC and antenna violations | 0 | | counter_routing |
 
-These figures come from the CI run on commit 4cd56ce (the same as the run of `signoff sim` outside CI that came first).
+These figures come from the CI run on commit 954d10b, the same as in the CI run on commit 4cd56ce.
 The worst setup path runs from ADDR through the decode to a clock gate's enable. In two_events, every one of
 the 16 scored events advanced its own pixel's counter by exactly one and moved no other (row
 two_events_counted) at typ, slow_hot, slow_cold and fast_cold, with the pixel array extracted, in one
@@ -208,23 +226,26 @@ schematic column end).
 Every time is the mean over the four pixels unless marked worst. The jitter estimate is the cathode noise,
 integrated from 1/(2 pi^2 hold) to 100 GHz, divided by the slew at the trip. ngspice devices are silent in
 transient, so it is an estimate from .noise. Mismatch is not sampled in the model benches, so the latency
-spread covers the pixel positions only.
+spread covers the pixel positions only. The single-event and gap runs set `chgtol=3e-16` for themselves,
+because at the sign-off options the end of each avalanche, and with it the release, moves by up to 0.25 ns
+from event to event, and the count at 50 Mcount/s into one pixel follows these parameters closely. The long
+column run keeps the sign-off options.
 
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Dead time, worst pixel | ns | 11.3 | 8.74 | 13.9 | 13.3 |
-| Bus hold, trigger to bus release | ns | 5.21 | 4.97 | 7.26 | 4.99 |
-| Release time | ns | 0.716 | 0.858 | 1.09 | 0.608 |
-| Take time, trigger to receiver output | ns | 0.525 | 0.747 | 0.636 | 0.432 |
-| Latch window | ns | 1.88 | 2.05 | 3.01 | 1.78 |
-| EVT fall delay | ns | 0.209 | 0.325 | 0.341 | 0.141 |
-| Minimum gap after a release | ns | 0.207 | 0.301 | 0.322 | 0.123 |
-| Latency, worst pixel | ns | 2.68 | 3.2 | 4.05 | 2.41 |
-| Latency spread over pixels 0, 5, 10 and 15 | ns | 0.0992 | 0.128 | 0.119 | 0.0824 |
+| Dead time, worst pixel | ns | 11.3 | 8.74 | 13.9 | 13.2 |
+| Bus hold, trigger to bus release | ns | 5.2 | 4.96 | 7.27 | 4.99 |
+| Release time | ns | 0.755 | 0.904 | 1.13 | 0.644 |
+| Take time, trigger to receiver output | ns | 0.56 | 0.804 | 0.683 | 0.456 |
+| Latch window | ns | 1.95 | 2.11 | 3.09 | 1.84 |
+| EVT fall delay | ns | 0.238 | 0.37 | 0.386 | 0.161 |
+| Minimum gap after a release | ns | 0.213 | 0.34 | 0.358 | 0.175 |
+| Latency, worst pixel | ns | 2.78 | 3.33 | 4.18 | 2.49 |
+| Latency spread over pixels 0, 5, 10 and 15 | ns | 0.0948 | 0.124 | 0.103 | 0.0785 |
 | Jitter, estimate from .noise | ps rms | 4.82 | 4.1 | 6.59 | 5.13 |
 
 The figures come from the CI run named under the results (extracted array), printed by
-`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4cd56ce" --table model_parameters --format md`.
+`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_parameters --format md`.
 `model/typical.json` holds the parameters of a typ run of the same cells, made by the model bench.
 
 ### Agreement with the transistors
@@ -246,18 +267,19 @@ wrong-address and lost triggers of each.
 | lost | 5 / 5 | 5 / 5 | 8 / 8 | 5 / 5 |
 | count error (%) | 0.00 | 0.00 | 0.00 | 0.00 |
 | 70 photons into pixel 5 at 50 Mcount/s | | | | |
-| detected | 47 / 46 | 48 / 47 | 38 / 39 | 52 / 51 |
-| correct | 47 / 46 | 48 / 47 | 38 / 39 | 52 / 51 |
+| detected | 47 / 47 | 48 / 46 | 38 / 38 | 50 / 49 |
+| correct | 47 / 47 | 48 / 46 | 38 / 38 | 50 / 49 |
 | wrong address | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| lost | 23 / 24 | 22 / 23 | 32 / 31 | 18 / 19 |
-| count error (%) | 2.17 | 2.13 | 2.56 | 1.96 |
+| lost | 23 / 23 | 22 / 24 | 32 / 32 | 20 / 21 |
+| count error (%) | 0.00 | 4.35 | 0.00 | 2.04 |
 
 The table comes from the same CI run (`--table model_counts`), the column side from the extracted array.
 
 model_rate sweeps the model alone over 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log and 4000
 photons each (seed 2), and prints the highest detected column rate. The project's floor of 35 Mcount/s lies
-24% under the lowest figure of the intact design (slow_cold, where the hold and the latch window are longest),
-and well above what the quench width fault leaves (about 28 Mcount/s at typ and 31 Mcount/s at fast_cold).
+23% under the lowest figure of the intact design (45.75 Mcount/s at slow_cold, where the hold and the latch
+window are longest), and well above what the quench width fault leaves (19.3 to 30.5 Mcount/s over the
+corners, CI run on commit 954d10b).
 
 To write the event list and counts that the counter bench reads, run
 
@@ -275,7 +297,7 @@ PDK under `$PDK_ROOT` (`ihp-sg13g2`), Python 3 with NumPy and pytest, Icarus Ver
 and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. While rows are still pending, the run ends with SIGNOFF OPEN.
 
-To simulate the column at the typical corner and print its figures (about 3 minutes):
+To simulate the column at the typical corner and print its figures (about 2 minutes):
 
     make sim
 
@@ -284,7 +306,15 @@ what CI runs through `.ci/run`, which then prints the pending list; `make pendin
 
     make test
 
+It takes about an hour on two cores (see Benches).
+
 `make sim DSEL=0` picks another delay code.
+
+To rerun, outside CI, the column cases that once stopped the solver (stress at every corner, single_pixel at
+fast_cold at every code, a delay code changed between events, the release race at fast_cold, two events
+35 ns apart), run
+
+    make solver-check
 
 `make layout` draws the pixel array into `build/gds/pixel_array.gds`. `make sim` and `make test` draw it
 first, because the column benches simulate its extraction.
@@ -297,41 +327,40 @@ model_rate are command benches (`bench/model_bench.py`) that write their block r
 run, from the corner's netlists. setup_margin is a command bench (`bench/setup_margin.sh`) that runs one
 column event and a setup-time search on a spare register in two decks of the same mismatch sample, since the
 search edges cost the whole column's matrix at every step when both ran in one deck. Each ngspice run uses
-one thread, so the CI budget is counted in core-minutes: the CI wall time times the cores it had, which must
-stay within 180 so that a machine with two cores finishes in its 120 minutes. The minutes below are the mean
-wall time of one run in the CI run named under the results, which had two cores (`taskset -c 0,1 .ci/run`
-on a machine with eight; two single_pixel runs outside CI ran on the other cores for a few minutes).
+one thread, so the CI budget is counted in core-minutes, which must stay within 180 so that a machine with
+two cores finishes in 90 minutes.
+
+The minutes below come from the CI run on commit 954d10b on two cores (`taskset -c 0,1 .ci/run` on a clean
+clone with an empty HOME and CI=true, on a machine with eight). Each is the mean wall time of one run, from
+the first to the last file of its run folder, with two runs sharing the two cores.
 
 | Bench | What it does | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.95 | 31.1 |
-| two_events | the same sequence 40 ns apart, with the photon counters in Icarus through d_cosim, read after each event | 4 corners | 3.09 | 12.3 |
-| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.21 | 18.7 |
-| stress | 24 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 2.55 | 10.2 |
-| power | a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.42 | 3.4 |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | 0.04 | 0.2 |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.06 | 1.4 |
-| release_race | pixel 10 across the bus release of pixel 5, a bisection on a 20 ps grid and 20 ps steps across the first second pulse, 13 points | codes 00 and 11 at slow_hot and fast_cold | 2.53 | 10.1 |
-| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 14.39 | 57.6 |
-| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 0.90 | 3.6 |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.14 | 18.2 |
+| two_events | the same sequence 40 ns apart, with the photon counters in Icarus through d_cosim, read after each event | 4 corners | 2.02 | 8.1 |
+| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.12 | 10.7 |
+| stress | 24 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 1.28 | 5.1 |
+| power | a pixel-15 priming event, then a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 2.11 | 2.1 |
+| bias | the bias alone under its gate loads, from a transient | 4 corners | under 0.1 | under 0.1 |
+| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
+| release_race | pixel 15 once, then pixel 10 across the bus release of pixel 5, a bisection on a 20 ps grid and 20 ps steps across the first second pulse, 13 points | codes 00 and 11 at slow_hot and fast_cold | 2.11 | 8.4 |
+| delay_line | the delay line alone with the column's bias, IN high for the code's delay plus 0.1 ns | 30 mismatch samples at code 11 at 4 corners | 0.05 | 5.9 |
+| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 8.14 | 32.5 |
+| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 1.01 | 4.0 |
 | counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once | 0.11 | 0.1 |
-| counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 6.10 | 12.2 |
-| planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault, model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 0.74 | 7.4 |
-| pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.3 |
-| Total | | | | 168.7 |
+| counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 6.16 | 12.3 |
+| planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault, model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 0.77 | 8.5 |
+| pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.5 |
+| Total | | | | 117.6 |
 
-The CI run on commit 4cd56ce took 81 min 30 s on two cores, 163 core-minutes, and its runs add up to
-169 core-minutes (counter_flow counted at two cores for its whole run). Its faults stage stopped at the
-build of the pixel 0 fault (see the design failures notes, "Two drawings of the array at once"), so that
-fault's one single_pixel run, about 2 core-minutes, is not in the table. The run on commit 8c00d17, which
-has the fix, passed whole on eight cores: SIGNOFF PASS for caecol and pixel_array in 25 min 41 s, with its
-runs adding up to 166 core-minutes (205 by wall time times cores, since the four model runs of about 15 min
-each end the run). In the CI run on commit 68f0cf2 on eight cores the same runs took up to
-30% longer (single_pixel as long, the model bench 29% longer), with eight runs sharing the machine.
-The host speed varies a lot from day to day. A run of `.ci/run` on a clean clone of commit 46aea3f
-(which changes only the README and `doc/` since 8c00d17) passed whole on eight cores of a slower host in
-69 min 31 s, and one single_pixel run at typ, code 01, alone on that host took 4.0 min against the 1.95 min
-above. A two-core machine of that speed would need about twice the budget above, over its 120 minutes.
+The run took 56 min 49 s, 113.6 core-minutes by wall time times cores. The rest of the wall time is the
+package install, the unit tests, the drawing and the extractions. That leaves about 60 of the 180
+core-minutes for the column end drawn and extracted and for the 112-pixel column (design review finding H2).
+
+Column runs cost half of what they did before the receivers' stack nodes got gate capacitance of their own,
+because the sign-off options no longer need a tight chgtol (design review finding C1). Single_pixel at
+fast_cold and code 11 took 45 s of CPU with the default chgtol against 92 s with chgtol=3e-16. The model's
+two short block runs keep chgtol=3e-16 for their own accuracy, at about 40 s a corner.
 
 The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a
 time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The
@@ -343,8 +372,8 @@ via left out.
 The model bench is the largest share, and its 10 us sequence and its 50 Mcount/s run are fixed by the
 specification and the design review. Any XSPICE event-driven instance in a deck almost doubles the accepted
 time points of the analog solution (a lone digital pull-up and inverter in two_events raised those of its
-first 120 ns from 812 to 1473), so the counters run in two_events only. The cuts that brought the CI run
-within its budget are in the design review (finding M5).
+first 120 ns from 812 to 1473), so the counters run in two_events only. The cuts that first brought the CI
+run within its budget are in the design review (finding M5).
 
 ## Layout of the project
 
