@@ -1,13 +1,14 @@
 caecol power at 1 Mcount/s
-* About 5 minutes at typ.
+* About 2 minutes at typ.
 .param dsel=1 start=500n
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/power_triggers.inc
 
 * The column has no reset, and the operating point can leave the registers' slave latches at their metastable
 * point, which draws tens of microamperes from VDDL. The priming event at prime sets every register, and the
-* window opens at start, once that event has settled. The lead-in is stored too, so the measurement can check it.
-.tran 1n {start+window}
+* window opens at start, once that event has settled. The time before the window is stored too, so the
+* measurement can check it.
+.tran 1n {start+window} 0 1n
 
 .control
 set wr_singlescale

@@ -1,5 +1,5 @@
 caecol release race
-* Pixel 10 fires across the bus release of pixel 5 on a 20 ps grid. About 4 minutes.
+* Pixel 10 fires across the bus release of pixel 5 on a 20 ps grid. About 2 minutes.
 .param dsel=1 step=20p span=40 before=3 after=6 settle=9n
 .param prime=5n first=30n offset=1u edge=50p width=200p
 .include $ROOT/bench/column_bench.inc

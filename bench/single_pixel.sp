@@ -1,5 +1,5 @@
 caecol single pixel events
-* Every pixel fires once, 100 ns apart, at the code dsel. About 4 minutes at typ.
+* Every pixel fires once, 100 ns apart, at the code dsel. About a minute at typ.
 .param dsel=1 spacing=100n
 .include $ROOT/bench/column_bench.inc
 .include $ROOT/bench/sequence.inc

@@ -260,7 +260,7 @@ point (s1 and sf at about 0.62 V, s2 at 0.57 V, ADDR at 1.12 V), and the column 
 the first event clocked the registers, 1.07 us into the window. Sparse found a settled state, which draws
 0.81 uA. The column has no reset, so the state that the solver picks is not a property of the design.
 
-The bench now fires pixel 15 at 50 ns, 450 ns before the window opens, and stores the lead-in with the
+The bench now fires pixel 15 at 50 ns, 450 ns before the window opens, and stores the time before the window with the
 window. The measurement takes the run's last 20 us and fails unless an event lies at least 200 ns ahead of
 it. With the priming event, VDDL is back at 0.813 uA within 200 ns, and both solvers read 15.44 uW (VDDH
 12.64 uW, VDDL 2.79 uW), the same to five digits (``signoff sim`` at typ with KLU, and its ``run.sp`` rerun
