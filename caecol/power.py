@@ -8,6 +8,8 @@ import numpy as np
 from caecol.measure import MeasureError, crossings, read_wrdata
 
 WINDOW = 20e-6
+LEAD = 500e-9
+SPAN_TOLERANCE = 2e-9
 SETTLE = 200e-9
 IDLE = 100e-9
 TRIGGER_LEVEL = 0.5
@@ -15,13 +17,13 @@ SUPPLIES = {"vddh": ("v(supply_h)", "i(vsupply_h)"), "vddl": ("v(supply_l)", "i(
 
 
 def window_start(waves):
-    """Start of the window, the run's last WINDOW, which must leave a lead-in of at least SETTLE."""
+    """Start of the window, the run's last WINDOW, after the deck's LEAD of settling time."""
     time = waves["time"]
-    start = time[-1] - WINDOW
-    if start - time[0] < SETTLE:
-        raise MeasureError(f"the waveform spans {(time[-1] - time[0]) * 1e6:.4f} us, which leaves no "
-                           f"{SETTLE * 1e9:g} ns lead-in ahead of the {WINDOW * 1e6:g} us window")
-    return start
+    span = time[-1] - time[0]
+    if abs(span - LEAD - WINDOW) > SPAN_TOLERANCE:
+        raise MeasureError(f"the waveform spans {span * 1e6:.4f} us, not the {LEAD * 1e9:g} ns ahead of the "
+                           f"{WINDOW * 1e6:g} us window and the window itself")
+    return time[-1] - WINDOW
 
 
 def average(time, values, start, stop):

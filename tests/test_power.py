@@ -85,6 +85,12 @@ def test_short_window_fails(tmp_path, capsys):
     assert math.isnan(figures(capsys)["power_uw"])
 
 
+def test_cut_short_fails(tmp_path, capsys):
+    data = waveform()
+    assert power.main([str(write(tmp_path, data[data[:, 0] <= 20.2e-6]))]) == 1
+    assert math.isnan(figures(capsys)["power_uw"])
+
+
 def test_no_trigger_fails(tmp_path, capsys):
     assert power.main([str(write(tmp_path, waveform(pulses=())))]) == 1
     assert math.isnan(figures(capsys)["power_uw"])
