@@ -1,5 +1,5 @@
 delay line testbench
-* about 4 s of CPU a run, 7.5 core-minutes for the 120 runs of its row
+* about 3 s a run, 6 core-minutes for the 120 runs of its row
 .param dsel=1 width=10n
 .include $ROOT/cells/delay_line.spice
 .include $ROOT/cells/bias.spice
