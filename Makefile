@@ -16,13 +16,16 @@ setup:
 sim: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml single_pixel two_events --corner typ --at dsel=$(DSEL)
 
-# draw the pixel array into build/gds
+# draw every cell of layout/ into build/gds
 # The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and
 # deletes it after loading, so two drawings at once must not share that folder.
+LAYOUTS := $(wildcard layout/*.py)
 layout:
-	@scratch=$$(mktemp -d) && \
-	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pixel_array.py; \
-	status=$$?; rm -rf $$scratch; exit $$status
+	@for script in $(LAYOUTS); do \
+		scratch=$$(mktemp -d) && \
+		TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script; \
+		status=$$?; rm -rf $$scratch; [ $$status = 0 ] || exit $$status; \
+	done
 
 # run the unit tests, then every sign-off configuration whole
 test: setup pytest layout signoff
