@@ -1,5 +1,5 @@
 caecol bus receiver thresholds
-* About 0.3 s of CPU a run on one core.
+* About 0.8 s of CPU a run on one core.
 .include $ROOT/cells/addr_latch.spice
 
 * supply through its source impedance

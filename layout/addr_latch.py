@@ -4,29 +4,32 @@ import os
 import pya
 
 OUTPUT = "build/gds/addr_latch.gds"
-PORTS = {"D": "gate_n", "CLK": "gate_n", "Q": "bottom", "VDDL": "top", "VSS": "bottom"}
+PORTS = ["D", "CLK", "Q"]
+CLOCKS = ["clkb", "clkp"]
 
-# columns left to right, nmos below and pmos above: (name, w, l, drain, gate, source)
+# columns left to right: an inverter (input, output, nmos w, pmos w, name) or a transmission gate
+# (left net, right net, nmos gate, pmos gate, w, name)
 COLUMNS = [
-    (("xclkb_n", 0.5, 0.13, "clkb", "CLK", "VSS"), ("xclkb_p", 0.4, 0.13, "clkb", "CLK", "VDDL")),
-    (("xclkp_n", 0.4, 0.13, "clkp", "clkb", "VSS"), ("xclkp_p", 0.8, 0.13, "clkp", "clkb", "VDDL")),
-    (("xdn_n", 0.3, 0.13, "dn", "D", "VSS"), ("xdn_p", 0.6, 0.13, "dn", "D", "VDDL")),
-    (("xmaster_n", 0.5, 0.13, "dn", "clkb", "m1"), ("xmaster_p", 0.5, 0.13, "dn", "clkp", "m1")),
-    (("xm2_n", 0.5, 0.13, "m2", "m1", "VSS"), ("xm2_p", 1.0, 0.13, "m2", "m1", "VDDL")),
-    (("xmf_n", 0.15, 0.13, "mf", "m2", "VSS"), ("xmf_p", 0.15, 0.13, "mf", "m2", "VDDL")),
-    (("xmfb_n", 0.15, 0.13, "mf", "clkp", "m1"), ("xmfb_p", 0.15, 0.13, "mf", "clkb", "m1")),
-    (("xslave_n", 0.5, 0.13, "m2", "clkp", "s1"), ("xslave_p", 0.5, 0.13, "m2", "clkb", "s1")),
-    (("xs2_n", 0.4, 0.13, "s2", "s1", "VSS"), ("xs2_p", 0.8, 0.13, "s2", "s1", "VDDL")),
-    (("xsf_n", 0.15, 0.13, "sf", "s2", "VSS"), ("xsf_p", 0.15, 0.13, "sf", "s2", "VDDL")),
-    (("xsfb_n", 0.15, 0.13, "sf", "clkb", "s1"), ("xsfb_p", 0.15, 0.13, "sf", "clkp", "s1")),
-    (("xq_n", 0.6, 0.13, "Q", "s2", "VSS"), ("xq_p", 1.2, 0.13, "Q", "s2", "VDDL")),
+    ("inverter", "CLK", "clkb", 0.5, 0.4, "xclkb"),
+    ("inverter", "clkb", "clkp", 0.4, 0.8, "xclkp"),
+    ("inverter", "D", "dn", 0.3, 0.6, "xdn"),
+    ("gate", "dn", "m1", "clkb", "clkp", 0.5, "xmaster"),
+    ("inverter", "m1", "m2", 0.5, 1.0, "xm2"),
+    ("inverter", "m2", "mf", 0.15, 0.15, "xmf"),
+    ("gate", "mf", "m1", "clkp", "clkb", 0.15, "xmfb"),
+    ("gate", "m2", "s1", "clkp", "clkb", 0.5, "xslave"),
+    ("inverter", "s1", "s2", 0.4, 0.8, "xs2"),
+    ("inverter", "s2", "sf", 0.15, 0.15, "xsf"),
+    ("gate", "sf", "s1", "clkb", "clkp", 0.15, "xsfb"),
+    ("inverter", "s2", "Q", 0.6, 1.2, "xq"),
 ]
 
 # grid (um)
 COLUMN_GAP = 0.3
 PITCH = 0.6
-RISER_PITCH = 0.6
+CLOCK_PITCH = 0.9
 PAD = 0.15
+JOG = 0.19
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -35,7 +38,7 @@ top = layout.create_cell("addr_latch")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "NWell": (31, 0),
 }
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
@@ -56,21 +59,10 @@ def place(cell, x, y):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
-def shapes(cell, name):
-    found = [shape.dbox for shape in cell.each_shape(layout.layer(*LAYERS[name])) if shape.is_box()]
-    return sorted(found, key=lambda item: item.left)
-
-
 def via1(x, y):
     square("Metal1", x, y, PAD)
     square("Via1", x, y, 0.095)
     square("Metal2", x, y, PAD)
-
-
-def via2(x, y):
-    square("Metal2", x, y, PAD)
-    square("Via2", x, y, 0.095)
-    square("Metal3", x, y, PAD)
 
 
 def poly_contact(x, y):
@@ -80,69 +72,63 @@ def poly_contact(x, y):
 
 
 class Device:
-    """One transistor's PCell, its two strips and its gate, in its own um."""
+    """One transistor's PCell, with its strip and gate centres and its height, in its own um."""
 
-    def __init__(self, spec, kind):
-        _, width, length, drain, self.gate_net, source = spec
-        self.cell = variant(kind, w=f"{width}u", l=f"{length}u", ng="1")
-        strips = []
-        for item in shapes(self.cell, "Metal1"):
-            if not strips or item.left > strips[-1].left + 0.01:
-                strips.append(item)
-        self.terminals = [(drain, strips[0]), (source, strips[-1])]
-        self.gate = shapes(self.cell, "GatPoly")[0]
-        active = self.cell.dbbox_per_layer(layout.layer(*LAYERS["Activ"]))
+    def __init__(self, kind, width):
+        self.cell = variant(kind, w=f"{width}u", l="0.13u", ng="1")
+        metal = sorted({round(shape.dbox.center().x, 3) for shape in self.cell.each_shape(layer["Metal1"])})
+        self.left, self.right = metal[0], metal[-1]
+        gate = self.cell.dbbox_per_layer(layer["GatPoly"])
+        self.gate, self.gate_bottom, self.gate_top = gate.center().x, gate.bottom, gate.top
+        active = self.cell.dbbox_per_layer(layer["Activ"])
         self.width, self.height = active.width(), active.height()
 
 
-# lay out the columns, nmos bottoms and pmos tops on a line
+# size the columns
 columns = []
 x = 0.0
-for nmos_spec, pmos_spec in COLUMNS:
-    nmos = Device(nmos_spec, "nmos") if nmos_spec else None
-    pmos = Device(pmos_spec, "pmos") if pmos_spec else None
-    shared = bool(nmos and pmos and nmos.gate_net == pmos.gate_net)
-    columns.append((x, nmos, pmos, shared))
-    x += max(device.width for device in (nmos, pmos) if device) + COLUMN_GAP
-cell_right = x - COLUMN_GAP
+for spec in COLUMNS:
+    if spec[0] == "inverter":
+        nmos, pmos = Device("nmos", spec[3]), Device("pmos", spec[4])
+    else:
+        nmos, pmos = Device("nmos", spec[5]), Device("pmos", spec[5])
+    columns.append((x, spec, nmos, pmos))
+    x += max(nmos.width, pmos.width) + COLUMN_GAP
+tap_x = x + 0.2
 
-# collect the landings of every net in its channel
-nets = {}
-for x, nmos, pmos, shared in columns:
-    for device in (nmos, pmos):
-        if not device:
-            continue
-        for net, strip in device.terminals:
-            channel = "bottom" if device is nmos else "top"
-            nets.setdefault(net, {}).setdefault(channel, []).append(x + strip.center().x)
-        if device is nmos or not shared:
-            channel = "gate_n" if device is nmos else "gate_p"
-            nets.setdefault(device.gate_net, {}).setdefault(channel, []).append(x + device.gate.center().x)
+# collect the landings of every net: inner nets in the middle channel, clocks above and below the rows
+landings = {}
+inputs = {spec[1] for spec in COLUMNS if spec[0] == "inverter"}
 
-# give every net that spans channels a riser on Metal3
-RAILS = {"VSS": "bottom", "VDDL": "top"}
-risers = {}
-for net in sorted(nets):
-    if len(nets[net]) < 2:
-        continue
-    every = [x for xs in nets[net].values() for x in xs]
-    slot = round(sum(every) / len(every) / RISER_PITCH) * RISER_PITCH
-    while any(abs(slot - other) < RISER_PITCH - 1e-6 for other in risers.values()):
-        slot += RISER_PITCH
-    risers[net] = slot
 
-# pack each channel's segments onto tracks, left edge first
+def land(net, channel, x):
+    landings.setdefault((net, channel), []).append(x)
+
+
+for x, spec, nmos, pmos in columns:
+    if spec[0] == "inverter":
+        _, net_in, net_out = spec[:3]
+        land(net_in, "middle", x + nmos.gate - JOG)
+        if net_out in CLOCKS:
+            land(net_out, "bottom", x + nmos.right)
+            land(net_out, "top", x + nmos.right)
+        if net_out not in CLOCKS or net_out in inputs:
+            land(net_out, "middle", x + nmos.right)
+    else:
+        _, net_left, net_right, gate_n, gate_p = spec[:5]
+        land(net_left, "middle", x + nmos.left)
+        land(net_right, "middle", x + nmos.right)
+        land(gate_n, "bottom", x + nmos.gate)
+        land(gate_p, "top", x + pmos.gate)
+
+# pack each channel's nets onto tracks, left edge first
 tracks = {}
 count = {}
-for channel in ("bottom", "gate_n", "gate_p", "top"):
-    segments = []
-    for net, by_channel in nets.items():
-        if channel not in by_channel or RAILS.get(net) == channel:
-            continue
-        xs = by_channel[channel] + ([risers[net]] if net in risers else [])
-        segments.append((min(xs), max(max(xs), min(xs) + 0.5), net))
+for channel in ("bottom", "middle", "top"):
     ends = []
-    for left, right, net in sorted(segments):
+    spans = sorted((min(xs), max(max(xs), min(xs) + 0.5), net) for (net, where), xs in landings.items()
+                   if where == channel)
+    for left, right, net in spans:
         index = next((i for i, end in enumerate(ends) if left - end >= 0.51), len(ends))
         if index == len(ends):
             ends.append(right)
@@ -150,85 +136,85 @@ for channel in ("bottom", "gate_n", "gate_p", "top"):
         tracks[(net, channel)] = (index, left, right)
     count[channel] = len(ends)
 
-# stack the rows from the VSS rail up
-n_top = max(nmos.height for _, nmos, _, _ in columns if nmos)
-p_height = max(pmos.height for _, _, pmos, _ in columns if pmos)
-bottom_first = -0.45
-vss_rail = bottom_first - PITCH * count["bottom"]
-gate_first = n_top + 0.45
-gate_p_first = gate_first + PITCH * count["gate_n"]
-p_bottom = gate_p_first + PITCH * max(count["gate_p"] - 1, 0) + 0.5
+# stack the rows: nmos bottoms on y = 0, pmos tops on one line
+# The clock tracks are spaced wider, because clkb and clkp swing against each other along most of the cell.
+n_top = max(nmos.height for _, _, nmos, _ in columns)
+p_height = max(pmos.height for _, _, _, pmos in columns)
+middle_first = n_top + 0.45
+p_bottom = middle_first + PITCH * (count["middle"] - 1) + 0.5
 p_top = p_bottom + p_height
-top_first = p_top + 0.45
-vddl_rail = top_first + PITCH * count["top"]
-FIRST = {"bottom": (bottom_first, -1), "gate_n": (gate_first, 1), "gate_p": (gate_p_first, 1), "top": (top_first, 1)}
+vss_rail = -0.45 - CLOCK_PITCH * count["bottom"]
+vddl_rail = p_top + 0.45 + CLOCK_PITCH * count["top"]
+FIRST = {"bottom": (-0.45, -CLOCK_PITCH), "middle": (middle_first, PITCH), "top": (p_top + 0.45, CLOCK_PITCH)}
 
 
 def track_y(net, channel):
-    if RAILS.get(net) == channel:
-        return vss_rail if net == "VSS" else vddl_rail
     first, step = FIRST[channel]
-    return first + step * PITCH * tracks[(net, channel)][0]
+    return first + step * tracks[(net, channel)][0]
 
 
-# draw the devices, their strips down or up to the tracks and their gates to the gate channels
-for x, nmos, pmos, shared in columns:
-    for device in (nmos, pmos):
-        if not device:
-            continue
-        y = 0.0 if device is nmos else p_top - device.height
-        place(device.cell, x, y)
-        for net, strip in device.terminals:
-            strip = strip.moved(x, y)
-            ty = track_y(net, "bottom" if device is nmos else "top")
-            box("Metal1", strip.left, ty, strip.right, strip.center().y)
-            via1(strip.center().x, ty)
-        gate = device.gate.moved(x, y)
-        if device is nmos and shared:
-            gy = track_y(device.gate_net, "gate_n")
-            box("GatPoly", gate.left, gate.top, gate.right, p_top - pmos.height)
-        elif device is nmos:
-            gy = track_y(device.gate_net, "gate_n")
-            box("GatPoly", gate.left, gate.top, gate.right, gy)
-        elif not shared:
-            gy = track_y(device.gate_net, "gate_p")
-            box("GatPoly", gate.left, gate.bottom, gate.right, gy)
-        else:
-            continue
-        poly_contact(gate.center().x, gy)
+def vertical(x, net, y1, y2):
+    """Metal1 from strip to strip at x, reaching every track of net that lands at x."""
+    ys = [y1, y2]
+    for channel in ("bottom", "middle", "top"):
+        if any(abs(at - x) < 1e-6 for at in landings.get((net, channel), [])):
+            ys.append(track_y(net, channel))
+            via1(x, track_y(net, channel))
+    box("Metal1", x - 0.08, min(ys), x + 0.08, max(ys))
+
+
+# draw every column
+for x, spec, nmos, pmos in columns:
+    p_y = p_top - pmos.height
+    place(nmos.cell, x, 0.0)
+    place(pmos.cell, x, p_y)
+    n_middle, p_middle = nmos.height / 2, p_y + pmos.height / 2
+
+    # inverter: sources out to the rails, drains joined, gate contact beside the gate line
+    if spec[0] == "inverter":
+        _, net_in, net_out = spec[:3]
+        box("Metal1", x + nmos.left - 0.08, vss_rail, x + nmos.left + 0.08, n_middle)
+        box("Metal1", x + pmos.left - 0.08, p_middle, x + pmos.left + 0.08, vddl_rail)
+        vertical(x + nmos.right, net_out, n_middle, p_middle)
+        box("GatPoly", x + nmos.gate - 0.065, nmos.gate_top, x + nmos.gate + 0.065, p_y + pmos.gate_bottom)
+        contact = x + nmos.gate - JOG
+        poly_contact(contact, track_y(net_in, "middle"))
+
+    # transmission gate: both sides joined, gates contacted below and above the rows
+    else:
+        _, net_left, net_right, gate_n, gate_p = spec[:5]
+        vertical(x + nmos.left, net_left, n_middle, p_middle)
+        vertical(x + nmos.right, net_right, n_middle, p_middle)
+        below, above = track_y(gate_n, "bottom"), track_y(gate_p, "top")
+        box("GatPoly", x + nmos.gate - 0.065, below, x + nmos.gate + 0.065, nmos.gate_bottom)
+        box("GatPoly", x + pmos.gate - 0.065, p_y + pmos.gate_top, x + pmos.gate + 0.065, above)
+        poly_contact(x + nmos.gate, below)
+        poly_contact(x + pmos.gate, above)
 
 # draw the tracks and the rails
 for (net, channel), (_, left, right) in tracks.items():
     y = track_y(net, channel)
     box("Metal2", left - PAD, y - PAD, right + PAD, y + PAD)
-tap_x = max([cell_right] + list(risers.values())) + 0.5
 left_edge, right_edge = -0.3, tap_x + 1.3
 for rail in (vss_rail, vddl_rail):
     box("Metal1", left_edge, rail - 0.2, right_edge, rail + 0.2)
     box("Metal2", left_edge, rail - 0.2, right_edge, rail + 0.2)
-
-# draw the risers
-for net, x in risers.items():
-    ys = [track_y(net, channel) for channel in nets[net]]
-    for y in ys:
-        via2(x, y)
-    box("Metal3", x - PAD, min(ys) - PAD, x + PAD, max(ys) + PAD)
+    for step in range(int((right_edge - left_edge) / 2.0) + 1):
+        via1(left_edge + 0.3 + 2.0 * step, rail)
 
 # tie the substrate and the well in a column of their own at the right end
 # The NWell stays under 3 um tall, because the DRC deck grows a buried layer under any larger well, and the one
 # that an ntap1 draws would have to merge with it.
-ptap = variant("ptap1", w="1u", l="1u")
-ntap = variant("ntap1", w="1u", l="1u")
-place(ptap, tap_x, 0.0)
+place(variant("ptap1", w="1u", l="1u"), tap_x, 0.0)
 box("Metal1", tap_x + 0.2, vss_rail, tap_x + 0.8, 0.5)
-place(ntap, tap_x, p_top - 1.0)
+place(variant("ntap1", w="1u", l="1u"), tap_x, p_top - 1.0)
 box("Metal1", tap_x + 0.2, p_top - 0.5, tap_x + 0.8, vddl_rail)
 box("NWell", left_edge - 0.5, p_bottom - 0.31, right_edge + 0.5, p_top + 0.31)
 
 # label the ports on their Metal2
-for port, channel in PORTS.items():
-    y = track_y(port, channel)
-    x = left_edge + 0.3 if port in RAILS else tracks[(port, channel)][1]
+labels = [(port, track_y(port, "middle"), tracks[(port, "middle")][1]) for port in PORTS]
+labels += [("VSS", vss_rail, left_edge + 0.3), ("VDDL", vddl_rail, left_edge + 0.3)]
+for port, y, x in labels:
     box("Metal2.pin", x - PAD, y - PAD, x + PAD, y + PAD)
     top.shapes(layer["Metal2.text"]).insert(pya.DText(port, pya.DTrans(x, y)))
 
