@@ -124,10 +124,14 @@ rt = tracks[NMOS_TRACK_Y]["rt"]
 box("Metal2", right - 0.15, RESISTOR_Y + 0.1, right + 0.15, rt + 0.15)
 reach[(NMOS_TRACK_Y, "rt")] = (right, right)
 
-# draw the hv NMOS row, mirror copies first, then the core units between two dummies
+# draw the mirror copies of xn1 for VQ and VBP
 x = mos("nmosHV", ROW_X, NMOS_Y, NMOS_TRACK_Y, "VSS", "n1", "VQ", 9, 2, 4) + GAP
-x = mos("nmosHV", x, NMOS_Y, NMOS_TRACK_Y, "n1", "VBP", "p1", 2, 0.5) + GAP
 x = mos("nmosHV", x, NMOS_Y, NMOS_TRACK_Y, "VSS", "n1", "VBP", 8, 2, 4) + GAP
+
+# draw the start-up injector
+x = mos("nmosHV", x, NMOS_Y, NMOS_TRACK_Y, "n1", "VBP", "p1", 2, 0.5) + GAP
+
+# draw the core units between two dummies
 mos("nmosHV", x, NMOS_Y, NMOS_TRACK_Y, "VSS", "VSS", "VSS", 2, 2)
 for unit in range(CORE_UNITS):
     unit_x = x + (unit + 1) * CORE_PITCH
