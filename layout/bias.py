@@ -102,6 +102,7 @@ def mos(kind, x, y, base, source, gate, drain, w, l, ng=1):
 
 
 # draw the core resistor between two dummy strips
+# The dummies are plain poly 0.5 um off the body, so the body's salicide block stays clear of them (Sal.d).
 place("rppd", RESISTOR_X, RESISTOR_Y + 0.5, 3, w="0.5u", l=f"{RESISTOR_LENGTH}u", b="0")
 left = RESISTOR_X - 0.28
 right = RESISTOR_X + RESISTOR_LENGTH + 0.28
@@ -152,6 +153,7 @@ x = mos("pmosHV", x, PMOS_Y, PMOS_TRACK_Y, "VDDH", "p1", "n1", 2, 2) + GAP
 x = mos("pmosHV", x, PMOS_Y, PMOS_TRACK_Y, "VDDH", "p1", "p1", 2, 2) + GAP
 x = mos("pmosHV", x, PMOS_Y, PMOS_TRACK_Y, "VDDH", "p1", "VBN", 2, 2) + GAP
 x = mos("pmosHV", x, PMOS_Y, PMOS_TRACK_Y, "VDDH", "VDDH", "VDDH", 2, 2)
+# One implant over the row, because the PCells' own leave gaps under the 0.31 um that pSD.b allows.
 box("pSD", row_start - 0.18, PMOS_Y - 0.4, x + 0.18, PMOS_Y + 2.4)
 x += 0.7
 place("ntap1", x, PMOS_Y, w="1u", l="1u")
