@@ -54,8 +54,10 @@ xmdbp VDDL VBP VDDL VDDL sg13_lv_pmos w=10u l=4u ng=1
 xm1s foot1 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 xm1n stage1 run foot1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm1p stage1 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-* timing gate cap, trimmed for 1.3 ns at code 00
-xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.6u ng=1
+* timing gate cap, trimmed on the extracted cell to hold codes 00 to 11 within 5% of 1.34, 1.92, 2.59 and
+* 2.86 ns at typ
+* Without the cell's wiring the schematic alone gives code 00 about 0.15 ns early and code 11 0.03 ns early.
+xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * stage 2, starved rise
 * Every starved stage is driven by a sharp edge from a tap inverter. A starved stage fed from the slow

@@ -40,7 +40,7 @@ DEVICES = {
     "m1s": ("nmos", 5, 1, 5, "foot1", "VBN", "VSS"),
     "m1n": ("nmos", 0.5, 0.13, 1, "stage1", "run", "foot1"),
     "m1p": ("pmos", 1, 0.13, 1, "stage1", "run", "VDDL"),
-    "m1c": ("nmos", 1, 0.6, 1, "VSS", "stage1", "VSS"),
+    "m1c": ("nmos", 1, 0.5, 1, "VSS", "stage1", "VSS"),
     "m2s": ("pmos", 10, 1, 5, "foot2", "VBP", "VDDL"),
     "m2p": ("pmos", 1, 0.13, 1, "stage2", "tap0", "foot2"),
     "m2n": ("nmos", 0.5, 0.13, 1, "stage2", "tap0", "VSS"),
