@@ -6,8 +6,10 @@ import pya
 OUTPUT = "build/gds/delay_line.gds"
 
 # devices: kind, w, l, fingers, drain, gate, source (um)
-# The starving devices keep the finger width of the bias diode they mirror, and the timer's four fingers give
-# the timer node the drain of two. LVS merges the fingers.
+# Every pmos starving device has four fingers like the timer's, so its drain is two inner strips and its foot
+# bar stays short. A longer foot node shares more charge with the stage as its switch closes, and in five
+# fingers of 2 um the stages ran up to 12% fast at fast_cold. m1s keeps the 1 um finger of its diode. LVS merges
+# the fingers.
 DEVICES = {
     "mln1": ("nmos", 1, 0.13, 1, "resetlatch", "IN", "latchmid1"),
     "mlh1": ("nmos", 1, 0.13, 1, "resetlatch", "hold", "latchmid1"),
@@ -41,17 +43,17 @@ DEVICES = {
     "m1n": ("nmos", 0.5, 0.13, 1, "stage1", "run", "foot1"),
     "m1p": ("pmos", 1, 0.13, 1, "stage1", "run", "VDDL"),
     "m1c": ("nmos", 1, 0.5, 1, "VSS", "stage1", "VSS"),
-    "m2s": ("pmos", 10, 1, 5, "foot2", "VBP", "VDDL"),
+    "m2s": ("pmos", 10, 1, 4, "foot2", "VBP", "VDDL"),
     "m2p": ("pmos", 1, 0.13, 1, "stage2", "tap0", "foot2"),
     "m2n": ("nmos", 0.5, 0.13, 1, "stage2", "tap0", "VSS"),
     "m2r": ("nmos", 0.5, 0.13, 1, "stage2", "reset", "VSS"),
     "m2c": ("pmos", 1, 0.5, 1, "VDDL", "stage2", "VDDL"),
-    "m3s": ("pmos", 10, 1, 5, "foot3", "VBP", "VDDL"),
+    "m3s": ("pmos", 10, 1, 4, "foot3", "VBP", "VDDL"),
     "m3p": ("pmos", 1, 0.13, 1, "stage3", "tap1", "foot3"),
     "m3n": ("nmos", 0.5, 0.13, 1, "stage3", "tap1", "VSS"),
     "m3r": ("nmos", 0.5, 0.13, 1, "stage3", "reset", "VSS"),
     "m3c": ("pmos", 1, 0.72, 1, "VDDL", "stage3", "VDDL"),
-    "m4s": ("pmos", 10, 1, 5, "foot4", "VBP", "VDDL"),
+    "m4s": ("pmos", 10, 1, 4, "foot4", "VBP", "VDDL"),
     "m4p": ("pmos", 1, 0.13, 1, "stage4", "tap2", "foot4"),
     "m4n": ("nmos", 0.5, 0.13, 1, "stage4", "tap2", "VSS"),
     "m4r": ("nmos", 0.5, 0.13, 1, "stage4", "reset", "VSS"),
@@ -123,8 +125,8 @@ S_BOT = FOOT + 0.4
 # join the band's gates just above each device, with VBN and VBP on the bars of m1s and m2s
 BAR = 0.36
 VBN_Y = S_BOT + 1.0 + BAR
-VBP_Y = S_BOT + 2.0 + BAR
-POLY_BAR = S_BOT + 2.5 + BAR
+VBP_Y = S_BOT + 2.5 + BAR
+POLY_BAR = VBP_Y
 VDDL_Y = POLY_BAR + 0.39
 TOP = VDDL_Y + RAIL
 
@@ -358,7 +360,7 @@ def stage(number, band_x, x, tap_in, tap_out, mux_out):
     gate_to(switch_n, 0, LOWER_Y[tap_in], switch_n.gates[0] + JOG)
     lower(tap_in, switch_n.gates[0] + JOG)
     strip(switch_p, 0, FOOT)
-    wire(switch_p.strips[0], FOOT, starve.strips[5], FOOT)
+    wire(starve.strips[1], FOOT, starve.strips[3], FOOT)
     wire(switch_p.strips[1], switch_p.bottom, switch_n.strips[1], switch_n.top)
     to_vss(switch_n)
 
@@ -402,8 +404,8 @@ def select_inverter(p_name, n_name, x, net_in, net_out):
 end = mux_n
 for number, tap_in, tap_out, mux_out in ((2, "tap0", "tap1", "early"), (3, "tap1", "tap2", "late"),
                                          (4, "tap2", "tap3", "late")):
-    band_x = bands[-1].right + (0.62 if number == 2 else 0.7)
-    starve, end = stage(number, band_x, max(end.right + GAP, band_x + 0.3), tap_in, tap_out, mux_out)
+    band_x = max(bands[-1].right + (0.62 if number == 2 else 0.7), end.right + GAP - 1.38)
+    starve, end = stage(number, band_x, band_x + 1.38, tap_in, tap_out, mux_out)
 select0_p, select0_n = select_inverter("md0p", "md0n", end.right + GAP, "DSEL0", "dsel0n")
 
 # add the pair mux and the DSEL1 inverter
@@ -490,12 +492,7 @@ else:
 wire(starve.strips[1], FOOT, drop, FOOT)
 wire(drop, FOOT, drop, HIGH)
 
-# lift VBP over the switch to the timer's gate bar
-lift = source.x - 0.5
-tracks[("VBP", round(VBP_Y, 3))].append(lift)
-wire(lift, VBP_Y, lift, POLY_BAR, "Metal2", 0.2)
-wire(lift, POLY_BAR, drop + 1.93, POLY_BAR, "Metal2", 0.2)
-via1(drop + 1.93, POLY_BAR)
+land("VBP", drop + 1.93, VBP_Y)
 
 # add the timing capacitor over the clear device
 timing = pmos("mtc", x)
