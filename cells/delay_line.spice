@@ -54,10 +54,10 @@ xmdbp VDDL VBP VDDL VDDL sg13_lv_pmos w=10u l=4u ng=1
 xm1s foot1 VBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 xm1n stage1 run foot1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm1p stage1 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
-* timing gate cap, trimmed on the extracted cell to hold codes 00 to 11 within 5% of 1.34, 1.92, 2.59 and
-* 2.86 ns at typ
-* Without the cell's wiring the schematic alone gives code 00 about 0.15 ns early and code 11 0.03 ns early.
-xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+* timing gate cap, trimmed on the extracted cell for 1.34 ns at code 00 at typ
+* The stage caps are trimmed on the extracted cell, so this schematic alone, without the cell's wiring, runs
+* up to 0.25 ns fast (code 11).
+xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.48u ng=1
 
 * stage 2, starved rise
 * Every starved stage is driven by a sharp edge from a tap inverter. A starved stage fed from the slow
@@ -75,18 +75,18 @@ xm3s foot3 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
 xm3p stage3 tap1 foot3 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 xm3n stage3 tap1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm3r stage3 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* timing gate cap, trimmed for a 0.6 ns step at typ
-xm3c VDDL stage3 VDDL VDDL sg13_lv_pmos w=1u l=0.72u ng=1
+* timing gate cap, trimmed on the extracted cell for a 0.66 ns step at typ
+xm3c VDDL stage3 VDDL VDDL sg13_lv_pmos w=1u l=0.67u ng=1
 
 * stage 4, starved rise
 xm4s foot4 VBP VDDL VDDL sg13_lv_pmos w=10u l=1u ng=1
 xm4p stage4 tap2 foot4 VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 xm4n stage4 tap2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm4r stage4 reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* timing gate cap, smaller for a 0.3 ns last step at typ
+* timing gate cap, smaller, trimmed on the extracted cell for a 0.28 ns last step at typ
 * Code 11 ends 2.8 ns after the event at typ. With a 0.6 ns step EVT stayed high for only 1.47 ns after an
 * interrupted release at ff, bcs, 0 C and 3.6 V, where the bias current is high and the bus hold shortest.
-xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.45u ng=1
+xm4c VDDL stage4 VDDL VDDL sg13_lv_pmos w=1u l=0.4u ng=1
 
 * tap inverters, each also the sharp input of the next stage
 * small first inverters keep the load on the timing node of stage 1 low

@@ -42,7 +42,7 @@ DEVICES = {
     "m1s": ("nmos", 5, 1, 5, "foot1", "VBN", "VSS"),
     "m1n": ("nmos", 0.5, 0.13, 1, "stage1", "run", "foot1"),
     "m1p": ("pmos", 1, 0.13, 1, "stage1", "run", "VDDL"),
-    "m1c": ("nmos", 1, 0.5, 1, "VSS", "stage1", "VSS"),
+    "m1c": ("nmos", 1, 0.48, 1, "VSS", "stage1", "VSS"),
     "m2s": ("pmos", 10, 1, 4, "foot2", "VBP", "VDDL"),
     "m2p": ("pmos", 1, 0.13, 1, "stage2", "tap0", "foot2"),
     "m2n": ("nmos", 0.5, 0.13, 1, "stage2", "tap0", "VSS"),
@@ -52,12 +52,12 @@ DEVICES = {
     "m3p": ("pmos", 1, 0.13, 1, "stage3", "tap1", "foot3"),
     "m3n": ("nmos", 0.5, 0.13, 1, "stage3", "tap1", "VSS"),
     "m3r": ("nmos", 0.5, 0.13, 1, "stage3", "reset", "VSS"),
-    "m3c": ("pmos", 1, 0.72, 1, "VDDL", "stage3", "VDDL"),
+    "m3c": ("pmos", 1, 0.67, 1, "VDDL", "stage3", "VDDL"),
     "m4s": ("pmos", 10, 1, 4, "foot4", "VBP", "VDDL"),
     "m4p": ("pmos", 1, 0.13, 1, "stage4", "tap2", "foot4"),
     "m4n": ("nmos", 0.5, 0.13, 1, "stage4", "tap2", "VSS"),
     "m4r": ("nmos", 0.5, 0.13, 1, "stage4", "reset", "VSS"),
-    "m4c": ("pmos", 1, 0.45, 1, "VDDL", "stage4", "VDDL"),
+    "m4c": ("pmos", 1, 0.4, 1, "VDDL", "stage4", "VDDL"),
     "mb1n": ("nmos", 0.3, 0.13, 1, "buffer1", "stage1", "VSS"),
     "mb1p": ("pmos", 0.5, 0.13, 1, "buffer1", "stage1", "VDDL"),
     "mb1m": ("nmos", 0.5, 0.13, 1, "tap0", "buffer1", "VSS"),
@@ -365,7 +365,7 @@ def stage(number, band_x, x, tap_in, tap_out, mux_out):
     to_vss(switch_n)
 
     timing = pmos(f"m{number}c", switch_p.right + GAP)
-    gate_to(timing, 0, HIGH)
+    gate_to(timing, 0, HIGH, max(timing.gates[0], timing.x + 0.56))
     to_vddl(timing)
     clear = nmos(f"m{number}r", timing.x, flip=True)
     gate_to(clear, 0, LOWER_Y["reset"], clear.gates[0] - JOG)
