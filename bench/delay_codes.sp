@@ -1,5 +1,5 @@
 delay line codes testbench
-* about 6 s of CPU a run for the four codes on the extracted cell
+* about 5 s of CPU a run for the four codes on the extracted cell, 6 s at slow_cold
 .param dsel=0 width=20n
 .include $ROOT/cells/delay_line.spice
 .include $ROOT/cells/bias.spice
