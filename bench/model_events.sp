@@ -5,12 +5,6 @@ caecol model parameters, single column events
 .param dsel=1 prime=20n first=60n spacing=30n edge=50p width=200p
 .include $ROOT/bench/column_bench.inc
 
-* judge small charges by their own size
-* At the sign-off options the end of each avalanche, and so the bus release, moves by up to 0.25 ns from
-* event to event with the step the solver takes there. The parameters are means over four events, and the
-* count at 50 Mcount/s into one pixel follows them closely, so this short run takes the tighter bound.
-.option chgtol=3e-16
-
 vtrigger0 t0 0 pwl(0 0 {first} 0 {first+edge} 1 {first+edge+width} 1 {first+2*edge+width} 0)
 vtrigger5 t5 0 pwl(0 0 {first+2*spacing} 0 {first+2*spacing+edge} 1 {first+2*spacing+edge+width} 1 {first+2*spacing+2*edge+width} 0)
 vtrigger10 t10 0 pwl(0 0 {first+3*spacing} 0 {first+3*spacing+edge} 1 {first+3*spacing+edge+width} 1 {first+3*spacing+2*edge+width} 0)

@@ -3,10 +3,6 @@ caecol model parameters, delay line minimum gap
 * A bisection finds the shortest gap that gives a second EVT pulse. About 20 s at typ.
 .param dsel=1 gap=1n
 
-* judge small charges by their own size
-* The gap that the bisection finds sits on a receiver snap, and read 0.134 ns at fast_cold with the
-* sign-off options against 0.175 ns with this bound, enough to move the count at 50 Mcount/s by two.
-.option chgtol=3e-16
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies through their source impedance

@@ -11,12 +11,23 @@
 cjunction K A 50f
 
 * avalanche state, 0 = quenched, 1 = avalanching
-* It sets on a trigger while the excess bias exceeds the latch level, and clears for good once the avalanche
-* current is below the latching current. Clearing on the current itself, not on the excess bias, keeps a
-* half-cleared state from bleeding the recharge current.
-bstate 0 state i = 1m*( u(v(TRIG)-0.5)*u(v(K,A)-breakdown-latching*series)*(1-v(state)) - 10*u(latching*series-v(state)*max(v(K,A)-breakdown, 0))*v(state) )
+* It sets on a trigger while the excess bias exceeds the latch level and the quench latch is clear, and only the
+* quench latch clears it. Every condition is a clamped ramp, not a step: the trigger acts from 0.25 to 0.75 V.
+* Steps in time or in a node voltage stopped runs at the strict step control with 'timestep too small'.
+bstate 0 state i = 1m*min(max(2*v(TRIG)-0.5, 0), 1)*min(max((v(K,A)-breakdown-latching*series)/1m, 0), 1)*(1-v(quench))*(1-v(state)) - 10m*v(quench)*v(state)
 cstate state 0 10f
 rstate state 0 1g
+
+* quench latch, 1 from the avalanche end until the trigger is low
+* It sets on the excess bias alone, over a 10 mV ramp about the latch level. A clear that depended on the state
+* itself (state x excess below the latch level) gave an implicit step two solutions, and a long step ended the
+* avalanche 20 to 45 mV early. Once set the latch holds, so a half-cleared state can't bleed the recharge
+* current. It is released only below 0.25 V of trigger, where the state can't be set, so a trigger that is
+* still high or falling can't fire the pixel again. A trigger shorter than the avalanche lets the latch settle
+* near 0.9 until the excess bias rises again, which still clears the state within a few picoseconds.
+bquench 0 quench i = 10m*min(max(0.5-(v(K,A)-breakdown-latching*series)/10m, 0), 1)*(1-v(quench)) - 1m*min(max(1-4*v(TRIG), 0), 1)*v(quench)
+cquench quench 0 10f
+rquench quench 0 1g
 
 * avalanche current through the series resistance
 bavalanche K A i = v(state)*max(v(K,A)-breakdown, 0)/series

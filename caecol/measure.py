@@ -9,6 +9,9 @@ ADDRESS_BITS = 4
 PIXELS = 16
 EVENT_WINDOW = 8e-9
 FIRE_WINDOW = 2e-9
+BREAKDOWN = 10.0
+LATCH_LEVEL = 0.1
+QUENCH_TOLERANCE = 5e-3
 SLOW_CAPTURE = 1.1
 SCORED_TRIGGER = "v(t15)"
 REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
@@ -165,12 +168,35 @@ def show(name, value, scale=1.0):
     print(f"{name} = {'nan' if value is None else f'{value * scale:.6g}'}")
 
 
-def report_events(path, figure, timing=False):
+def lowest_excess(waves, event):
+    """Lowest excess bias of the fired pixel within the fire window after its trigger."""
+    time = waves["time"]
+    inside = (time >= event["trigger"]) & (time <= event["trigger"] + FIRE_WINDOW)
+    excess = waves[f"v(k{event['pixel']})"][inside] - waves["v(anode)"][inside] - BREAKDOWN
+    return float(excess.min())
+
+
+def check_quench(waves, events):
+    """Fail unless every fired pixel's avalanche ended at the latching level."""
+    for event in events:
+        if event["pixel"] is None:
+            continue
+        lowest = lowest_excess(waves, event)
+        print(f"event at {event['trigger'] * 1e9:.2f} ns: pixel {event['pixel']} quenched at {lowest * 1e3:.1f} mV "
+              f"of excess bias")
+        if abs(lowest - LATCH_LEVEL) > QUENCH_TOLERANCE:
+            raise MeasureError(f"pixel {event['pixel']} quenched at {lowest * 1e3:.1f} mV of excess bias, more than "
+                               f"{QUENCH_TOLERANCE * 1e3:.0f} mV off the {LATCH_LEVEL * 1e3:.0f} mV latching level")
+
+
+def report_events(path, figure, timing=False, quench=False):
     waves = read_wrdata(path, ["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(evt)"]
                         + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + [f"v(k{pixel})" for pixel in range(PIXELS)]
-                        + (RECEIVER_OUTPUTS if timing else []))
+                        + (RECEIVER_OUTPUTS if timing else []) + (["v(anode)"] if quench else []))
     events = column_events(waves, timing)
     print(f"measured {len(events)} scored events in {path}")
+    if quench:
+        check_quench(waves, events)
     for event in events:
         label = "none" if event["pixel"] is None else event["pixel"]
         print(f"event at {event['trigger'] * 1e9:.2f} ns: pixel {label}, address read {event['address']}, "
@@ -322,12 +348,14 @@ def main(argv=None):
     parser.add_argument("--search", help="spare register search waveform, when it is not in path (setup)")
     parser.add_argument("--timing", action="store_true",
                         help="also print EVT high, release margin and ADDR valid and hold times (events)")
+    parser.add_argument("--quench", action="store_true",
+                        help="fail unless every avalanche ends at the latching level (events)")
     args = parser.parse_args(argv)
     try:
         if args.what == "setup":
             report_setup(args.path, args.search)
         else:
-            report_events(args.path, args.figure, args.timing)
+            report_events(args.path, args.figure, args.timing, args.quench)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

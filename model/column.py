@@ -12,17 +12,13 @@ from caecol.pulses import Pulse
 PIXELS = 16
 NS = 1e-9
 
-# SPAD bench model: excess bias, the latch level below which a trigger is ignored, and the series resistance
+# SPAD bench model: excess bias and the latch level below which a trigger is ignored
 EXCESS_BIAS = 3.0
 RECOVERED_SHARE = 0.9
 LATCH_LEVEL = 0.1
-SERIES = 1e3
 
-# The bench model's avalanche state clears ten times faster than it sets while its current is under the
-# latching current, so under 1.1 V of excess bias a trigger settles the state at 1/11 and only drains the
-# cathode weakly for as long as the trigger lasts (250 ps between its half-level crossings).
-WEAK_SHARE = 1 / 11
-FULL_AVALANCHE = LATCH_LEVEL / WEAK_SHARE
+# The bench holds the quench latch while a pixel's trigger is high, and a photon inside that pulse only stretches
+# it, so it can't start an avalanche (250 ps between the pulse's half-level crossings).
 TRIGGER_ON = 250e-12
 
 
@@ -91,8 +87,8 @@ class Cathode:
         remaining = (parameters.dead_time_ns - parameters.hold_ns) * NS
         self.late_slew = (recovered - self.at_release) / remaining if recovered > self.at_release and remaining > 0 \
             else self.slew
-        self.weak_time = SERIES / WEAK_SHARE * parameters.cathode_ff * 1e-15
         self.release = -math.inf
+        self.trigger_end = -math.inf
 
     def excess(self, time):
         """Excess bias in V: a linear recharge to the release, then the slower rest to 90% at the dead time."""
@@ -102,20 +98,13 @@ class Cathode:
 
     def trigger(self, time):
         """Release time after a trigger, or None where the trigger leaves the bus as it was."""
-        excess = self.excess(time)
-        if excess <= LATCH_LEVEL:
+        inside = time < self.trigger_end
+        self.trigger_end = time + TRIGGER_ON
+        if inside or self.excess(time) <= LATCH_LEVEL:
             return None
 
-        # a full avalanche quenches the cathode and restarts the hold
-        if excess > FULL_AVALANCHE:
-            return time + self.hold
-
-        # a weak one drains it for the trigger's length against the recharge
-        share = math.exp(-TRIGGER_ON / self.weak_time)
-        drained = excess * share + self.slew * self.weak_time * (1 - share)
-        if drained >= self.at_release:
-            return None
-        return time + TRIGGER_ON + (self.at_release - drained) / self.slew
+        # any avalanche quenches the cathode to the latch level and restarts the hold
+        return time + self.hold
 
 
 def run(photons, parameters, seed=1):

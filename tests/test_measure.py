@@ -78,11 +78,12 @@ def run_main(capsys, *arguments):
 RECEIVE = 0.6 * NS
 
 
-def column_wave(events, prime=10 * NS):
+def column_wave(events, prime=10 * NS, vddh=VDDH):
     """A priming pixel-15 event, then each event dict: at, pixel, latency, evt, dead and optionally address,
-    high (EVT high time), release (receiver outputs fall) and bit_release (one address bit falls, bit and time)."""
-    wave = Wave(**{"v(vddh)": VDDH, "v(vddl)": VDDL, "v(trigger)": 0.0, "v(evt)": 0.0},
-                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": VDDH for pixel in range(16)},
+    high (EVT high time), release (receiver outputs fall), bit_release (one address bit falls, bit and time) and
+    quench (the lowest excess bias, 0.1 V unless given)."""
+    wave = Wave(**{"v(vddh)": vddh, "v(vddl)": VDDL, "v(anode)": vddh - 13.0, "v(trigger)": 0.0, "v(evt)": 0.0},
+                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": vddh for pixel in range(16)},
                 **{name: 0.0 for name in measure.RECEIVER_OUTPUTS})
     address = 0
     for event in [{"at": prime, "pixel": 15, "latency": 3 * NS, "evt": 2.7 * NS, "dead": 11 * NS}] + events:
@@ -91,11 +92,11 @@ def column_wave(events, prime=10 * NS):
 
         # cathode falls at once and crosses 90 % of excess bias after the dead time
         cathode = f"v(k{event['pixel']})"
-        wave.corner(cathode, at, VDDH)
-        wave.corner(cathode, at + 0.2 * NS, VDDH - 2.9)
+        wave.corner(cathode, at, vddh)
+        wave.corner(cathode, at + 0.2 * NS, vddh - 3.0 + event.get("quench", 0.1))
         if event["dead"] is not None:
-            wave.corner(cathode, at + event["dead"], VDDH - 0.3)
-            wave.corner(cathode, at + event["dead"] + 1 * NS, VDDH)
+            wave.corner(cathode, at + event["dead"], vddh - 0.3)
+            wave.corner(cathode, at + event["dead"] + 1 * NS, vddh)
         if event["evt"] is not None:
             wave.pulse("v(evt)", at + event["evt"], VDDL, event.get("high", 3 * NS))
 
@@ -182,6 +183,41 @@ def test_events_missing_recharge_reads_nan(tmp_path, capsys):
     assert code == 0
     assert math.isnan(figures["dead_time_ns"])
     assert figures["latency_ns"] == pytest.approx(3.4, abs=1e-4)
+
+
+# quench level
+
+@pytest.mark.parametrize("vddh", [3.0, 3.3, 3.6])
+def test_quench_at_the_latching_level_passes(tmp_path, capsys, vddh):
+    print(f"events: every avalanche ends at 0.1 V of excess bias, VDDH {vddh} V")
+    events = spaced(EARLY, dict(SLOW, quench=0.104), LONG_DEAD)
+    path = column_wave(events, vddh=vddh).write(tmp_path / "column.dat", 220 * NS)
+    code, figures, captured = run_main(capsys, "events", path, "--quench")
+    assert code == 0
+    assert figures["correct_addresses"] == 3
+    assert "pixel 0 quenched at 100.0 mV" in captured.out
+    assert "pixel 5 quenched at 104.0 mV" in captured.out
+
+
+@pytest.mark.parametrize("vddh", [3.0, 3.3, 3.6])
+@pytest.mark.parametrize("lowest", [0.094, 0.106, 0.130])
+@pytest.mark.parametrize("place", [0, 2], ids=["off first", "off last"])
+def test_quench_off_the_latching_level_fails(tmp_path, capsys, vddh, lowest, place):
+    print(f"events: one avalanche ends at {lowest} V of excess bias, VDDH {vddh} V")
+    events = [EARLY, SLOW, LONG_DEAD]
+    events[place] = dict(events[place], quench=lowest)
+    path = column_wave(spaced(*events), vddh=vddh).write(tmp_path / "column.dat", 220 * NS)
+    code, _, captured = run_main(capsys, "events", path, "--quench")
+    assert code == 1
+    assert f"quenched at {lowest * 1e3:.1f} mV of excess bias, more than 5 mV off" in captured.err
+
+
+def test_quench_needs_the_anode(tmp_path, capsys):
+    print("events: a quench check without the anode fails")
+    path = column_wave(spaced(EARLY)).write(tmp_path / "column.dat", 120 * NS, drop=["v(anode)"])
+    code, _, captured = run_main(capsys, "events", path, "--quench")
+    assert code == 1
+    assert "no vector v(anode)" in captured.err
 
 
 # column timing

@@ -15,9 +15,6 @@ TYPICAL = dict(dead_time_ns=11.0, hold_ns=5.0, release_ns=0.5, window_ns=2.0, ga
                evt_fall_ns=0.3, latency_ns=3.6, latency_spread_ns=0.0, jitter_estimate_ps=0.0, slew_v_per_ns=0.25,
                cathode_ff=60.0)
 
-# excess bias 1.35 V at the release, and a weak avalanche constant of 11 x 1 kOhm x 60 fF
-WEAK_SHARE = 0.684705
-
 
 @pytest.fixture
 def typical():
@@ -55,10 +52,8 @@ def test_single_pixel_far_above_dead_time(typical):
     pulses = run(photons, typical)
     assert len(pulses) == 1
 
-    # odd photons find 0.85 V of excess bias and avalanche weakly, even ones find 1.32 V and restart the hold
-    drained = 0.85 * WEAK_SHARE + 0.25 * 0.66 * (1 - WEAK_SHARE)
-    assert pulses[0].fall == pytest.approx((157.0 + 0.25 + (1.35 - drained) / 0.25 + 0.8) * NS, abs=1e-12)
-    assert pulses[0].fall == pytest.approx(160.914 * NS, abs=1e-12)
+    # every photon finds 0.85 V of excess bias, above the latch level, and restarts the hold
+    assert pulses[0].fall == pytest.approx(162.8 * NS, abs=1e-12)
     assert tally(outcomes(photons, pulses, typical)) == {"correct": 1, "wrong_address": 0, "lost": 19}
 
 
@@ -75,11 +70,25 @@ def test_retrigger_before_release(typical):
     assert pulses[0].fall == pytest.approx(110.3 * NS)
 
 
-def test_weak_retrigger_before_release(typical):
-    print("pixel 4 again 2 ns later, at 0.6 V of excess: a weak avalanche delays the release by 0.8 ns")
+def test_low_retrigger_before_release(typical):
+    print("pixel 4 again 2 ns later, at 0.6 V of excess: a full avalanche that restarts the hold")
     pulses = run(photons_at([100.0, 102.0], 4), typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx(106.5986 * NS, abs=1e-13)
+    assert pulses[0].fall == pytest.approx(107.8 * NS)
+
+
+def test_retrigger_just_over_latch_level(typical):
+    print("pixel 4 again 0.3 ns later, after its trigger, at 0.175 V of excess: a full avalanche that restarts the hold")
+    pulses = run(photons_at([100.0, 100.3], 4), typical)
+    assert len(pulses) == 1
+    assert pulses[0].fall == pytest.approx(106.1 * NS)
+
+
+def test_photon_inside_trigger_merged(typical):
+    print("pixel 4 again 0.2 ns later, inside its trigger: the pulse is stretched and the hold is not restarted")
+    pulses = run(photons_at([100.0, 100.2, 100.4], 4), typical)
+    assert len(pulses) == 1
+    assert pulses[0].fall == pytest.approx(105.8 * NS)
 
 
 def test_retrigger_after_release(typical):
@@ -170,4 +179,3 @@ def test_excess_bias(typical):
     assert cathode.excess(105 * NS) == pytest.approx(1.35)
     assert cathode.excess(111 * NS) == pytest.approx(2.7)
     assert cathode.excess(150 * NS) == pytest.approx(3.0)
-    assert column.FULL_AVALANCHE == pytest.approx(1.1)
