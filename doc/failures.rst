@@ -276,3 +276,43 @@ two rising bits), and a start at 0101 would have given no edge in that pulse at 
 pixel 15 at 5 ns and pixel 5 at 30 ns, and the measurement skips the priming trigger. The same run then
 read 3.477 ns with bits 1 and 3 falling, with the same 13 points and no wrong address (``signoff sim`` at
 slow_hot, code 00). The run took 187 s of CPU against 121 s before.
+
+Avalanche ended at a step point
+-------------------------------
+
+At the sign-off options the bench SPAD stopped its avalanche 20 to 45 mV above the latching level, at
+whatever step the solver took there, so every time after the quench came out 0.05 to 0.18 ns short, event by
+event. The state cleared while state times excess bias was under the latching level, a condition that depends
+on the state itself, so an implicit step near the end of the discharge had two solutions and a long step took
+the cleared one early.
+
+The state is now cleared by a quench latch that sets on the excess bias alone and holds until the trigger is
+low. Three attempts were needed, each run as single_pixel at slow_hot and code 00 (``signoff sim``, pixel array
+extracted) at the sign-off options and at the strict options (``reltol=1e-4 method=gear chgtol=3e-16
+trtol=1``):
+
+#. The latch with hard steps (``u()``) on the trigger and on the excess bias. A lone SPAD with a 100 kOhm
+   recharge ended every avalanche at 98.7 mV at both options, but the strict column run stopped with
+   "Timestep too small" as the first trigger crossed half a volt.
+#. The trigger as a ramp from 0.25 to 0.75 V, the latch still a step on the excess bias. The strict run
+   stopped at the end of the third avalanche.
+#. Every condition a clamped ramp, the latch over 10 mV about the latching level. Every avalanche of the
+   sign-off run ended within 0.5 mV of the strict run, but the strict run with KLU stopped at an avalanche
+   end at 350 ns, and so did a run at ``reltol=5e-5`` with KLU, at a trigger's breakpoint during the quench.
+   The strict run with the Sparse solver finished.
+
+KLU also failed the operating point of single_pixel at fast_cold (codes 00 and 11) with the latch model,
+where the Sparse solver found it, so the column runs now use Sparse. An early form released the latch only
+once the state had cleared, and that term alone broke the operating point at fast_cold with either solver, so
+the latch is released by the trigger alone. A form whose state and latch carried 1 pF, with their currents
+scaled so that the step control judged them by their own charge, moved no figure and took 8% more Newton
+iterations, so both stay at 10 fF.
+
+Even with every avalanche ending at the latching level, the sign-off options left the release margin, EVT
+high and ADDR valid up to 0.032 ns short of the strict run at slow_hot and code 00, and the latency 0.036 ns
+short at slow_cold and code 11. Per event the cathode reached 0.5 V about 10 ps early (the exponential end of
+the discharge is integrated loosely at the default ``chgtol``), the bus release added about 20 ps, and at
+slow_cold the starved stages of the delay line the rest. ``chgtol=5e-15`` still left 0.026 ns at slow_cold,
+and ``chgtol=3e-15`` brought every event within 0.018 ns, at 23% more CPU at slow_hot and 47% more at
+slow_cold. That would take the CI run past 90 minutes on two cores, so the sign-off options stay at the
+default ``chgtol`` and the residual is listed as open (design review finding C4).
