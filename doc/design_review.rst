@@ -505,3 +505,101 @@ to a copy of the configuration that is not kept. The timer loads select, which a
 (1.34, 1.92, 2.59 and 2.85 ns at typ). At code 01 the timer never sets EVT high: the shortest single-event EVT
 high times were 3.61, 3.28, 4.90 and 3.42 ns at typ, slow_hot, slow_cold and fast_cold. At fast_cold and code
 11 it does, for single events too.
+
+Findings while drawing the column end
+-------------------------------------
+
+The bench SPAD was repaired and the receivers, the delay line, the registers and the bias were drawn, so
+that every column bench simulates the whole column extracted (capacitance only). The wires between the
+cells stay as estimated loads in ``cells/column.spice``, because no top level is drawn.
+
+.. list-table:: Findings on the bench SPAD, the budget and the drawn column end
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C4
+     - The bench SPAD's avalanche stopped 20 to 45 mV above the latching level at a step point, because its
+       state cleared on a condition that depends on the state itself, so every time after the quench came
+       out 0.05 to 0.18 ns short. The model's block runs set ``chgtol=3e-16`` for themselves and its column
+       runs did not.
+     - degrades every figure after the quench
+     - A quench latch, set on the excess bias alone and released by the trigger, clears the state, with every
+       condition a clamped ramp (Design failures, "Avalanche ended at a step point", for the three attempts).
+       The column runs use the Sparse solver, on which the latch model's operating point converges at every
+       corner. One set of options for every run: the model's block runs lost their private ``chgtol``.
+     - single_pixel's quench check at every run; the two runs against the strict run below
+   * - H9
+     - The quench check was first worded as the cathode within 5 mV of 0.100 V, which holds only at VDDH 3.0 V
+       (the cathode quenches to VDDH - 2.9 V).
+     - blocks CI as worded
+     - The single_pixel measurement takes the lowest excess bias, V(K) - V(A) - 10.0 V, within 2 ns of each
+       trigger, and fails the run when it is more than 5 mV off 0.1 V.
+     - unit cases at VDDH 3.0, 3.3 and 3.6 V, on the level and 6 mV and 30 mV off it, first and last
+   * - D1
+     - The column rows rested on the schematics of the receivers, the delay line, the registers and the
+       bias, with estimated loads, so a drawing that slowed the delay line would have gone unseen. The first
+       drawing of the delay line doubled every code (code 11 at 6.75 ns against 2.86 ns at typ) through a
+       shared routing channel under its timing nodes.
+     - blocks (every column row)
+     - Every cell is drawn and has its layout key in the column's configuration, and its own configuration
+       of kind analog with DRC, LVS and a row on the cell alone at every corner. The delay line was redrawn
+       as abutted stage slices with 1.1 to 1.3 fF on each timing node, and three timing capacitors were
+       retrimmed on the extraction (Design failures, "Delay line doubled its delays when drawn").
+     - ``signoff run`` on ``schmitt``, ``addr_latch``, ``delay_line`` and ``bias``; every column row
+   * - H7
+     - The budget of the drawn column end: 70 minutes on two cores for CI.
+     - blocks landing on a two-core CI
+     - Each bench's CPU time stands in the README. The cure costs 10% more Newton iterations a column run
+       (12,879 against 11,715 over the first 700 ns of single_pixel at slow_hot and code 00), the Sparse
+       solver about 8% more time for each iteration, and the extracted column end the rest of the 25% that
+       single_pixel at slow_hot takes over the landed run (73.5 s against 58.8 s of CPU).
+     - the README's bench table and ``taskset -c 0,1 .ci/run``
+
+The accuracy runs compare each of the 16 scored events of single_pixel at the sign-off options with a strict
+run (``reltol=1e-4 method=gear chgtol=3e-16 trtol=1``), both with ``signoff sim`` on the whole column
+extracted (commit 82f80ce's SPAD model and cells, the configuration of commit f8e5b9b). The figures are the
+largest differences over the 16 events, the sign-off run being shorter where it is negative.
+
+.. list-table:: Sign-off options against the strict run, single_pixel
+   :header-rows: 1
+
+   * - Run
+     - Lowest excess bias
+     - Dead time
+     - Latency
+     - Release margin
+     - EVT high
+     - ADDR valid
+     - CPU
+   * - slow_hot, code 00
+     - 101.1 to 101.5 mV (strict 101.1 to 101.3)
+     - -0.011 ns
+     - +0.017 ns
+     - -0.035 ns
+     - -0.034 ns
+     - -0.040 ns
+     - 73.5 s (strict 205 s)
+   * - slow_cold, code 11
+     - 100.7 to 101.8 mV (strict 100.6 to 100.9)
+     - -0.011 ns
+     - -0.036 ns
+     - +0.017 ns
+     - +0.006 ns
+     - -0.008 ns
+     - 82.8 s (strict 263 s)
+
+Every avalanche now ends within 1 mV of the strict run, where the landed model ended 20 to 45 mV early, and
+dead time is within 0.011 ns. The rest of the difference is not the SPAD's: the cathode reaches 0.5 V about
+10 ps early because the exponential end of the discharge is integrated loosely at the default ``chgtol``,
+the bus release and the receiver add about 20 ps, and the starved stages of the delay line give the latency
+at slow_cold. With the array alone extracted, ``chgtol=3e-15`` held every event within 0.018 ns at both runs,
+at 23% more CPU at slow_hot and 47% more at slow_cold, and ``chgtol=5e-15`` left 0.026 ns at slow_cold.
+Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is not met at the sign-off
+options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
+release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.036 ns against
+a margin of 1.7 ns to its 8 ns limit.

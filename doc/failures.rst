@@ -316,3 +316,42 @@ slow_cold the starved stages of the delay line the rest. ``chgtol=5e-15`` still 
 and ``chgtol=3e-15`` brought every event within 0.018 ns, at 23% more CPU at slow_hot and 47% more at
 slow_cold. That would take the CI run past 90 minutes on two cores, so the sign-off options stay at the
 default ``chgtol`` and the residual is listed as open (design review finding C4).
+
+Delay line doubled its delays when drawn
+----------------------------------------
+
+The first drawing of the delay line placed an nmos row and a pmos row about a shared channel of 16 Metal2
+tracks, and its extraction held 267 fF of wiring. Every timing node took 4.5 to 6.3 fF from the channel
+against about 5 fF of its own, and select, run and reset near 30 fF each, so the codes went from 1.34, 1.92,
+2.59 and 2.86 ns to 2.79, 4.36, 5.82 and 6.75 ns at typ (bench/delay_codes.sp), with the devices alone
+extracting to within 3% of the schematic. Ordering the groups round the loop first fixed an EVT high time of
+0.41 ns, where hold crossed the whole cell, but left the delays doubled. The cell is now drawn as abutted
+stage slices, each timing node joined in Metal1 between the rows with no track under it (1.1 to 1.3 fF, the
+timer 2.6 fF), and 108 fF in all. The timing capacitors of stages 1, 3 and 4 were shortened on the
+extraction (gate lengths 0.6, 0.72 and 0.45 um to 0.48, 0.67 and 0.4 um), which brings the four codes within
+1% of their schematic figures at typ and EVT high within 3%. Starving PMOS devices in five 2 um fingers left
+2.35 fF on their foot nodes, which shared charge with the stage as its switch closed (code 11 ran 12% fast at
+fast_cold), so they are four 2.5 um fingers with the switch under the first drain.
+
+Register setup time doubled when drawn
+--------------------------------------
+
+The first drawing of the address register took every net to the other row on a full-height Metal3 wire. Its
+extraction held 40 fF of wiring, with 3.2 fF between the master nodes m1 and m2 and 3.1 fF between the clocks
+clkb and clkp, both pairs swinging against each other, and its setup time read 405 ps at slow_cold against
+116 ps on the schematic. The redrawing joins the drains in Metal1 through each column, contacts the
+transmission-gate gates above and below the rows and spaces the two clock tracks wider, which brings the
+wiring to 21 fF and the setup time to 155 ps at slow_cold. The spare register's setup search of the
+setup-margin bench started at 170 ps, already a slow capture on the drawn register, so it now starts at 300 ps.
+
+Drawing rules met on the column end
+-----------------------------------
+
+Each of these stopped DRC or LVS once and is drawn around: the buried layer that the deck grows under an NWell
+more than 3 um across merged with the one of each ntap1 into a sliver under 1 um (NBL.a), so the well ties sit
+at least 1.5 um from the well's sides or in a column of their own; the PCells' own implants left gaps of 0.14
+to 0.28 um between PMOS devices (pSD.b), so one pSD box covers each PMOS row; a thick-oxide box 0.02 um short
+of the PCells' left 40 notches (TGO.e); tie positions computed by division fell off the 5 nm grid; and in the
+delay line a select inverter's output strip crossed its own gate contact (DSEL0 shorted to its inverse in
+LVS). In the drawing script ``pya.DTrans`` takes an integer rotation code, and the kit's ``via_stack`` PCell
+needs its counts as integers.

@@ -17,7 +17,7 @@ WAVEFORM_COLUMNS = ["time", "v(vddh)", "v(trigger)", "v(k5)", "v(xcolumn.nout)",
                     "v(addr0)", "v(addr1)", "v(addr2)", "v(addr3)"]
 PIXEL_SIZE = (800, 450)
 DPI = 100
-EXTRACTED_MARK = "pixel_array, extracted by Magic"
+COLUMN_CELLS = ("pixel_array", "schmitt", "delay_line", "addr_latch", "bias")
 MODEL_TABLES = ["model_parameters", "model_counts"]
 MODEL_NETLISTS = {"model": "{} and model", "model_rate": "model ({})"}
 BENCH_WORDS = {"model": "model", "model_rate": "rate"}
@@ -185,17 +185,25 @@ def read_statuses(path):
     return statuses
 
 
+def netlist_label(text):
+    """Name the netlist of one run from the cells that its deck took from an extraction."""
+    drawn = [cell for cell in COLUMN_CELLS if f"* {cell}, extracted by Magic" in text]
+    if len(drawn) == len(COLUMN_CELLS):
+        return "extracted column"
+    if drawn == ["pixel_array"]:
+        return "extracted array"
+    if not drawn:
+        return "schematic"
+    return "extracted " + " and ".join(cell.replace("_", " ") for cell in drawn)
+
+
 def bench_netlist(spec_dir, bench):
-    """Say whether the runs of a bench simulated the extracted pixel array or schematics alone."""
+    """Name the netlist that every run of a bench simulated, or "mixed" where they differ."""
     decks = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
     if not decks:
         return None
-    extracted = [EXTRACTED_MARK in deck.read_text() for deck in decks]
-    if all(extracted):
-        return "extracted array"
-    if not any(extracted):
-        return "schematic"
-    return "mixed"
+    labels = {netlist_label(deck.read_text()) for deck in decks}
+    return labels.pop() if len(labels) == 1 else "mixed"
 
 
 def limit_text(spec):
@@ -395,7 +403,7 @@ def corner_netlist(folder):
     deck = Path(folder, "cells.spice")
     if not deck.is_file():
         raise InputError(f"{deck} does not exist")
-    return "extracted array" if EXTRACTED_MARK in deck.read_text() else "schematic"
+    return netlist_label(deck.read_text())
 
 
 def bench_logs(run_dirs, bench, corners):
@@ -534,7 +542,7 @@ def deck_code(run_dir):
 
 
 def netlist_word(label):
-    return "extracted array" if label == "extracted array" else "schematic"
+    return label if label.startswith("extracted") else "schematic"
 
 
 def new_figure(rows=1, columns=1, sharex=False):

@@ -259,3 +259,15 @@ def test_deck_code(tmp_path):
     (tmp_path / "run.sp").write_text("title\n.param vdd=3.3\n")
     with pytest.raises(make_plots.InputError):
         make_plots.deck_code(tmp_path)
+
+
+@pytest.mark.parametrize("cells, label", [
+    (("pixel_array", "schmitt", "delay_line", "addr_latch", "bias"), "extracted column"),
+    (("pixel_array",), "extracted array"),
+    (("delay_line", "bias"), "extracted delay line and bias"),
+    ((), "schematic"),
+])
+def test_netlist_label_names_the_extracted_cells(cells, label):
+    print(f"netlist label: {', '.join(cells) or 'no cell'} extracted")
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in cells)
+    assert make_plots.netlist_label(text + "* schmitt\n") == label
