@@ -56,7 +56,8 @@ xm1n stage1 run foot1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm1p stage1 run VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1
 * timing gate cap, trimmed on the extracted cell for 1.34 ns at code 00 at typ
 * The stage caps are trimmed on the extracted cell, so this schematic alone, without the cell's wiring, runs
-* up to 0.25 ns fast (code 11).
+* up to 0.25 ns fast (code 11). bench/delay_codes.sp at typ gives 1.34, 1.94, 2.59 and 2.85 ns for codes 00 to
+* 11 on the extracted cell, and 1.20, 1.78, 2.37 and 2.61 ns on this schematic.
 xm1c VSS stage1 VSS VSS sg13_lv_nmos w=1u l=0.48u ng=1
 
 * stage 2, starved rise
