@@ -55,3 +55,13 @@ cwire_evt evt 0 10f
 
 * trigger marker for the measurements, the sum of all trigger inputs
 btrigger trigger 0 v = v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)+v(t10)+v(t11)+v(t12)+v(t13)+v(t14)+v(t15)
+
+* start the operating point search from the idle column
+* Without a start the search failed at some corners and codes (dynamic and true gmin and source stepping all
+* stopped), and which ones changed with any change of the bench SPAD or of the solver.
+.nodeset v(xcolumn.xbias.n1)=0.6 v(xcolumn.xbias.p1)={vdd-0.9} v(xcolumn.vq)={vdd-0.9} v(xcolumn.xbias.rt)=0.07
+.nodeset v(xcolumn.xdelay.resetlatch)=0 v(xcolumn.xdelay.reset)=0 v(xcolumn.xdelay.delayed)=0
+.nodeset v(xcolumn.xdelay.run)={vddl} v(xcolumn.xdelay.release)={vddl} v(xcolumn.xdelay.resetlatchn)={vddl}
+.nodeset v(xcolumn.nout)={vddl} v(xcolumn.a0)={vddl} v(xcolumn.a1)={vddl} v(xcolumn.a2)={vddl} v(xcolumn.a3)={vddl}
+.nodeset v(xcolumn.event)=0 v(xcolumn.bit0)=0 v(xcolumn.bit1)=0 v(xcolumn.bit2)=0 v(xcolumn.bit3)=0 v(evt)=0
+.nodeset v(k0)={vdd} v(k1)={vdd} v(k2)={vdd} v(k3)={vdd} v(k4)={vdd} v(k5)={vdd} v(k6)={vdd} v(k7)={vdd} v(k8)={vdd} v(k9)={vdd} v(k10)={vdd} v(k11)={vdd} v(k12)={vdd} v(k13)={vdd} v(k14)={vdd} v(k15)={vdd}

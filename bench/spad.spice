@@ -24,8 +24,10 @@ rstate state 0 1g
 * avalanche 20 to 45 mV early. Once set the latch holds, so a half-cleared state can't bleed the recharge
 * current. It is released only below 0.25 V of trigger, where the state can't be set, so a trigger that is
 * still high or falling can't fire the pixel again. A trigger shorter than the avalanche lets the latch settle
-* near 0.9 until the excess bias rises again, which still clears the state within a few picoseconds.
-bquench 0 quench i = 10m*min(max(0.5-(v(K,A)-breakdown-latching*series)/10m, 0), 1)*(1-v(quench)) - 1m*min(max(1-4*v(TRIG), 0), 1)*v(quench)
+* near 0.9 until the excess bias rises again, which still clears the state within a few picoseconds. The latch
+* can't set at the operating point or in the first nanosecond, when no trigger comes, because its set term
+* made the operating point search of the column fail at slow_cold.
+bquench 0 quench i = 10m*min(max(time/1n-1, 0), 1)*min(max(0.5-(v(K,A)-breakdown-latching*series)/10m, 0), 1)*(1-v(quench)) - 1m*min(max(1-4*v(TRIG), 0), 1)*v(quench)
 cquench quench 0 10f
 rquench quench 0 1g
 

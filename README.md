@@ -189,19 +189,17 @@ at its falling edge. Its times run from the trigger, and the bus is judged at th
 
 | A photon in pixel p at time t | Result |
 |---|---|
-| p's excess bias is at most 0.1 V, the SPAD's latch level | ignored |
-| p's excess bias is above 1.1 V | a full avalanche, and p lets go of the bus one hold after t |
-| p's excess bias is 0.1 to 1.1 V | a weak avalanche, which drains the cathode for the 250 ps of the trigger and so delays p's release |
+| p's excess bias is at most 0.1 V, the SPAD's latch level, or t is inside p's own trigger pulse (250 ps) | ignored |
+| p's excess bias is above 0.1 V | an avalanche down to the latch level, and p lets go of the bus one hold after t |
 | p still holds the bus | p's release moves as above, and the bus stays busy until it |
 | p takes the bus (one take time after t) inside the latch window of the event in progress | p's address bits are ORed into the latched address |
 | p takes the bus after the window while the bus is busy, or less than the minimum gap after it is free | p is lost, and the bus stays busy until p's release |
 | p takes the bus later | a new event, whose EVT rises one latch window after the take |
 
 The bus is free one release time after the last holding pixel lets go, and EVT falls one EVT fall delay
-later. The 1.1 V bound comes from the SPAD bench model, whose avalanche state clears ten times faster than it
-sets while its current is below the latching current. Under 1.1 V of excess bias a trigger therefore settles
-the state at 1/11, and the cathode is drained with a time constant of 11 kOhm times its capacitance. The
-cathode recharges at the measured slew up to the release, and on to 90% of the excess bias at the dead time.
+later. The SPAD bench model ends every avalanche at the latch level with a quench latch, which holds while the
+pixel's trigger is high, so a photon inside that pulse only stretches it. The cathode recharges at the
+measured slew up to the release, and on to 90% of the excess bias at the dead time.
 Each take time carries a seeded Gaussian spread, made of the latency spread over the pixel positions (taken as
 uniform over its range) and the jitter estimate.
 
@@ -253,8 +251,8 @@ The figures come from the CI run named under the results (extracted array), prin
 The model bench feeds one seeded sequence (`model/sequence.py`, seed 1) to the model and to the whole column:
 96 photons over the 16 pixels in 10 us at 10 Mcount/s, each in a pixel drawn evenly, then after 100 ns a run
 of 70 photons into pixel 5 at 50 Mcount/s, in which dead-time saturation sets the count. A photon that falls
-inside the trigger pulse of its own pixel stretches that pulse in the column deck, and the model takes it as
-a weak avalanche that lasts to the same end. The bench prints the detected
+inside the trigger pulse of its own pixel stretches that pulse in the column deck, and the model ignores it,
+as the bench SPAD's quench latch does. The bench prints the detected
 count of each side, the count error (100 times the difference over the column's count) and the correct,
 wrong-address and lost triggers of each.
 
