@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout plots rates solver-check
+.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check
 
 # install the Python packages the measurements and tests import
 setup:
@@ -26,6 +26,10 @@ layout:
 		TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $$script; \
 		status=$$?; rm -rf $$scratch; [ $$status = 0 ] || exit $$status; \
 	done
+
+# draw the PNG pictures of every drawn cell into doc/
+pictures: layout
+	$(PYTHON) doc/draw_layouts.py
 
 # run the unit tests, then every sign-off configuration whole
 test: setup pytest layout signoff
