@@ -62,6 +62,7 @@ btrigger trigger 0 v = v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t
 .nodeset v(xcolumn.xbias.n1)=0.6 v(xcolumn.xbias.p1)={vdd-0.9} v(xcolumn.vq)={vdd-0.9} v(xcolumn.xbias.rt)=0.07
 .nodeset v(xcolumn.xdelay.resetlatch)=0 v(xcolumn.xdelay.reset)=0 v(xcolumn.xdelay.delayed)=0
 .nodeset v(xcolumn.xdelay.run)={vddl} v(xcolumn.xdelay.release)={vddl} v(xcolumn.xdelay.resetlatchn)={vddl}
+.nodeset v(xcolumn.xdelay.outn)={vddl} v(xcolumn.xdelay.select)={vddl} v(xcolumn.xdelay.timer)=0 v(xcolumn.xdelay.hold)=0
 .nodeset v(xcolumn.nout)={vddl} v(xcolumn.a0)={vddl} v(xcolumn.a1)={vddl} v(xcolumn.a2)={vddl} v(xcolumn.a3)={vddl}
 .nodeset v(xcolumn.event)=0 v(xcolumn.bit0)=0 v(xcolumn.bit1)=0 v(xcolumn.bit2)=0 v(xcolumn.bit3)=0 v(evt)=0
 .nodeset v(k0)={vdd} v(k1)={vdd} v(k2)={vdd} v(k3)={vdd} v(k4)={vdd} v(k5)={vdd} v(k6)={vdd} v(k7)={vdd} v(k8)={vdd} v(k9)={vdd} v(k10)={vdd} v(k11)={vdd} v(k12)={vdd} v(k13)={vdd} v(k14)={vdd} v(k15)={vdd}

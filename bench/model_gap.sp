@@ -43,6 +43,9 @@ cwire out 0 10f
 * start the operating point search with the reset latch released and the bias core running
 .nodeset v(xdut.resetlatch)=0 v(xdut.reset)=0 v(xdut.delayed)=0 v(xdut.run)={vddl} v(xdut.release)={vddl} v(xdut.resetlatchn)={vddl}
 .nodeset v(xbias.n1)=0.6 v(xbias.p1)={vdd-0.9} v(vq)={vdd-0.9} v(xbias.rt)=0.07
+* Start the output latch, the timer and the select path at rest too: without them the search failed in 2 of
+* 30 mismatch samples at slow_cold on the extracted cell.
+.nodeset v(out)=0 v(xdut.outn)={vddl} v(xdut.select)={vddl} v(xdut.timer)=0 v(xdut.hold)=0 v(xdut.early)={vddl} v(xdut.late)={vddl}
 
 .control
 * bisect the line gap between one that merges and one that gives two pulses

@@ -551,6 +551,24 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        as abutted stage slices with 1.1 to 1.3 fF on each timing node, and three timing capacitors were
        retrimmed on the extraction (Design failures, "Delay line doubled its delays when drawn").
      - ``signoff run`` on ``schmitt``, ``addr_latch``, ``delay_line`` and ``bias``; every column row
+   * - C5
+     - With the quench latch in the bench SPAD and the whole column end extracted, the operating point search
+       of single_pixel failed at slow_cold and code 10 (dynamic gmin, true gmin and source stepping all
+       stopped), and with KLU also at fast_cold and codes 00 and 11. The failing cases moved with every change
+       of the SPAD model, the solver or the options, and the landed SPAD model passed them by chance.
+     - blocks any column run
+     - The column benches start the search from the idle column (``.nodeset`` on the bias core, the delay
+       line's reset latch, the bus lines, the receiver outputs and the cathodes), the quench latch can't set
+       at the operating point, and the column runs use the Sparse solver. The four decks that had failed then
+       found their operating point with Sparse, two of them by source stepping; with KLU two still failed.
+     - every column run of CI
+   * - D2
+     - The spare register's setup search in the setup-margin bench started at 170 ps, about 141 ps at the
+       pins, which the drawn register already captures slowly (558 ps against 459 ps of clock-to-Q at
+       slow_hot), so the measurement reported a search that starts too late and no margin.
+     - blocks ``setup_margin`` once the register is drawn
+     - The search runs from 300 ps down to 30 ps in 10 ps steps (``bench/make_setup_search.py --first 300``).
+     - ``setup_margin`` and ``setup_margin_code0``
    * - H7
      - The budget of the drawn column end: 70 minutes on two cores for CI.
      - blocks landing on a two-core CI

@@ -12,10 +12,11 @@ from caecol.pulses import Pulse
 PIXELS = 16
 NS = 1e-9
 
-# SPAD bench model: excess bias and the latch level below which a trigger is ignored
+# SPAD bench model: excess bias, the latch level below which a trigger is ignored, and the series resistance
 EXCESS_BIAS = 3.0
 RECOVERED_SHARE = 0.9
 LATCH_LEVEL = 0.1
+SERIES = 1e3
 
 # The bench holds the quench latch while a pixel's trigger is high, and a photon inside that pulse only stretches
 # it, so it can't start an avalanche (250 ps between the pulse's half-level crossings).
@@ -87,6 +88,7 @@ class Cathode:
         remaining = (parameters.dead_time_ns - parameters.hold_ns) * NS
         self.late_slew = (recovered - self.at_release) / remaining if recovered > self.at_release and remaining > 0 \
             else self.slew
+        self.discharge = SERIES * parameters.cathode_ff * 1e-15
         self.release = -math.inf
         self.trigger_end = -math.inf
 
@@ -97,14 +99,19 @@ class Cathode:
         return min(EXCESS_BIAS, self.at_release + self.late_slew * (time - self.release))
 
     def trigger(self, time):
-        """Release time after a trigger, or None where the trigger leaves the bus as it was."""
+        """Release time and lead after a trigger, or None where the trigger leaves the bus as it was.
+
+        The avalanche discharges the cathode exponentially through the series resistance, so a pixel that is
+        triggered part way up its recharge crosses the inverter trip and the latch level earlier than from the
+        full excess bias. The lead is that head start, by which its take and its release come early.
+        """
         inside = time < self.trigger_end
         self.trigger_end = time + TRIGGER_ON
-        if inside or self.excess(time) <= LATCH_LEVEL:
+        excess = self.excess(time)
+        if inside or excess <= LATCH_LEVEL:
             return None
-
-        # any avalanche quenches the cathode to the latch level and restarts the hold
-        return time + self.hold
+        lead = self.discharge * math.log(EXCESS_BIAS / excess)
+        return time + self.hold - lead, lead
 
 
 def run(photons, parameters, seed=1):
@@ -126,9 +133,10 @@ def run(photons, parameters, seed=1):
     for time, pixel in sorted(photons):
         cathode = cathodes[pixel]
         holding = time < cathode.release
-        let_go = cathode.trigger(time)
-        if let_go is None:
+        avalanche = cathode.trigger(time)
+        if avalanche is None:
             continue
+        let_go, lead = avalanche
         cathode.release = let_go
         free = let_go + release
 
@@ -138,7 +146,7 @@ def run(photons, parameters, seed=1):
             continue
 
         # take the bus after the front end and the timing spread
-        take = time + take_delay + (rng.normal(0.0, sigma) if sigma > 0 else 0.0)
+        take = time - lead + take_delay + (rng.normal(0.0, sigma) if sigma > 0 else 0.0)
         if event is None or take >= event.free + gap:
             if event is not None:
                 close(event)

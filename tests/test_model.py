@@ -1,6 +1,7 @@
 """Count-loss model checks"""
 
 import json
+import math
 
 import pytest
 
@@ -14,6 +15,11 @@ NS = 1e-9
 TYPICAL = dict(dead_time_ns=11.0, hold_ns=5.0, release_ns=0.5, window_ns=2.0, gap_ns=0.3, take_ns=1.2,
                evt_fall_ns=0.3, latency_ns=3.6, latency_spread_ns=0.0, jitter_estimate_ps=0.0, slew_v_per_ns=0.25,
                cathode_ff=60.0)
+
+
+def lead(excess):
+    """Head start in ns of an avalanche from this excess bias, through 1 kOhm x 60 fF."""
+    return 0.06 * math.log(3.0 / excess)
 
 
 @pytest.fixture
@@ -52,8 +58,12 @@ def test_single_pixel_far_above_dead_time(typical):
     pulses = run(photons, typical)
     assert len(pulses) == 1
 
-    # every photon finds 0.85 V of excess bias, above the latch level, and restarts the hold
-    assert pulses[0].fall == pytest.approx(162.8 * NS, abs=1e-12)
+    # every photon finds about 0.85 V of excess bias, above the latch level, and restarts the hold early
+    head = 0.0
+    for _ in range(19):
+        head = lead(1.35 - 0.25 * (2.0 - head))
+    assert pulses[0].fall == pytest.approx((157.0 + 5.0 - head + 0.8) * NS, abs=1e-12)
+    assert pulses[0].fall == pytest.approx(162.7256 * NS, abs=1e-13)
     assert tally(outcomes(photons, pulses, typical)) == {"correct": 1, "wrong_address": 0, "lost": 19}
 
 
@@ -64,24 +74,24 @@ def test_single_pixel_just_after_release(typical):
 
 
 def test_retrigger_before_release(typical):
-    print("pixel 4 again 4.5 ns later, before its 5 ns release, at 1.225 V of excess: one event, its hold restarted")
+    print("pixel 4 again 4.5 ns later, before its 5 ns release, at 1.225 V of excess: one event, its hold restarted early")
     pulses = run(photons_at([100.0, 104.5], 4), typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx(110.3 * NS)
+    assert pulses[0].fall == pytest.approx((110.3 - lead(1.225)) * NS)
 
 
 def test_low_retrigger_before_release(typical):
     print("pixel 4 again 2 ns later, at 0.6 V of excess: a full avalanche that restarts the hold")
     pulses = run(photons_at([100.0, 102.0], 4), typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx(107.8 * NS)
+    assert pulses[0].fall == pytest.approx((107.8 - lead(0.6)) * NS)
 
 
 def test_retrigger_just_over_latch_level(typical):
     print("pixel 4 again 0.3 ns later, after its trigger, at 0.175 V of excess: a full avalanche that restarts the hold")
     pulses = run(photons_at([100.0, 100.3], 4), typical)
     assert len(pulses) == 1
-    assert pulses[0].fall == pytest.approx(106.1 * NS)
+    assert pulses[0].fall == pytest.approx((106.1 - lead(0.175)) * NS)
 
 
 def test_photon_inside_trigger_merged(typical):
@@ -95,7 +105,7 @@ def test_retrigger_after_release(typical):
     print("pixel 4 again 7 ns later, after its release: two events")
     pulses = run(photons_at([100.0, 107.0], 4), typical)
     assert [pulse.address for pulse in pulses] == [4, 4]
-    assert pulses[1].rise == pytest.approx(110.2 * NS)
+    assert pulses[1].rise == pytest.approx((110.2 - lead(1.8)) * NS)
 
 
 def test_trigger_under_latch_level_ignored(typical):
@@ -172,7 +182,8 @@ def test_parameters_checked(tmp_path):
 def test_excess_bias(typical):
     print("excess bias: latch level after the avalanche, 1.35 V at release, 2.7 V after one dead time, then 3.0 V")
     cathode = column.Cathode(typical)
-    cathode.release = cathode.trigger(100 * NS)
+    cathode.release, head = cathode.trigger(100 * NS)
+    assert head == 0.0
     assert cathode.release == pytest.approx(105 * NS)
     assert cathode.excess(100 * NS) == pytest.approx(0.1)
     assert cathode.excess(103 * NS) == pytest.approx(0.85)

@@ -190,9 +190,9 @@ at its falling edge. Its times run from the trigger, and the bus is judged at th
 | A photon in pixel p at time t | Result |
 |---|---|
 | p's excess bias is at most 0.1 V, the SPAD's latch level, or t is inside p's own trigger pulse (250 ps) | ignored |
-| p's excess bias is above 0.1 V | an avalanche down to the latch level, and p lets go of the bus one hold after t |
+| p's excess bias e is above 0.1 V | an avalanche down to the latch level, and p lets go of the bus one hold after t, less the head start of the discharge from e, 1 kOhm times the cathode capacitance times ln(3.0 V / e) |
 | p still holds the bus | p's release moves as above, and the bus stays busy until it |
-| p takes the bus (one take time after t) inside the latch window of the event in progress | p's address bits are ORed into the latched address |
+| p takes the bus (one take time after t, less the same head start) inside the latch window of the event in progress | p's address bits are ORed into the latched address |
 | p takes the bus after the window while the bus is busy, or less than the minimum gap after it is free | p is lost, and the bus stays busy until p's release |
 | p takes the bus later | a new event, whose EVT rises one latch window after the take |
 
