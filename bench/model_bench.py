@@ -121,7 +121,7 @@ def block_runs(folder, code):
 
     # keep the parameters beside the run, the source of model/typical.json
     record = {"generated": f"bench/model_bench.py block runs at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, "
-                           f"delay code {code}, pixel array as signoff simulates it (extracted)",
+                           f"delay code {code}, every cell of the column as signoff simulates it (extracted)",
               "parameters": {name: round(value, 6) for name, value in parameters.__dict__.items()}}
     (folder / "parameters.json").write_text(json.dumps(record, indent=2) + "\n")
     for name, value in parameters.__dict__.items():
