@@ -559,8 +559,9 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
      - blocks any column run
      - The column benches start the search from the idle column (``.nodeset`` on the bias core, the delay
        line's reset latch, the bus lines, the receiver outputs and the cathodes), the quench latch can't set
-       at the operating point, and the column runs use the Sparse solver. The four decks that had failed then
-       found their operating point with Sparse, two of them by source stepping; with KLU two still failed.
+       at the operating point, the column runs use the Sparse solver, and a 1 TOhm shunt from every node to
+       ground (``rshunt=1e12``) steadies the search, after the delay line alone had failed it in 2 of 30
+       mismatch samples at slow_cold (Design failures, "Operating point lost with the column end extracted").
      - every column run of CI
    * - D2
      - The spare register's setup search in the setup-margin bench started at 170 ps, about 141 ps at the

@@ -355,3 +355,20 @@ of the PCells' left 40 notches (TGO.e); tie positions computed by division fell 
 delay line a select inverter's output strip crossed its own gate contact (DSEL0 shorted to its inverse in
 LVS). In the drawing script ``pya.DTrans`` takes an integer rotation code, and the kit's ``via_stack`` PCell
 needs its counts as integers.
+
+Operating point lost with the column end extracted
+--------------------------------------------------
+
+With the quench latch in the bench SPAD and every cell of the column extracted, single_pixel stopped at the
+operating point at slow_cold and code 10 (dynamic gmin, true gmin and source stepping all failed), and with
+KLU also at fast_cold and codes 00 and 11, where the landed SPAD model had converged. The failing cases moved
+with every change of the SPAD model, of the solver or of the options: a 10 mS tie on the avalanche state at
+rest, bounds on the state, more gmin or source steps and more iterations each mended some decks and broke
+others. A run of the four decks with the latch's set term taken out converged, so the latch now can't set at
+the operating point or in the first nanosecond, and the column benches start the search from the idle column
+with ``.nodeset`` on the bias core, the delay line's reset latch, output latch and timer, the bus lines, the
+receiver outputs and the cathodes. The delay line alone then failed in 2 of 30 mismatch samples at slow_cold
+(the bias core's node p1 was named), and other samples once its output latch had start values too. A shunt of
+1 TOhm from every node to ground (``rshunt=1e12``, 1 pA a volt) let every one of those decks converge, and
+all 120 samples of the timer row and all 16 single_pixel runs then found their operating point (``signoff
+sim``, whole column extracted).
