@@ -30,15 +30,74 @@ ready again. The column is therefore busy for much less than the dead time of on
                                         └─────────────┘ │  └────────────────┘
                                                         └───────────────────────▶ EVT
 
-The sixteen pixel front ends, their bus drivers and the pull-ups are drawn (13,626 um² at a 25 um pixel
-pitch, CI run on commit 954d10b). The receivers, the delay line, the registers and the bias are schematic
-netlists. The SPAD wells are not part of the IP and are left out of the drawing.
+Every cell of the column is drawn: the sixteen pixel front ends with their bus drivers and pull-ups at a
+25 um pixel pitch, the receiver, the delay line, the address register and the bias. Each cell passes the kit's
+KLayout DRC deck with no error (density and antenna rules not run) and matches its schematic in LVS, in the CI
+run on commit 4a14d82. The wires between the cells are not drawn, and the column's simulations carry them as
+estimated loads. The SPAD wells are not part of the IP and are left out of the drawing.
+
+.. list-table:: Drawn cells, CI run on commit 4a14d82
+   :header-rows: 1
+
+   * - Cell
+     - Instances in the column
+     - Size (um)
+     - Area (um²)
+     - Extracted wiring (fF)
+   * - pixel_array
+     - 1
+     - 30.8 x 442.4
+     - 13626
+     - 412.0
+   * - schmitt
+     - 5
+     - 8.11 x 9.35
+     - 75.8
+     - 12.8
+   * - delay_line
+     - 1
+     - 72.74 x 16.42
+     - 1194
+     - 108.5
+   * - addr_latch
+     - 4
+     - 16.36 x 8.85
+     - 144.8
+     - 21.2
+   * - bias
+     - 1
+     - 181.2 x 23.0
+     - 4169
+     - 203.3
+
+The cells add up to 19,947 um² before the wiring between them. The pictures are drawn by ``make
+pictures`` (``doc/draw_layouts.py``) from the GDS that ``make layout`` writes.
 
 .. figure:: pixel_array.png
    :width: 100%
 
-   The drawn pixel array. It passes the kit's KLayout DRC deck with no error (density and antenna rules not
-   run) and matches its schematic in LVS (101 devices), CI run on commit 954d10b.
+   Pixels 0 to 3 of the drawn pixel array, the column turned to run left to right.
+
+.. figure:: schmitt.png
+   :width: 40%
+
+   The receiver.
+
+.. figure:: addr_latch.png
+   :width: 60%
+
+   The address register.
+
+.. figure:: delay_line.png
+   :width: 100%
+
+   The delay line. The starving devices of the four stages and the timer sit in one row.
+
+.. figure:: bias.png
+   :width: 100%
+
+   The bias, with the cap_cmim at the left, the PMOS mirrors and the interleaved 1:8 core pair in their rows
+   and the 180 um rppd body with its dummy strips along the bottom.
 
 Ports
 -----
@@ -88,8 +147,8 @@ Timing
 
 An event runs as follows. The avalanche pulls the cathode down, the pixel inverter switches and NOUT falls
 about 0.3 ns after the trigger. After the delay that DSEL selects, EVT rises and the registers take the
-address. ADDR changes 0.14 to 0.36 ns after EVT rises (every corner and code, extracted array, CI run on
-commit 954d10b). When the recharge crosses the inverter threshold the pixel releases the bus, NOUT rises and
+address. ADDR changes 0.19 to 0.52 ns after EVT rises (every corner and code, extracted column, CI run on
+commit 4a14d82). When the recharge crosses the inverter threshold the pixel releases the bus, NOUT rises and
 EVT falls. The cathode is back at 90% of the excess bias one dead time after the avalanche.
 
 You must sample ADDR on the falling edge of EVT. Sampled on the rising edge, each event would be booked to
@@ -113,30 +172,30 @@ address at every corner. The setup margin under mismatch is held at code 01 (typ
      - fast_cold
    * - 00
      - 1.34
-     - 1.54
-     - 1.89
-     - 1.32
+     - 1.65
+     - 2.19
+     - 1.20
    * - 01
-     - 1.92
-     - 2.06
-     - 3.02
-     - 1.83
+     - 1.94
+     - 2.16
+     - 3.29
+     - 1.77
    * - 10
      - 2.59
-     - 2.71
-     - 4.18
-     - 2.62
+     - 2.80
+     - 4.42
+     - 2.54
    * - 11
-     - 2.86
-     - 2.97
-     - 4.76
-     - 3.10
+     - 2.85
+     - 3.04
+     - 4.97
+     - 3.00
 
 The delays are from the delay line alone, fed by the column's bias and loaded like the column's EVT, on the
-schematic, without mismatch (``signoff sim signoff/caecol.toml delay_line --at dsel=0,1,2,3 --samples 0`` on
-commit 954d10b). The latency below, from the avalanche to the last ADDR bit that
-changes, is the worst over the sixteen pixels of the extracted array, CI run on commit 954d10b, printed by
-``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table latency --format rst``.
+extracted cell, without mismatch (``bench/delay_codes.sp`` in ``signoff run signoff/delay_line.toml``, CI run
+on commit 4a14d82). The latency below, from the avalanche to the last ADDR bit that changes, is the worst
+over the sixteen pixels of the extracted column, CI run on commit 4a14d82, printed by ``python3
+doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table latency --format rst``.
 
 .. list-table:: Worst latency by code and corner (ns)
    :header-rows: 1
@@ -147,25 +206,25 @@ changes, is the worst over the sixteen pixels of the extracted array, CI run on 
      - slow_cold
      - fast_cold
    * - 00
-     - 2.18
-     - 2.80
-     - 3.02
-     - 1.95
+     - 2.28
+     - 3.11
+     - 3.50
+     - 1.90
    * - 01
-     - 2.77
-     - 3.33
-     - 4.15
-     - 2.48
+     - 2.88
+     - 3.61
+     - 4.59
+     - 2.45
    * - 10
-     - 3.44
-     - 3.97
-     - 5.32
-     - 3.27
+     - 3.54
+     - 4.25
+     - 5.73
+     - 3.24
    * - 11
+     - 3.80
+     - 4.49
+     - 6.28
      - 3.70
-     - 4.23
-     - 5.89
-     - 3.77
 
 Timing contract
 ~~~~~~~~~~~~~~~
@@ -191,41 +250,41 @@ timer ends merges into the first and gives no EVT low pulse.
      - fast_cold
    * - EVT high time (ns)
      - 1.5
-     - 2.04
-     - 2.12
-     - 2.95
-     - 2.02
+     - 2.17
+     - 2.22
+     - 3.16
+     - 2.15
    * - EVT low time (ns)
      - 1
      -
-     - 1.68
+     - 1.85
      -
-     - 1.35
+     - 1.25
    * - EVT falling-to-falling period (ns)
      - 4
      -
-     - 5.52
+     - 5.56
      -
-     - 5.18
+     - 5.36
    * - ADDR valid before EVT falls (ns)
      - 1.2
-     - 2.31
-     - 1.87
-     - 2.78
-     - 2.06
+     - 2.34
+     - 1.73
+     - 2.77
+     - 2.08
    * - ADDR hold after EVT falls (ns)
      - 1
      -
-     - 2.03
+     - 2.33
      -
-     - 1.49
+     - 1.44
 
 The figures are the worst of single_pixel at every code and of release_race at codes 00 and 11 (extracted
-array), and of the delay line alone at code 11 with IN high for the delay plus 0.1 ns and 30 fixed-seed
-mismatch samples (schematic), CI run on commit 954d10b (``python3 doc/make_plots.py RUN_DIR --run "CI run
-on commit 954d10b" --table contract --format rst``). The EVT high entry is the timer's worst sample at
-every corner. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a starved timer is
-shortest, the timer's worst of 30 samples was 1.63 ns. The other entries were run without mismatch. The
+column), and of the delay line alone at code 11 with IN high for the delay plus 0.1 ns and 30 fixed-seed
+mismatch samples (extracted delay line and bias), CI run on commit 4a14d82 (``python3 doc/make_plots.py
+RUN_DIR --run "CI run on commit 4a14d82" --table contract --format rst``). The EVT high entry is the timer's
+worst sample at every corner. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a
+starved timer is shortest, the timer's worst of 30 samples was 1.69 ns (extracted). The other entries were run without mismatch. The
 photon counters need only the ADDR valid time, because each counter's clock gate closes as EVT falls.
 
 Operating conditions
@@ -326,12 +385,13 @@ A trigger of the model starts the avalanche whenever the excess bias is above 0.
 Results by corner
 -----------------
 
-Every figure below comes from the CI run on a clean clone of commit 954d10b on two cores, read from its
+Every figure below comes from the CI run on a clean clone of commit 4a14d82 on two cores, read from its
 ``build/signoff/caecol/spec/values.csv`` with ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit
-954d10b" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
+4a14d82" --table results --format rst``, where RUN_DIR is that run's ``build/signoff/caecol``. Each figure is
 the worst over the delay codes, pixels and mismatch samples that the row runs at that corner. "Extracted
-array" means the drawn pixel array extracted by Magic with capacitance only, with the rest of the column as
-schematic. The bias rows and the timer row simulate their schematic alone.
+column" means every cell of the column extracted by Magic with capacitance only, with the wires between the
+cells as estimated loads. The bias rows simulate the extracted bias alone, and the timer row the extracted
+delay line with the extracted bias.
 
 .. list-table:: Results by corner
    :header-rows: 1
@@ -346,7 +406,7 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - Status
    * - Single-pixel addresses at typ, codes 00 to 11 (function_typical)
      - at least 16
-     - extracted array
+     - extracted column
      - 16
      -
      -
@@ -354,7 +414,7 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Single-pixel addresses at typ, code 01 (project row)
      - at least 16
-     - extracted array
+     - extracted column
      - 16
      -
      -
@@ -362,7 +422,7 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Single-pixel addresses, every code
      - at least 16
-     - extracted array
+     - extracted column
      - 16
      - 16
      - 16
@@ -370,23 +430,23 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Dead time, worst pixel and code (ns)
      - at most 30
-     - extracted array
-     - 11.32
-     - 8.67
+     - extracted column
+     - 11.31
+     - 8.73
      - 13.88
-     - 13.26
+     - 13.24
      - met
    * - Latency, avalanche to ADDR valid (ns)
      - at most 8
-     - extracted array
+     - extracted column
+     - 3.80
+     - 4.49
+     - 6.28
      - 3.70
-     - 4.23
-     - 5.89
-     - 3.77
      - met
    * - Two events 40 ns apart
      - at least 16
-     - extracted array
+     - extracted column
      - 16
      - 16
      - 16
@@ -394,7 +454,7 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Two events 40 ns apart, counted by the photon counters (project row)
      - at least 16
-     - extracted array
+     - extracted column
      - 16
      - 16
      - 16
@@ -402,31 +462,31 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Setup margin, code 01, worst of 30 mismatch samples (ps)
      - at least 200
-     - extracted array
-     - 1704
-     - 1889
+     - extracted column
+     - 1793
+     - 2024
      -
      -
      - met
    * - Setup margin, code 00, worst of 30 mismatch samples (ps, project row)
      - at least 200
-     - extracted array
+     - extracted column
      -
-     - 1444
+     - 1539
      -
      -
      - met
    * - Power at 1 Mcount/s, VDDH and VDDL (uW)
      - at most 80
-     - extracted array
-     - 15.55
+     - extracted column
+     - 15.70
      -
      -
      -
      - met
    * - Bias branch currents, total (uA)
      - at most 8
-     - schematic
+     - extracted bias
      - 4.20
      - 5.44
      - 3.40
@@ -434,15 +494,15 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Bias start-up, worst of six cases (us)
      - at most 20
-     - schematic
-     - 1.67
-     - 1.51
-     - 5.61
-     - 1.05
+     - extracted bias
+     - 0.69
+     - 0.83
+     - 1.95
+     - 0.49
      - met
    * - Stress, 24 events 25 to 200 ns apart (project row)
      - at least 24
-     - extracted array
+     - extracted column
      - 24
      - 24
      - 24
@@ -450,15 +510,15 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Release margin, every code (ns, project row)
      - at least 0.5
-     - extracted array
-     - 2.03
-     - 1.57
-     - 2.34
-     - 1.53
+     - extracted column
+     - 2.13
+     - 1.54
+     - 2.17
+     - 1.76
      - met
    * - Release race, wrong addresses (project row)
      - at most 0
-     - extracted array
+     - extracted column
      -
      - 0
      -
@@ -466,23 +526,23 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Release race, shortest EVT low (ns, project row)
      - at least 0.5
-     - extracted array
+     - extracted column
      -
-     - 1.68
+     - 1.85
      -
-     - 1.35
+     - 1.25
      - met
    * - EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row)
      - at least 1.5
-     - schematic
-     - 2.04
-     - 2.12
-     - 2.95
-     - 2.02
+     - extracted delay line and bias
+     - 2.17
+     - 2.22
+     - 3.16
+     - 2.15
      - met
    * - Timing contract (project rows)
      - see the timing contract
-     - extracted array
+     - extracted column
      - met
      - met
      - met
@@ -490,15 +550,15 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Dead time, stretch (ns)
      - at most 15
-     - extracted array
-     - 11.32
-     - 8.67
+     - extracted column
+     - 11.31
+     - 8.73
      - 13.88
-     - 13.26
+     - 13.24
      - printed
    * - Model against transistors, 10 us at 10 Mcount/s, count error (%)
      - at most 5
-     - extracted array and model
+     - extracted column and model
      - 0.00
      - 0.00
      - 0.00
@@ -506,11 +566,11 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row)
      - at most 5
-     - extracted array and model
+     - extracted column and model
+     - 4.44
+     - 4.44
      - 0.00
-     - 4.35
-     - 0.00
-     - 2.04
+     - 2.13
      - met
    * - Counter rows (model, addresses, reset, slack, routing)
      - see the specification
@@ -522,30 +582,30 @@ schematic. The bias rows and the timer row simulate their schematic alone.
      - met
    * - Maximum column rate, floor (Mcount/s, project row)
      - at least 35
-     - model (extracted array)
-     - 65.10
-     - 67.47
-     - 45.75
-     - 68.95
+     - model (extracted column)
+     - 64.18
+     - 66.31
+     - 45.62
+     - 68.63
      - met
    * - Maximum column rate, stretch (Mcount/s)
      - at least 25
-     - model (extracted array)
-     - 65.10
-     - 67.47
-     - 45.75
-     - 68.95
+     - model (extracted column)
+     - 64.18
+     - 66.31
+     - 45.62
+     - 68.63
      - printed
 
-The dead time does not depend on the delay code. The four codes agree within 0.11 ns, which is how far the end
-of the bench SPAD's avalanche moves with the solver's step at the sign-off options. The timing contract rows
+The dead time does not depend on the delay code. The four codes agree within 0.02 ns, because the bench
+SPAD ends every avalanche at its latching level whatever the solver's step. The timing contract rows
 are given in the timing contract above.
 
 .. figure:: corners.png
    :width: 100%
 
-   Dead time and latency of the worst pixel at each corner and delay code, extracted array, CI run on commit
-   954d10b.
+   Dead time and latency of the worst pixel at each corner and delay code, extracted column, CI run on commit
+   4a14d82.
 
 Count-loss model
 ----------------
@@ -561,8 +621,8 @@ stays busy until that pixel's release.
 Model parameters
 ~~~~~~~~~~~~~~~~
 
-The parameters are measured at each corner and at code 01 by three short block runs through the drawn pixel
-array, extracted by Magic, and the schematic column end. The first run fires single events in pixels 0, 15, 5
+The parameters are measured at each corner and at code 01 by three short block runs through the whole column,
+extracted by Magic. The first run fires single events in pixels 0, 15, 5
 and 10, the second searches the shortest receiver output low time that still gives a second EVT pulse, and
 the third is a noise analysis of pixel 15's cathode held at the inverter trip. Every time is the mean over the
 four pixels unless it is marked worst. The jitter is an estimate from .noise, because ngspice devices are silent
@@ -580,72 +640,74 @@ in transient. Mismatch is not sampled, so the latency spread covers the pixel po
    * - Dead time, worst pixel
      - ns
      - 11.3
-     - 8.74
+     - 8.72
      - 13.9
      - 13.2
    * - Bus hold, trigger to bus release
      - ns
-     - 5.2
-     - 4.96
-     - 7.27
-     - 4.99
+     - 5.19
+     - 4.94
+     - 7.26
+     - 4.93
    * - Release time
      - ns
-     - 0.755
-     - 0.904
-     - 1.13
-     - 0.644
+     - 0.754
+     - 0.911
+     - 1.12
+     - 0.641
    * - Take time, trigger to receiver output
      - ns
-     - 0.56
-     - 0.804
-     - 0.683
-     - 0.456
+     - 0.557
+     - 0.808
+     - 0.685
+     - 0.45
    * - Latch window
      - ns
-     - 1.95
-     - 2.11
-     - 3.09
-     - 1.84
+     - 1.97
+     - 2.24
+     - 3.38
+     - 1.76
    * - EVT fall delay
      - ns
-     - 0.238
-     - 0.37
-     - 0.386
-     - 0.161
+     - 0.263
+     - 0.417
+     - 0.437
+     - 0.174
    * - Minimum gap after a release
      - ns
-     - 0.213
-     - 0.34
-     - 0.358
-     - 0.175
+     - 0.211
+     - 0.395
+     - 0.367
+     - 0.157
    * - Latency, worst pixel
      - ns
-     - 2.78
-     - 3.33
-     - 4.18
-     - 2.49
+     - 2.88
+     - 3.59
+     - 4.61
+     - 2.46
    * - Latency spread over pixels 0, 5, 10 and 15
      - ns
-     - 0.0948
-     - 0.124
-     - 0.103
-     - 0.0785
+     - 0.0778
+     - 0.102
+     - 0.0704
+     - 0.0637
    * - Jitter, estimate from .noise
      - ps rms
-     - 4.82
-     - 4.1
-     - 6.59
-     - 5.13
+     - 17.9
+     - 17.2
+     - 38.1
+     - 15.6
 
-Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_parameters --format rst``,
-from the CI run on commit 954d10b, block runs of the extracted array with the schematic column end at code 01,
-model bench.
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table model_parameters --format rst``,
+from the CI run on commit 4a14d82, block runs of the extracted column at code 01, model bench. The jitter
+estimate reads about four times the figure of the CI run on commit 954d10b, because the bench SPAD's state
+node now has only its 1 GOhm leak at the trip, whose thermal noise reaches the cathode through the avalanche
+current's slope (design review finding C6). It is a noise of the bench model, not of the IP.
 
 Model against the column
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench feeds one seeded sequence both to the model and to the whole column with the extracted array.
+The model bench feeds one seeded sequence both to the model and to the whole column extracted.
 It begins with Poisson photons at 10 Mcount/s in pixels drawn evenly, and after a pause of 100 ns it sends a run
 of photons into pixel 5 at 50 Mcount/s, where the dead time sets the count. A detected event is a falling edge
 of EVT, as the photon counters count it. In order of their rise, each EVT pulse takes the unpaired photon 0 to
@@ -674,12 +736,12 @@ the difference of the detected counts in percent of the column's count.
    * - correct
      - 90 / 90
      - 90 / 90
-     - 85 / 86
+     - 85 / 85
      - 90 / 90
    * - wrong address
      - 1 / 1
      - 1 / 1
-     - 3 / 2
+     - 3 / 3
      - 1 / 1
    * - lost
      - 5 / 5
@@ -697,33 +759,33 @@ the difference of the detected counts in percent of the column's count.
      -
      -
    * - detected
-     - 47 / 47
-     - 48 / 46
-     - 38 / 38
-     - 50 / 49
+     - 47 / 45
+     - 47 / 45
+     - 37 / 37
+     - 48 / 47
    * - correct
-     - 47 / 47
-     - 48 / 46
-     - 38 / 38
-     - 50 / 49
+     - 47 / 45
+     - 47 / 45
+     - 37 / 37
+     - 48 / 47
    * - wrong address
      - 0 / 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - lost
-     - 23 / 23
-     - 22 / 24
-     - 32 / 32
-     - 20 / 21
+     - 23 / 25
+     - 23 / 25
+     - 33 / 33
+     - 22 / 23
    * - count error (%)
+     - 4.44
+     - 4.44
      - 0.00
-     - 4.35
-     - 0.00
-     - 2.04
+     - 2.13
 
-Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_counts --format rst``,
-from the CI run on commit 954d10b, model bench, the whole column with the extracted array.
+Made by ``python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table model_counts --format rst``,
+from the CI run on commit 4a14d82, model bench, the whole column extracted.
 
 Detected against input rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -732,9 +794,9 @@ Detected against input rate
    :width: 100%
 
    Detected (solid) and correct (dashed) column output rate against the input rate, from the model with the
-   parameters of block runs of the extracted array. The square is the column's detected rate over the 10 us
+   parameters of block runs of the extracted column. The square is the column's detected rate over the 10 us
    sequence of the model bench, and the circle is the model's own, at every corner of the CI run on commit
-   954d10b.
+   4a14d82.
 
 The sweep runs the model alone at 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log, with 4000
 photons in pixels drawn evenly at each rate (seed 2). Above the peak the column saturates, because every photon
@@ -752,17 +814,16 @@ Power
      - VDDL
      - Total
      - Limit
-   * - 12.64
-     - 2.91
-     - 15.55
+   * - 12.65
+     - 3.05
+     - 15.70
      - 80
 
-Power counts the VDDH and VDDL sources only, extracted array, CI run on commit 954d10b. A pixel-15 event
+Power counts the VDDH and VDDL sources only, extracted column, CI run on commit 4a14d82. A pixel-15 event
 450 ns before the window sets every address register, so the figure does not depend on the state that the
-solver finds at the operating point. The same run with the Sparse solver in place of KLU gives the same
-15.55 uW. The anode source
-belongs to the detector and is not counted. The bias branch currents total 3.40 to 5.44 uA over the
-corners (schematic, same run). Power was simulated at typ only.
+solver finds at the operating point. The anode source belongs to the detector and is not counted. The bias
+branch currents total 3.40 to 5.44 uA over the corners (extracted bias, same run). Power was simulated at typ
+only.
 
 Photon counters
 ---------------

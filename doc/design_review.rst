@@ -283,6 +283,54 @@ commit 950172c (code 01 is the same on a1d72e4).
 
 At fast_cold, sample 5 stopped with Timestep too small at 1155 ns, so it gives no figure.
 
+The same runs were made once more on the whole column extracted (every cell from its layout, the SPAD
+bench model with its quench latch, the options of commit 4a14d82), with ``signoff sim`` on a configuration
+that adds the three crossings and the two sample rows to ``signoff/caecol.toml`` and is not kept in the
+project. The delay line ran with 30 fixed-seed mismatch samples at every crossing and code, so its delays are
+given as the range over the samples.
+
+.. list-table:: Crossings, whole column extracted
+   :header-rows: 1
+   :widths: 22 8 55 15
+
+   * - Crossing
+     - Code
+     - Figures
+     - Command
+   * - ff, bcs, 85 C, VDDH 3.0 V, VDDL 1.08 V
+     - all
+     - bias total 5.44 uA, start from rest 0.51 us, delay 1.00 to 1.15, 1.35 to 1.52, 1.77 to 1.99 and 1.91
+       to 2.17 ns, timer EVT high 1.69 ns in the worst of 30 samples at code 11 (1.65 ns at code 01)
+     - ``bias``, ``bias_startup --at ramp_us=0 --at lv_first=0,1``, ``delay_line --at dsel=0,1,2,3``
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 2.03 to 2.96 ns, dead time 8.88 ns, release margin 2.62 ns and EVT
+       high 3.09 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3 --samples 0``
+   * - ss, wcs, 85 C, VDDH 3.0 V, VDDL 1.08 V
+     - all
+     - bias total 4.28 uA, start from rest 1.01 us, delay 1.64 to 1.85, 2.30 to 2.62, 3.03 to 3.44 and 3.32
+       to 3.78 ns
+     - as above
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 3.21 to 4.93 ns, dead time 11.00 ns, release margin 2.33 ns and EVT
+       high 3.07 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3 --samples 0``
+   * - ff, bcs, 0 C, VDDH 3.6 V, VDDL 1.32 V
+     - all
+     - bias total 4.52 uA, start from rest 0.38 us, delay 0.91 to 1.15, 1.38 to 1.65, 1.92 to 2.33 and 2.18
+       to 2.71 ns
+     - as above
+   * -
+     - 00 to 11
+     - 16 of 16 at every code, latency 1.76 to 3.10 ns, dead time 10.51 ns, release margin 1.40 ns and EVT
+       high 1.97 ns at code 11
+     - ``single_pixel --at dsel=0,1,2,3 --samples 0``
+
+Every block works at every crossing. The timer's shortest EVT high time, 1.65 ns, is 0.15 ns over the 1.5 ns
+that the counters need, against 0.13 ns on the schematic.
+
 Findings while building the model and the counters
 --------------------------------------------------
 
@@ -563,6 +611,16 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        ground (``rshunt=1e12``) steadies the search, after the delay line alone had failed it in 2 of 30
        mismatch samples at slow_cold (Design failures, "Operating point lost with the column end extracted").
      - every column run of CI
+   * - C6
+     - The model's jitter estimate read 17.9 ps at typ against 4.82 ps in the CI run on commit 954d10b. With
+       the quench latch the bench SPAD's state node is held at rest only by its 1 GOhm leak, whose thermal
+       noise reaches the cathode through the slope of the avalanche current in the .noise analysis at the
+       trip. The typ noise deck of the CI run on commit 4a14d82, rerun directly in ngspice with both leaks
+       of the model noiseless (``noisy=0``), gave 4.77 ps.
+     - degrades (the model's timing spread reads high; a noise of the bench model, not of the IP)
+     - Open: make the state and latch leaks noiseless. It moves the model's seeded timing spread and with it
+       the model rows, so it waits for a whole CI run of its own.
+     - the model bench's jitter_estimate_ps at every corner
    * - D2
      - The spare register's setup search in the setup-margin bench started at 170 ps, about 141 ps at the
        pins, which the drawn register already captures slowly (558 ps against 459 ps of clock-to-Q at

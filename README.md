@@ -30,65 +30,87 @@ Ports, timing, operating conditions and results by corner for users of the IP ar
 
 ## Results
 
-The column benches simulate the drawn pixel array, extracted by Magic with capacitance only, and the rest of
-the column (receivers, delay line, registers and bias) as schematic netlists. The bias benches and the delay
-line's timer row simulate their schematic alone. signoff's table labels the column rows "on the schematic",
-because the column end stays schematic. Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 954d10b on two cores (`taskset -c 0,1`, 56 min 49 s), read from `build/signoff/caecol/spec/values.csv`
-of that run. Each figure is the worst over the delay codes, pixels and samples that the row runs at that
-corner. The table is printed by `python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table
-results`, where RUN_DIR is that run's `build/signoff/caecol`, and the datasheet takes its results from the same
-file.
+Every column bench simulates the whole column extracted by Magic with capacitance only: the pixel array,
+the receivers, the delay line, the registers and the bias. The wires between the cells stay as estimated
+loads in `cells/column.spice`, because no top level is drawn. The bias benches simulate the extracted bias
+alone, and the delay line's timer row the extracted delay line with the extracted bias. signoff labels every
+row of `signoff/caecol.toml` "on the schematic", because that configuration is of kind models, whatever
+netlist its benches simulate. The deck of each run (`cells.spice` in its run folder) shows each cell taken
+from its extraction. Every figure below comes from the run of `.ci/run` on a clean clone of commit 4a14d82 on
+two cores (`taskset -c 0,1`, CI_TIME), read from `build/signoff/caecol/spec/values.csv` of that run. Each
+figure is the worst over the delay codes, pixels and samples that the row runs at that corner. The table is
+printed by `python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table results`, where RUN_DIR
+is that run's `build/signoff/caecol`, and the datasheet takes its results from the same file.
 
 | Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|---|
-| Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | extracted array | 16 | | | | met |
-| Single-pixel addresses at typ, code 01 (project row) | at least 16 | extracted array | 16 | | | | met |
-| Single-pixel addresses, every code | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
-| Dead time, worst pixel and code (ns) | at most 30 | extracted array | 11.32 | 8.67 | 13.88 | 13.26 | met |
-| Latency, avalanche to ADDR valid (ns) | at most 8 | extracted array | 3.70 | 4.23 | 5.89 | 3.77 | met |
-| Two events 40 ns apart | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
-| Two events 40 ns apart, counted by the photon counters (project row) | at least 16 | extracted array | 16 | 16 | 16 | 16 | met |
-| Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted array | 1704 | 1889 | | | met |
-| Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted array | | 1444 | | | met |
-| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted array | 15.55 | | | | met |
-| Bias branch currents, total (uA) | at most 8 | schematic | 4.20 | 5.44 | 3.40 | 3.57 | met |
-| Bias start-up, worst of six cases (us) | at most 20 | schematic | 1.67 | 1.51 | 5.61 | 1.05 | met |
-| Stress, 24 events 25 to 200 ns apart (project row) | at least 24 | extracted array | 24 | 24 | 24 | 24 | met |
-| Release margin, every code (ns, project row) | at least 0.5 | extracted array | 2.03 | 1.57 | 2.34 | 1.53 | met |
-| Release race, wrong addresses (project row) | at most 0 | extracted array | | 0 | | 0 | met |
-| Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted array | | 1.68 | | 1.35 | met |
-| EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row) | at least 1.5 | schematic | 2.04 | 2.12 | 2.95 | 2.02 | met |
-| Timing contract (project rows) | see the timing contract | extracted array | met | met | met | met | met |
-| Dead time, stretch (ns) | at most 15 | extracted array | 11.32 | 8.67 | 13.88 | 13.26 | printed |
-| Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted array and model | 0.00 | 0.00 | 0.00 | 0.00 | met |
-| Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row) | at most 5 | extracted array and model | 0.00 | 4.35 | 0.00 | 2.04 | met |
+| Single-pixel addresses at typ, codes 00 to 11 (function_typical) | at least 16 | extracted column | 16 | | | | met |
+| Single-pixel addresses at typ, code 01 (project row) | at least 16 | extracted column | 16 | | | | met |
+| Single-pixel addresses, every code | at least 16 | extracted column | 16 | 16 | 16 | 16 | met |
+| Dead time, worst pixel and code (ns) | at most 30 | extracted column | 11.31 | 8.73 | 13.88 | 13.24 | met |
+| Latency, avalanche to ADDR valid (ns) | at most 8 | extracted column | 3.80 | 4.49 | 6.28 | 3.70 | met |
+| Two events 40 ns apart | at least 16 | extracted column | 16 | 16 | 16 | 16 | met |
+| Two events 40 ns apart, counted by the photon counters (project row) | at least 16 | extracted column | 16 | 16 | 16 | 16 | met |
+| Setup margin, code 01, worst of 30 mismatch samples (ps) | at least 200 | extracted column | 1793 | 2024 | | | met |
+| Setup margin, code 00, worst of 30 mismatch samples (ps, project row) | at least 200 | extracted column | | 1539 | | | met |
+| Power at 1 Mcount/s, VDDH and VDDL (uW) | at most 80 | extracted column | 15.70 | | | | met |
+| Bias branch currents, total (uA) | at most 8 | extracted bias | 4.20 | 5.44 | 3.40 | 3.57 | met |
+| Bias start-up, worst of six cases (us) | at most 20 | extracted bias | 0.69 | 0.83 | 1.95 | 0.49 | met |
+| Stress, 24 events 25 to 200 ns apart (project row) | at least 24 | extracted column | 24 | 24 | 24 | 24 | met |
+| Release margin, every code (ns, project row) | at least 0.5 | extracted column | 2.13 | 1.54 | 2.17 | 1.76 | met |
+| Release race, wrong addresses (project row) | at most 0 | extracted column | | 0 | | 0 | met |
+| Release race, shortest EVT low (ns, project row) | at least 0.5 | extracted column | | 1.85 | | 1.25 | met |
+| EVT high held by the delay line's timer, code 11, worst of 30 mismatch samples (ns, project row) | at least 1.5 | extracted delay line and bias | 2.17 | 2.22 | 3.16 | 2.15 | met |
+| Timing contract (project rows) | see the timing contract | extracted column | met | met | met | met | met |
+| Dead time, stretch (ns) | at most 15 | extracted column | 11.31 | 8.73 | 13.88 | 13.24 | printed |
+| Model against transistors, 10 us at 10 Mcount/s, count error (%) | at most 5 | extracted column and model | 0.00 | 0.00 | 0.00 | 0.00 | met |
+| Model against transistors, run into one pixel at 50 Mcount/s, count error (%, project row) | at most 5 | extracted column and model | 4.44 | 4.44 | 0.00 | 2.13 | met |
 | Counter rows (model, addresses, reset, slack, routing) | see the specification | schematic | met | | | | met |
-| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted array) | 65.10 | 67.47 | 45.75 | 68.95 | met |
-| Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted array) | 65.10 | 67.47 | 45.75 | 68.95 | printed |
+| Maximum column rate, floor (Mcount/s, project row) | at least 35 | model (extracted column) | 64.18 | 66.31 | 45.62 | 68.63 | met |
+| Maximum column rate, stretch (Mcount/s) | at least 25 | model (extracted column) | 64.18 | 66.31 | 45.62 | 68.63 | printed |
 
-Power reads 15.55 uW (VDDH 12.64, VDDL 2.91 uW), because the bench primes every register with a pixel-15 event
-450 ns before its window. Before that, the solver's operating point could leave the registers' slave latches
-metastable, and KLU read 20.81 uW where Sparse read 15.44 uW on the same cells. With the priming event the
-power deck of the CI run, rerun with the Sparse solver in place of KLU, reads the same 15.5456 uW (design
-review finding C2). The model rows come from the model benches of the same CI run. The
-model's parameters come from block runs of the extracted array and the schematic column end at each corner
-(see Model).
+Power reads 15.70 uW (VDDH 12.65, VDDL 3.05 uW). The bench primes every register with a pixel-15 event 450 ns
+before its window, so the figure doesn't depend on the state that the solver finds at the operating point
+(design review finding C2). The model rows come from the model benches of the same CI run, and the model's
+parameters from block runs of the whole column extracted at each corner (see Model).
 
-The drawn array itself is signed off by `signoff run signoff/pixel_array.toml`: zero DRC errors in the kit's
-KLayout deck (density and antenna rules not run), an LVS match of 101 devices, 412 fF of extracted wiring and
-a dead time of 11.10, 10.88, 11.07 and 11.45 ns for one pixel at typ, slow_hot, slow_cold and fast_cold with a
-fixed 1 uA into VQ (extracted), SIGNOFF PASS in the CI run on commit 954d10b. The layout is in
-`doc/pixel_array.png`.
+### Drawn cells
 
-The crossings of the supply, temperature and passive ranges that CI does not run, and single_pixel under
-mismatch at slow_hot and fast_cold, were run once outside CI, on the schematic before the array was drawn.
-Their results are in the design review (section Crossings and mismatch before the corners close). The delay
-line's timer was run once at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a starved timer is
-shortest, and gave 1.63 ns in the worst of 30 samples (design review, section Findings while fitting CI on two
-cores). The
-reasons for every open row are in `signoff/pending`, and the design failures met on the way are in the
-design failures notes.
+Every cell of the column is drawn by a short klayout.db script in `layout/` and signed off alone by a
+configuration of kind analog in `signoff/`: zero DRC errors in the kit's KLayout deck (density and antenna
+rules not run), an LVS match, and a row on the cell alone at every corner, simulated on its extraction. Each
+ended SIGNOFF PASS in the CI run on commit 4a14d82. The figures below come from each configuration's
+`report.json` and `spec/values.csv` of that run.
+
+| Cell | Size (um) | Area (um²) | Extracted wiring (fF) | LVS | Row on the cell alone | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| pixel_array | 30.8 x 442.4 | 13626 | 412.0 | 101 devices | dead time of pixel 15 with 1 uA into VQ, at most 30 ns | 11.25 | 10.93 | 11.17 | 11.54 |
+| schmitt | 8.11 x 9.35 | 75.8 | 12.8 | 8 devices | falling threshold, at least 0.2 V | 0.483 | 0.416 | 0.379 | 0.553 |
+| | | | | | rising threshold, at most 0.85 V | 0.731 | 0.675 | 0.703 | 0.785 |
+| | | | | | hysteresis, at least 100 mV | 249 | 259 | 324 | 232 |
+| addr_latch | 16.36 x 8.85 | 144.8 | 21.2 | 24 devices | setup time, at most 300 ps | 88 | 154 | 155 | 59 |
+| delay_line | 72.74 x 16.42 | 1194 | 108.5 | 89 devices | smallest step between codes, at least 0.2 ns | 0.261 | 0.246 | 0.553 | 0.459 |
+| bias | 181.2 x 23.0 | 4169 | 203.3 | 13 devices | branch currents, total, at most 8 uA | 4.20 | 5.44 | 3.40 | 3.57 |
+
+The pictures are in `doc/` (`make pictures`). The matching that each cell needs is drawn as follows. The
+quench PMOS of every pixel is a translated copy in one orientation. In the bias, the 1:8 core pair is 36 equal
+2 um units with xn1 on four of them, placed symmetrically about the centre, and a shorted dummy at each end;
+the PMOS mirrors (xp1, xp2, xpn, xpq) sit side by side in one orientation between dummies; the core rppd is
+one straight 180 um body with a dummy strip on each side; and the 20 by 20 um cap_cmim sits beside the VQ
+devices. In the delay line, the five starving devices (stages 1 to 4 and the timer) sit in one row in the
+orientation and the 1 um length of the bias diodes they mirror, each timing capacitor sits beside its stage,
+and the output latch is drawn as columns, each pull-up over its pull-down. Its timing capacitors of stages 1,
+3 and 4 were trimmed on the extraction, so the drawn delay line gives 1.34, 1.94, 2.59 and 2.85 ns for codes 00
+to 11 at typ, the schematic's figures before the drawing within 1% (Design failures, "Delay line doubled its
+delays when drawn"). The delay of code 11 is held inside the bus hold by the column's row release_margin at
+every code and corner, because the bus hold belongs to the pixel array, not the delay line.
+
+The crossings of the supply, temperature and passive ranges that CI does not run, single_pixel under mismatch
+at slow_hot and fast_cold, and the delay line's timer at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a
+starved timer is shortest, were run once outside CI on the whole column extracted. Their results are in the
+design review (section Crossings and mismatch before the corners close), beside the schematic runs made before
+the array was drawn. The reasons for every open row are in `signoff/pending`, and the design failures met on
+the way are in the design failures notes.
 
 ## Ports
 
@@ -106,18 +128,18 @@ for every bit k set in n, and the inverting receivers restore the true bits, so 
 ### Port timing
 
 Logic that counts events must take its timing from the column, not from an ordinary clock constraint. EVT
-is the register clock itself, so ADDR changes about 0.2 ns after EVT rises. The photon counters sample ADDR
+is the register clock itself, so ADDR changes 0.2 to 0.5 ns after EVT rises. The photon counters sample ADDR
 on EVT falling, and their flow writes its SDC from the table below, so keep its layout. The shortest EVT low time and
 period come after a release that another pixel interrupts, and the shortest EVT high time at code 11, where
 the bus hold is shortest against the delay (fast_cold).
 
 | Parameter | Minimum | Worst in CI | Rows |
 |---|---|---|---|
-| EVT high time | 1.5 ns | 2.02 ns (fast_cold, code 11, delay line alone, worst of 30 mismatch samples) | contract_evt_high, contract_evt_high_race, contract_evt_high_timer |
-| EVT low time | 1.0 ns | 1.35 ns (fast_cold, code 00) | contract_evt_low |
-| EVT falling-to-falling period | 4.0 ns | 5.18 ns (fast_cold, code 00) | contract_evt_period |
-| ADDR valid before EVT falls | 1.2 ns | 1.87 ns (slow_hot, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
-| ADDR hold after EVT falls | 1.0 ns | 1.49 ns (fast_cold, code 00, interrupted release) | contract_addr_hold_race |
+| EVT high time | 1.5 ns | 2.15 ns (fast_cold, code 11, delay line alone, worst of 30 mismatch samples) | contract_evt_high, contract_evt_high_race, contract_evt_high_timer |
+| EVT low time | 1.0 ns | 1.25 ns (fast_cold, code 00) | contract_evt_low |
+| EVT falling-to-falling period | 4.0 ns | 5.36 ns (fast_cold, code 00) | contract_evt_period |
+| ADDR valid before EVT falls | 1.2 ns | 1.73 ns (slow_hot, code 11, interrupted release) | contract_addr_valid, contract_addr_valid_race |
+| ADDR hold after EVT falls | 1.0 ns | 1.44 ns (fast_cold, code 00, interrupted release) | contract_addr_hold_race |
 
 The delay line holds EVT high for a timer of its own, about 2.2 ns at typ, whatever the bus does. While the
 timer runs, a release of the bus can't reset the delay line, so a second event that takes the bus before the
@@ -125,11 +147,11 @@ timer ends merges into the first and gives no EVT low pulse. Row contract_evt_hi
 the delay line alone, with IN high only for the code's delay plus 0.1 ns, at code 11 with 30 fixed-seed
 mismatch samples at every corner. At fast_cold and code 11 the timer, not the bus, sets EVT high, for single
 events too. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, the worst of 30 samples
-was 1.63 ns.
+was 1.69 ns on the extracted cells.
 
 The other rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
-fast_cold. The worst figures come from the CI run named under the results (extracted array, and the delay
-line schematic for the timer row). A single event holds ADDR until the next one, so the hold entry comes from
+fast_cold. The worst figures come from the CI run named under the results (extracted column, and the
+extracted delay line and bias for the timer row). A single event holds ADDR until the next one, so the hold entry comes from
 the release race alone, although row contract_addr_hold holds single_pixel's figure too. The ff, bcs, 0 C
 crossing, run once outside CI on the schematic before the timer, gave a period of 4.49 ns after an interrupted
 release, which is why the period entry is 4.0 ns.
@@ -175,7 +197,7 @@ the shortest low time, because the two don't fit in one period of 4.0 ns.
 | Pulse width violations | 0 | 0 | |
 | Router DRC and antenna violations | 0 | | counter_routing |
 
-These figures come from the CI run on commit 954d10b, the same as in the CI run on commit 4cd56ce.
+These figures come from the CI run on commit 4a14d82, the same as in the CI runs on commits 954d10b and 4cd56ce.
 The worst setup path runs from ADDR through the decode to a clock gate's enable. In two_events, every one of
 the 16 scored events advanced its own pixel's counter by exactly one and moved no other (row
 two_events_counted) at typ, slow_hot, slow_cold and fast_cold, with the pixel array extracted, in one
@@ -231,19 +253,19 @@ column run keeps the sign-off options.
 
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Dead time, worst pixel | ns | 11.3 | 8.74 | 13.9 | 13.2 |
-| Bus hold, trigger to bus release | ns | 5.2 | 4.96 | 7.27 | 4.99 |
-| Release time | ns | 0.755 | 0.904 | 1.13 | 0.644 |
-| Take time, trigger to receiver output | ns | 0.56 | 0.804 | 0.683 | 0.456 |
-| Latch window | ns | 1.95 | 2.11 | 3.09 | 1.84 |
-| EVT fall delay | ns | 0.238 | 0.37 | 0.386 | 0.161 |
-| Minimum gap after a release | ns | 0.213 | 0.34 | 0.358 | 0.175 |
-| Latency, worst pixel | ns | 2.78 | 3.33 | 4.18 | 2.49 |
-| Latency spread over pixels 0, 5, 10 and 15 | ns | 0.0948 | 0.124 | 0.103 | 0.0785 |
-| Jitter, estimate from .noise | ps rms | 4.82 | 4.1 | 6.59 | 5.13 |
+| Dead time, worst pixel | ns | 11.3 | 8.72 | 13.9 | 13.2 |
+| Bus hold, trigger to bus release | ns | 5.19 | 4.94 | 7.26 | 4.93 |
+| Release time | ns | 0.754 | 0.911 | 1.12 | 0.641 |
+| Take time, trigger to receiver output | ns | 0.557 | 0.808 | 0.685 | 0.45 |
+| Latch window | ns | 1.97 | 2.24 | 3.38 | 1.76 |
+| EVT fall delay | ns | 0.263 | 0.417 | 0.437 | 0.174 |
+| Minimum gap after a release | ns | 0.211 | 0.395 | 0.367 | 0.157 |
+| Latency, worst pixel | ns | 2.88 | 3.59 | 4.61 | 2.46 |
+| Latency spread over pixels 0, 5, 10 and 15 | ns | 0.0778 | 0.102 | 0.0704 | 0.0637 |
+| Jitter, estimate from .noise | ps rms | 17.9 | 17.2 | 38.1 | 15.6 |
 
-The figures come from the CI run named under the results (extracted array), printed by
-`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 954d10b" --table model_parameters --format md`.
+The figures come from the CI run named under the results (extracted column), printed by
+`python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table model_parameters --format md`.
 `model/typical.json` holds the parameters of a typ run of the same cells, made by the model bench.
 
 ### Agreement with the transistors
@@ -260,24 +282,24 @@ wrong-address and lost triggers of each.
 |---|---|---|---|---|
 | 10 us sequence, 96 photons over the column | | | | |
 | detected | 91 / 91 | 91 / 91 | 88 / 88 | 91 / 91 |
-| correct | 90 / 90 | 90 / 90 | 85 / 86 | 90 / 90 |
-| wrong address | 1 / 1 | 1 / 1 | 3 / 2 | 1 / 1 |
+| correct | 90 / 90 | 90 / 90 | 85 / 85 | 90 / 90 |
+| wrong address | 1 / 1 | 1 / 1 | 3 / 3 | 1 / 1 |
 | lost | 5 / 5 | 5 / 5 | 8 / 8 | 5 / 5 |
 | count error (%) | 0.00 | 0.00 | 0.00 | 0.00 |
 | 70 photons into pixel 5 at 50 Mcount/s | | | | |
-| detected | 47 / 47 | 48 / 46 | 38 / 38 | 50 / 49 |
-| correct | 47 / 47 | 48 / 46 | 38 / 38 | 50 / 49 |
+| detected | 47 / 45 | 47 / 45 | 37 / 37 | 48 / 47 |
+| correct | 47 / 45 | 47 / 45 | 37 / 37 | 48 / 47 |
 | wrong address | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| lost | 23 / 23 | 22 / 24 | 32 / 32 | 20 / 21 |
-| count error (%) | 0.00 | 4.35 | 0.00 | 2.04 |
+| lost | 23 / 25 | 23 / 25 | 33 / 33 | 22 / 23 |
+| count error (%) | 4.44 | 4.44 | 0.00 | 2.13 |
 
-The table comes from the same CI run (`--table model_counts`), the column side from the extracted array.
+The table comes from the same CI run (`--table model_counts`), the column side from the extracted column.
 
 model_rate sweeps the model alone over 25 input rates from 1 to 3000 Mcount/s, evenly spaced in log and 4000
 photons each (seed 2), and prints the highest detected column rate. The project's floor of 35 Mcount/s lies
-23% under the lowest figure of the intact design (45.75 Mcount/s at slow_cold, where the hold and the latch
-window are longest), and well above what the quench width fault leaves (19.3 to 30.5 Mcount/s over the
-corners, CI run on commit 954d10b).
+23% under the lowest figure of the intact design (45.62 Mcount/s at slow_cold, where the hold and the latch
+window are longest), and well above what the quench width fault leaves (18.8 to 29.7 Mcount/s over the
+corners, CI run on commit 4a14d82).
 
 To write the event list and counts that the counter bench reads, run
 
@@ -314,8 +336,8 @@ fast_cold at every code, a delay code changed between events, the release race a
 
     make solver-check
 
-`make layout` draws the pixel array into `build/gds/pixel_array.gds`. `make sim` and `make test` draw it
-first, because the column benches simulate its extraction.
+`make layout` draws every cell of `layout/` into `build/gds/`. `make sim` and `make test` draw them first,
+because the column benches simulate their extraction. `make pictures` draws the layout pictures in `doc/`.
 
 ## Benches
 
@@ -381,9 +403,9 @@ run within its budget are in the design review (finding M5).
 | `bench/` | ngspice decks, the SPAD bench model and the trigger generators |
 | `caecol/` | Python measurements that read the waveforms the decks write |
 | `model/` | the count-loss model, its seeded sequences, the rate sweep and the typical parameters |
-| `signoff/` | the sign-off configuration, the locked copy of the limits and the pending list |
+| `signoff/` | the sign-off configurations (the column, and each drawn cell alone), the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | datasheet, its plots and their script, design review and design failures |
-| `layout/` | the klayout.db script that draws the pixel array |
+| `layout/` | one klayout.db script a drawn cell |
 
 The model is in `model/`, the photon counters in `rtl/`, their testbenches in `tb/` and their flow in `flow/`.
