@@ -331,6 +331,33 @@ given as the range over the samples.
 Every block works at every crossing. The timer's shortest EVT high time, 1.65 ns, is 0.15 ns over the 1.5 ns
 that the counters need, against 0.13 ns on the schematic.
 
+Mismatch at code 01 with 10 fixed-seed samples at slow_hot and fast_cold, on the whole column extracted (the
+same configuration, ``single_pixel --corner slow_hot,fast_cold --at dsel=1 --samples 10``):
+
+.. list-table:: Mismatch at code 01, 10 samples, whole column extracted
+   :header-rows: 1
+   :widths: 15 15 20 20 30
+
+   * - Corner
+     - Addresses
+     - Worst latency
+     - Worst dead time
+     - Worst release margin
+   * - slow_hot
+     - 16 in every sample
+     - 3.83 ns
+     - 10.80 ns
+     - 2.16 ns
+   * - fast_cold
+     - 16 in the 9 samples that found their operating point
+     - 2.71 ns
+     - 18.01 ns
+     - 2.69 ns
+
+At fast_cold, sample 9 failed its operating point search (dynamic gmin, true gmin and source stepping), so
+it gives no figure. The operating point of the column under mismatch is not yet robust (finding C5); CI
+samples mismatch in setup_margin, whose 90 runs all found it, and in the delay line alone.
+
 Findings while building the model and the counters
 --------------------------------------------------
 
