@@ -637,6 +637,7 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        at the operating point, the column runs use the Sparse solver, and a 1 TOhm shunt from every node to
        ground (``rshunt=1e12``) steadies the search, after the delay line alone had failed it in 2 of 30
        mismatch samples at slow_cold (Design failures, "Operating point lost with the column end extracted").
+       Open: outside CI, one of 10 single_pixel mismatch samples at fast_cold still failed its search.
      - every column run of CI
    * - C6
      - The model's jitter estimate read 17.9 ps at typ against 4.82 ps in the CI run on commit 954d10b. With
