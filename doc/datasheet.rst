@@ -142,7 +142,8 @@ Timing
 .. figure:: event.png
    :width: 100%
 
-   One event at typ and code 01, extracted array, run of the event_waveforms bench on commit 2b625f0.
+   One event at typ and code 01, extracted column, run of the event_waveforms bench on commit EVENT_COMMIT,
+   whose cells and benches are those of commit 4a14d82.
    Pixel 10 fired 50 ns earlier, so every ADDR bit changes.
 
 An event runs as follows. The avalanche pulls the cathode down, the pixel inverter switches and NOUT falls

@@ -665,10 +665,10 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        single_pixel at slow_hot takes over the landed run (73.5 s against 58.8 s of CPU).
      - the README's bench table and ``taskset -c 0,1 .ci/run``
 
-The accuracy runs compare each of the 16 scored events of single_pixel at the sign-off options with a strict
-run (``reltol=1e-4 method=gear chgtol=3e-16 trtol=1``), both with ``signoff sim`` on the whole column
-extracted (commit 82f80ce's SPAD model and cells, the configuration of commit f8e5b9b). The figures are the
-largest differences over the 16 events, the sign-off run being shorter where it is negative.
+The accuracy runs compare each of the 16 scored events of single_pixel at the sign-off options, taken from the
+CI run on commit 4a14d82, with a strict run (``reltol=1e-4 method=gear chgtol=3e-16 trtol=1``, with the same
+1 TOhm shunt) made with ``signoff sim`` on the same commit, both on the whole column extracted. The figures
+are the largest differences over the 16 events, the sign-off run being shorter where it is negative.
 
 .. list-table:: Sign-off options against the strict run, single_pixel
    :header-rows: 1
@@ -680,31 +680,29 @@ largest differences over the 16 events, the sign-off run being shorter where it 
      - Release margin
      - EVT high
      - ADDR valid
-     - CPU
    * - slow_hot, code 00
      - 101.1 to 101.5 mV (strict 101.1 to 101.3)
-     - -0.011 ns
+     - -0.009 ns
      - +0.017 ns
-     - -0.035 ns
-     - -0.034 ns
-     - -0.040 ns
-     - 73.5 s (strict 205 s)
-   * - slow_cold, code 11
-     - 100.7 to 101.8 mV (strict 100.6 to 100.9)
-     - -0.011 ns
      - -0.036 ns
-     - +0.017 ns
-     - +0.006 ns
-     - -0.008 ns
-     - 82.8 s (strict 263 s)
+     - -0.033 ns
+     - -0.039 ns
+   * - slow_cold, code 11
+     - 100.7 to 102.9 mV (strict 100.6 to 100.9)
+     - -0.012 ns
+     - -0.047 ns
+     - +0.031 ns
+     - +0.016 ns
+     - +0.009 ns
 
-Every avalanche now ends within 1 mV of the strict run, where the landed model ended 20 to 45 mV early, and
-dead time is within 0.011 ns. The rest of the difference is not the SPAD's: the cathode reaches 0.5 V about
-10 ps early because the exponential end of the discharge is integrated loosely at the default ``chgtol``,
+Every avalanche now ends within 2 mV of the strict run, where the landed model ended 20 to 45 mV early, and
+dead time is within 0.012 ns. A strict run costs about three times the CPU of a sign-off run (205 and 263 s
+against 73.5 and 82.8 s at the two runs, one core each, before the shunt was added). The rest of the
+difference is not the SPAD's: the cathode reaches 0.5 V about 10 ps early because the exponential end of the discharge is integrated loosely at the default ``chgtol``,
 the bus release and the receiver add about 20 ps, and the starved stages of the delay line give the latency
 at slow_cold. With the array alone extracted, ``chgtol=3e-15`` held every event within 0.018 ns at both runs,
 at 23% more CPU at slow_hot and 47% more at slow_cold, and ``chgtol=5e-15`` left 0.026 ns at slow_cold.
 Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is not met at the sign-off
 options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
-release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.036 ns against
+release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.

@@ -310,7 +310,8 @@ iterations, so both stay at 10 fF.
 
 Even with every avalanche ending at the latching level, the sign-off options left the release margin, EVT
 high and ADDR valid up to 0.032 ns short of the strict run at slow_hot and code 00, and the latency 0.036 ns
-short at slow_cold and code 11. Per event the cathode reached 0.5 V about 10 ps early (the exponential end of
+short at slow_cold and code 11 (pixel array alone extracted; 0.039 and 0.047 ns with the whole column
+extracted). Per event the cathode reached 0.5 V about 10 ps early (the exponential end of
 the discharge is integrated loosely at the default ``chgtol``), the bus release added about 20 ps, and at
 slow_cold the starved stages of the delay line the rest. ``chgtol=5e-15`` still left 0.026 ns at slow_cold,
 and ``chgtol=3e-15`` brought every event within 0.018 ns, at 23% more CPU at slow_hot and 47% more at

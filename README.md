@@ -37,7 +37,7 @@ alone, and the delay line's timer row the extracted delay line with the extracte
 row of `signoff/caecol.toml` "on the schematic", because that configuration is of kind models, whatever
 netlist its benches simulate. The deck of each run (`cells.spice` in its run folder) shows each cell taken
 from its extraction. Every figure below comes from the run of `.ci/run` on a clean clone of commit 4a14d82 on
-two cores (`taskset -c 0,1`, CI_TIME), read from `build/signoff/caecol/spec/values.csv` of that run. Each
+two cores (`taskset -c 0,1`, 74 min 1 s), read from `build/signoff/caecol/spec/values.csv` of that run. Each
 figure is the worst over the delay codes, pixels and samples that the row runs at that corner. The table is
 printed by `python3 doc/make_plots.py RUN_DIR --run "CI run on commit 4a14d82" --table results`, where RUN_DIR
 is that run's `build/signoff/caecol`, and the datasheet takes its results from the same file.
@@ -326,7 +326,7 @@ what CI runs through `.ci/run`, which then prints the pending list; `make pendin
 
     make test
 
-It takes about an hour on two cores (see Benches).
+It takes about 75 minutes on two cores (see Benches).
 
 `make sim DSEL=0` picks another delay code.
 
@@ -350,37 +350,39 @@ search edges cost the whole column's matrix at every step when both ran in one d
 one thread, so the CI budget is counted in core-minutes, which must stay within 180 so that a machine with
 two cores finishes in 90 minutes.
 
-The minutes below come from the CI run on commit 954d10b on two cores (`taskset -c 0,1 .ci/run` on a clean
+The minutes below come from the CI run on commit 4a14d82 on two cores (`taskset -c 0,1 .ci/run` on a clean
 clone with an empty HOME and CI=true, on a machine with eight). Each is the mean wall time of one run, from
-the first to the last file of its run folder, with two runs sharing the two cores.
+the first to the last file of its run folder, with two runs sharing the two cores. Every column run
+simulates the whole column extracted.
 
 | Bench | What it does | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.14 | 18.2 |
-| two_events | the same sequence 40 ns apart, with the photon counters in Icarus through d_cosim, read after each event | 4 corners | 2.02 | 8.1 |
-| setup_margin | pixel 15 once, and a setup-time search from 170 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.12 | 10.7 |
-| stress | 24 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 1.28 | 5.1 |
-| power | a pixel-15 priming event, then a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 2.11 | 2.1 |
-| bias | the bias alone under its gate loads, from a transient | 4 corners | under 0.1 | under 0.1 |
-| bias_startup | the bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.05 | 1.2 |
-| release_race | pixel 15 once, then pixel 10 across the bus release of pixel 5, a bisection on a 20 ps grid and 20 ps steps across the first second pulse, 13 points | codes 00 and 11 at slow_hot and fast_cold | 2.11 | 8.4 |
-| delay_line | the delay line alone with the column's bias, IN high for the code's delay plus 0.1 ns | 30 mismatch samples at code 11 at 4 corners | 0.05 | 5.9 |
-| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 8.14 | 32.5 |
-| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 1.01 | 4.0 |
+| single_pixel | an unscored pixel-15 event, then every pixel once, 100 ns apart, in the order 0, 15, 1, 14, ... | 4 codes at 4 corners | 1.14 | 18.3 |
+| two_events | the same sequence 40 ns apart, with the photon counters in Icarus through d_cosim, read after each event | 4 corners | 2.11 | 8.4 |
+| setup_margin | pixel 15 once, and a setup-time search from 300 to 30 ps on a spare register | 30 mismatch samples at typ and slow_hot, and 30 at slow_hot and code 00 | 0.17 | 15.7 |
+| stress | 24 seeded single events in every pixel, 25 to 200 ns apart (`bench/make_stress_triggers.py`) | 4 corners | 1.93 | 7.7 |
+| power | a pixel-15 priming event, then a seeded 1 Mcount/s Poisson input for 20 us (`bench/make_power_triggers.py`) | typ | 3.14 | 3.1 |
+| bias | the extracted bias alone under its gate loads, from a transient | 4 corners | under 0.1 | 0.1 |
+| bias_startup | the extracted bias from rest with the core held at zero current, or after a VDDH ramp of 1 us or 1 ms, VDDL before or after VDDH | 6 cases at 4 corners | 0.19 | 4.5 |
+| release_race | pixel 15 once, then pixel 10 across the bus release of pixel 5, a bisection on a 20 ps grid and 20 ps steps across the first second pulse, 13 points | codes 00 and 11 at slow_hot and fast_cold | 2.85 | 11.4 |
+| delay_line | the extracted delay line alone with the extracted bias, IN high for the code's delay plus 0.1 ns | 30 mismatch samples at code 11 at 4 corners | 0.08 | 9.9 |
+| model | the block runs (5 column events, a 7-step gap search on the delay line, .noise at the trip), then the 10 us sequence and the 50 Mcount/s run on the whole column | 4 corners | 11.21 | 44.8 |
+| model_rate | the same block runs, then the model alone at 25 input rates | 4 corners | 1.19 | 4.8 |
 | counters | Icarus testbench: the model's event list, three saturation cases and two reset tests | once | 0.11 | 0.1 |
-| counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 6.16 | 12.3 |
-| planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault, model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 0.77 | 8.5 |
-| pixel_array | DRC, LVS, extraction and its dead-time row | 4 | under 0.1 | 0.5 |
-| Total | | | | 117.6 |
+| counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 5.08 | 10.2 |
+| planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault (with the bias redrawn), model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 4.96 in all | 9.9 |
+| drawn cells | DRC, LVS, extraction and the row on each cell alone (pixel_array, schmitt, addr_latch, delay_line, bias) | 5 configurations | 2.47 in all | 4.9 |
+| Total | | | | 153.8 |
 
-The run took 56 min 49 s, 113.6 core-minutes by wall time times cores. The rest of the wall time is the
-package install, the unit tests, the drawing and the extractions. That leaves about 60 of the 180
-core-minutes for the column end drawn and extracted and for the 112-pixel column (design review finding H2).
-
-Column runs cost half of what they did before the receivers' stack nodes got gate capacitance of their own,
-because the sign-off options no longer need a tight chgtol (design review finding C1). Single_pixel at
-fast_cold and code 11 took 45 s of CPU with the default chgtol against 92 s with chgtol=3e-16. The model's
-two short block runs keep chgtol=3e-16 for their own accuracy, at about 40 s a corner.
+The run took 74 min 1 s, 148 core-minutes by wall time times cores, over the 70 minutes allowed to this stage
+of the column (design review finding H7) and within the 90 minutes of the whole budget. The rest of the wall
+time is the package install, the unit tests, the drawing and the extractions. Against the CI run on commit
+954d10b (56 min 49 s), the column runs cost more for three reasons: the bench SPAD's quench latch takes 10%
+more Newton iterations, the Sparse solver, which the new SPAD model's operating point needs, takes about 8%
+more time an iteration than KLU, and the extracted column end adds its wiring. The model bench grew from 32.5
+to 44.8 core-minutes, release_race from 8.4 to 11.4 and setup_margin from 10.7 to 15.7 (its search now starts
+at 300 ps for the drawn register). That leaves about 26 of the 180 core-minutes for the 112-pixel column,
+against the 30 planned.
 
 The time-out of each bench (`minutes` in `signoff/caecol.toml`) is much longer than its run, because a
 time-out is a failure. `.ci/run` prints its wall time and the number of cores it had when it ends. The
