@@ -142,7 +142,7 @@ Timing
 .. figure:: event.png
    :width: 100%
 
-   One event at typ and code 01, extracted column, run of the event_waveforms bench on commit e338dde,
+   One event at typ and code 01, extracted column, run of the event_waveforms bench on commit ca6ecac,
    whose cells and benches are those of commit 4a14d82.
    Pixel 10 fired 50 ns earlier, so every ADDR bit changes.
 
