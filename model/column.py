@@ -103,7 +103,7 @@ class Cathode:
 
         The avalanche discharges the cathode exponentially through the series resistance, so a pixel that is
         triggered part way up its recharge crosses the inverter trip and the latch level earlier than from the
-        full excess bias. The lead is that head start, by which its take and its release come early.
+        full excess bias. Its take and its release come early by that head start.
         """
         inside = time < self.trigger_end
         self.trigger_end = time + TRIGGER_ON
