@@ -234,8 +234,8 @@ pixel, and a wrong address otherwise. A trigger without a pulse is lost.
 ### Parameters
 
 The model benches (`bench/model_bench.py`) measure the parameters at their corner and at delay code 01, in
-three short runs of their own through the netlists that signoff gives them (the extracted pixel array and the
-schematic column end).
+three short runs of their own through the netlists that signoff gives them (every cell of the column
+extracted).
 
 | Run | Deck | Parameters |
 |---|---|---|
