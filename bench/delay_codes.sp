@@ -47,39 +47,17 @@ cwire out 0 10f
 set num_threads=1
 save v(in) v(out)
 
-* run each code with IN held high
+* run each code with IN held high, in the plots tran1 to tran4
 * Every edge starts at -1, because a measure that finds no edge leaves its vector as it was.
-alterparam dsel = 0
-reset
-tran 10p 16n 0 50p
-let trise = -1
-let orise = -1
-meas tran trise when v(in)={vddl/2} rise=1
-meas tran orise when v(out)={vddl/2} rise=1
-
-alterparam dsel = 1
-reset
-tran 10p 16n 0 50p
-let trise = -1
-let orise = -1
-meas tran trise when v(in)={vddl/2} rise=1
-meas tran orise when v(out)={vddl/2} rise=1
-
-alterparam dsel = 2
-reset
-tran 10p 16n 0 50p
-let trise = -1
-let orise = -1
-meas tran trise when v(in)={vddl/2} rise=1
-meas tran orise when v(out)={vddl/2} rise=1
-
-alterparam dsel = 3
-reset
-tran 10p 16n 0 50p
-let trise = -1
-let orise = -1
-meas tran trise when v(in)={vddl/2} rise=1
-meas tran orise when v(out)={vddl/2} rise=1
+foreach code 0 1 2 3
+  alterparam dsel = $code
+  reset
+  tran 10p 16n 0 50p
+  let trise = -1
+  let orise = -1
+  meas tran trise when v(in)={vddl/2} rise=1
+  meas tran orise when v(out)={vddl/2} rise=1
+end
 
 * print the delay of each code whose OUT edge was found
 setplot const
