@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import sys
 
 import pya
 
@@ -36,14 +35,13 @@ def draw(gds, png, view):
     canvas.set_config("background-color", "#ffffff")
     canvas.set_config("grid-visible", "false")
     canvas.set_config("text-font", "1")
-    index = canvas.show_layout(layout, False)
+    canvas.show_layout(layout, False)
     canvas.max_hier()
     if not canvas.load_layer_props(LAYER_PROPERTIES):
         raise RuntimeError(f"can't read the kit's layer properties at {LAYER_PROPERTIES}")
     canvas.zoom_box(window.enlarged(0.5, 0.5))
     canvas.save_image(png, width, height)
     print(f"drew {png} from {gds} ({width} x {height} pixels)")
-    return index
 
 
 def main():
@@ -51,7 +49,7 @@ def main():
     parser.add_argument("cells", nargs="*", default=list(VIEWS))
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="doc")
-    options = parser.parse_args(sys.argv[1:] if "--" not in sys.argv else sys.argv[sys.argv.index("--") + 1:])
+    options = parser.parse_args()
     for cell in options.cells:
         gds = os.path.join(options.gds, f"{cell}.gds")
         if not os.path.exists(gds):
