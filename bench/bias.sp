@@ -67,6 +67,7 @@ xstarvep vsp vbp vddl vddl sg13_lv_pmos w=2u l=1u ng=1
 vsp vsp 0 {vddl/2}
 
 .control
+set num_threads=1
 tran 10n 40u 0 100n
 
 * average the settled window

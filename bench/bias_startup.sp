@@ -36,6 +36,7 @@ xsp1 vddl vbp vddl vddl sg13_lv_pmos w=24u l=1u ng=12
 .tran {t_stop / 20000} {t_stop}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

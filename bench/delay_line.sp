@@ -46,6 +46,7 @@ xlbuf evt out vbench 0 sg13g2_buf_1
 cwire out 0 10f
 
 .control
+set num_threads=1
 save v(vddl) v(in) v(out)
 
 * measure both delays with a long IN pulse

@@ -27,6 +27,7 @@ vtrigger15 t15 0 0
 .tran 10p 130n 0 1n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vddh) v(vddl) v(trigger) v(k5) v(xcolumn.nout) v(evt) v(addr0) v(addr1) v(addr2) v(addr3)

@@ -4,6 +4,8 @@ caecol model parameters, cathode noise at the inverter trip
 * at the trip for a jitter estimate. ngspice devices are silent in transient, so this is an estimate.
 .param trip=1.3
 
+* KLU has no noise analysis, so this deck goes back to the Sparse solver
+.option sparse
 .include $ROOT/bench/spad.spice
 
 * supplies through their source impedance

@@ -11,6 +11,7 @@ caecol power at 1 Mcount/s
 .tran 1n {start+window} 0 1n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

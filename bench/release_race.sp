@@ -34,6 +34,7 @@ vtrigger15 t15 0 pwl(0 0 {prime} 0 {prime+edge} 1 {prime+edge+width} 1 {prime+2*
 .csparam first_time={first}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vddl) v(trigger) v(evt) v(addr0) v(addr1) v(addr2) v(addr3) v(xcolumn.event)

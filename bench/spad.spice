@@ -16,7 +16,7 @@ cjunction K A 50f
 * Steps in time or in a node voltage stopped runs at the strict step control with 'timestep too small'.
 bstate 0 state i = 1m*min(max(2*v(TRIG)-0.5, 0), 1)*min(max((v(K,A)-breakdown-latching*series)/1m, 0), 1)*(1-v(quench))*(1-v(state)) - 10m*v(quench)*v(state)
 cstate state 0 10f
-rstate state 0 1g
+rstate state 0 1g noisy=0
 
 * quench latch, 1 from the avalanche end until the trigger is low
 * It sets on the excess bias alone, over a 10 mV ramp about the latch level. A clear that depended on the state
@@ -29,7 +29,10 @@ rstate state 0 1g
 * made the operating point search of the column fail at slow_cold.
 bquench 0 quench i = 10m*min(max(time/1n-1, 0), 1)*min(max(0.5-(v(K,A)-breakdown-latching*series)/10m, 0), 1)*(1-v(quench)) - 1m*min(max(1-4*v(TRIG), 0), 1)*v(quench)
 cquench quench 0 10f
-rquench quench 0 1g
+rquench quench 0 1g noisy=0
+
+* The two 1 GOhm leaks only give the state nodes a DC path, so they make no noise in .noise, where their
+* current noise on 10 fF otherwise reached the cathode and raised the model's jitter estimate about fourfold.
 
 * avalanche current through the series resistance
 bavalanche K A i = v(state)*max(v(K,A)-breakdown, 0)/series

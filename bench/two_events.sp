@@ -29,6 +29,7 @@ acounter_outputs [rd_data15_d rd_data14_d rd_data13_d rd_data12_d rd_data11_d rd
 .tran 100p {first+16*spacing} 0 1n
 
 .control
+set num_threads=1
 * build the counters for Icarus in the run folder
 shell iverilog -g2012 -o photon_counters.vvp $ROOT/rtl/photon_counters.sv $ROOT/tb/photon_counters_cosim.sv
 
