@@ -605,8 +605,7 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
      - degrades every figure after the quench
      - A quench latch, set on the excess bias alone and released by the trigger, clears the state, with every
        condition a clamped ramp (Design failures, "Avalanche ended at a step point", for the three attempts).
-       The column runs use the Sparse solver, on which the latch model's operating point converges at every
-       corner. One set of options for every run: the model's block runs lost their private ``chgtol``.
+       One set of options for every run: the model's block runs lost their private ``chgtol``.
      - single_pixel's quench check at every run; the two runs against the strict run below
    * - H9
      - The quench check was first worded as the cathode within 5 mV of 0.100 V, which holds only at VDDH 3.0 V
@@ -637,7 +636,11 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        at the operating point, the column runs use the Sparse solver, and a 1 TOhm shunt from every node to
        ground (``rshunt=1e12``) steadies the search, after the delay line alone had failed it in 2 of 30
        mismatch samples at slow_cold (Design failures, "Operating point lost with the column end extracted").
-       Open: outside CI, one of 10 single_pixel mismatch samples at fast_cold still failed its search.
+       With the start from the idle column, KLU finds the operating point of single_pixel at every corner
+       and code again, and the column runs went back to it, since it takes 15% less time than Sparse for the
+       same time points (93 against 109 s of CPU, single_pixel at typ and code 00, one host). Open: outside
+       CI, one of 10 single_pixel mismatch samples at fast_cold failed its search with Sparse; it was not
+       rerun with KLU.
      - every column run of CI
    * - C6
      - The model's jitter estimate read 17.9 ps at typ against 4.82 ps in the CI run on commit 954d10b. With
@@ -646,8 +649,10 @@ cells stay as estimated loads in ``cells/column.spice``, because no top level is
        trip. The typ noise deck of the CI run on commit 4a14d82, rerun directly in ngspice with both leaks
        of the model noiseless (``noisy=0``), gave 4.77 ps.
      - degrades (the model's timing spread reads high; a noise of the bench model, not of the IP)
-     - Open: make the state and latch leaks noiseless. It moves the model's seeded timing spread and with it
-       the model rows, so it waits for a whole CI run of its own.
+     - Both leaks of the bench SPAD are noiseless (``noisy=0``). They only give the state nodes a DC path,
+       and the transient is unchanged. The model bench now reads 4.77, 4.08, 6.48 and 5.07 ps at typ,
+       slow_hot, slow_cold and fast_cold, and model_saturation is unchanged at 4.44% at typ and slow_hot
+       (``signoff sim`` of the model bench on commit a9e2b05).
      - the model bench's jitter_estimate_ps at every corner
    * - D2
      - The spare register's setup search in the setup-margin bench started at 170 ps, about 141 ps at the
@@ -703,6 +708,13 @@ the bus release and the receiver add about 20 ps, and the starved stages of the 
 at slow_cold. With the array alone extracted, ``chgtol=3e-15`` held every event within 0.018 ns at both runs,
 at 23% more CPU at slow_hot and 47% more at slow_cold, and ``chgtol=5e-15`` left 0.026 ns at slow_cold.
 Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is not met at the sign-off
-options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
+options and stands in ``signoff/pending`` with these figures.
+
+Both runs were made once more on the whole column extracted with ``signoff sim`` on the working tree of commit
+a9e2b05, against the same strict runs. With KLU in place of Sparse, slow_hot at code 00 reads exactly as
+above, and slow_cold at code 11 gives -0.034 ns of latency and +0.021 ns of release margin. With Sparse and
+``chgtol=5e-15``, slow_cold at code 11 is within 0.017 ns on every figure, but slow_hot at code 00 still
+reads -0.022, -0.020 and -0.024 ns on release margin, EVT high and ADDR valid, at 16% and 19% more accepted
+time points than the sign-off run. That is the third set of options that misses the aim or the budget. The differences are on the safe side for the
 release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.
