@@ -5,8 +5,10 @@ import sys
 
 import numpy as np
 
+# 16-pixel column, for the setup, race, pulse, block and counter measurements
 ADDRESS_BITS = 4
 PIXELS = 16
+
 EVENT_WINDOW = 8e-9
 FIRE_WINDOW = 2e-9
 BREAKDOWN = 10.0
@@ -78,6 +80,31 @@ def last_before(times, start, stop):
     return inside[-1] if inside.size else None
 
 
+def count_vectors(waves, prefix):
+    """Number of vectors prefix0, prefix1, ... in waves, which must run from 0 without a gap."""
+    indices = sorted(int(name[len(prefix):-1]) for name in waves
+                     if name.startswith(prefix) and name.endswith(")") and name[len(prefix):-1].isdigit())
+    if not indices or indices[0] != 0:
+        raise MeasureError(f"no vector {prefix}0)")
+    if indices != list(range(len(indices))):
+        missing = next(index for index, found in enumerate(indices) if index != found)
+        raise MeasureError(f"no vector {prefix}{missing}), though {prefix}{indices[-1]}) is there")
+    return len(indices)
+
+
+def column_size(waves):
+    """Address bits and pixels of the column, from its v(addrN) and v(kN) vectors."""
+    bits = count_vectors(waves, "v(addr")
+    pixels = count_vectors(waves, "v(k")
+    if not 1 << (bits - 1) < pixels <= 1 << bits:
+        raise MeasureError(f"{pixels} cathodes do not fit {bits} address bits")
+    return bits, pixels
+
+
+def receiver_outputs(bits):
+    return ["v(xcolumn.event)"] + [f"v(xcolumn.bit{bit})" for bit in range(bits)]
+
+
 def column_events(waves, timing=False):
     """One record a scored event: trigger time, pixel, EVT rise, address read, latency and dead time.
 
@@ -85,6 +112,7 @@ def column_events(waves, timing=False):
     output that falls) and the ADDR valid time before and hold time after EVT falls.
     """
     time, vddh, vddl = waves["time"], waves["v(vddh)"], waves["v(vddl)"]
+    address_bits, pixels = column_size(waves)
     half = float(np.median(vddl)) / 2
     high = float(np.median(vddh))
     triggers = crossings(time, waves["v(trigger)"], 0.5, +1)
@@ -94,10 +122,10 @@ def column_events(waves, timing=False):
     # edges of the outputs and cathodes
     evt_rises = crossings(time, waves["v(evt)"], half, +1)
     evt_falls = crossings(time, waves["v(evt)"], half, -1)
-    receiver_falls = [crossings(time, waves[name], half, -1) for name in RECEIVER_OUTPUTS] if timing else []
-    bit_edges = [edges(time, waves[f"v(addr{bit})"], half)[0] for bit in range(ADDRESS_BITS)]
-    cathode_falls = [crossings(time, waves[f"v(k{pixel})"], high - 1.5, -1) for pixel in range(PIXELS)]
-    cathode_returns = [crossings(time, waves[f"v(k{pixel})"], high - 0.3, +1) for pixel in range(PIXELS)]
+    receiver_falls = [crossings(time, waves[name], half, -1) for name in receiver_outputs(address_bits)] if timing else []
+    bit_edges = [edges(time, waves[f"v(addr{bit})"], half)[0] for bit in range(address_bits)]
+    cathode_falls = [crossings(time, waves[f"v(k{pixel})"], high - 1.5, -1) for pixel in range(pixels)]
+    cathode_returns = [crossings(time, waves[f"v(k{pixel})"], high - 0.3, +1) for pixel in range(pixels)]
 
     events = []
     ends = list(triggers[1:]) + [time[-1]]
@@ -105,7 +133,7 @@ def column_events(waves, timing=False):
         record = {"trigger": start, "pixel": None, "evt": None, "address": None, "latency": None, "dead_time": None,
                   "address_after_evt": None, "evt_fall": None, "evt_high": None, "release_margin": None,
                   "address_valid": None, "address_hold": None}
-        fired = [pixel for pixel in range(PIXELS) if first_after(cathode_falls[pixel], start, start + FIRE_WINDOW) is not None]
+        fired = [pixel for pixel in range(pixels) if first_after(cathode_falls[pixel], start, start + FIRE_WINDOW) is not None]
         if len(fired) == 1:
             record["pixel"] = fired[0]
             recharged = first_after(cathode_returns[fired[0]], start)
@@ -114,7 +142,7 @@ def column_events(waves, timing=False):
 
         # address held just before the next trigger
         sample = np.searchsorted(time, end - 0.5e-9)
-        bits = [waves[f"v(addr{bit})"][min(sample, time.size - 1)] > half for bit in range(ADDRESS_BITS)]
+        bits = [waves[f"v(addr{bit})"][min(sample, time.size - 1)] > half for bit in range(address_bits)]
         record["address"] = sum(1 << bit for bit, value in enumerate(bits) if value)
 
         # last address bit that changed after the trigger
@@ -190,9 +218,14 @@ def check_quench(waves, events):
 
 
 def report_events(path, figure, timing=False, quench=False):
-    waves = read_wrdata(path, ["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(evt)"]
-                        + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)] + [f"v(k{pixel})" for pixel in range(PIXELS)]
-                        + (RECEIVER_OUTPUTS if timing else []) + (["v(anode)"] if quench else []))
+    waves = read_wrdata(path, ["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(evt)"] + (["v(anode)"] if quench else []))
+    try:
+        address_bits, pixels = column_size(waves)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if timing and (missing := [name for name in receiver_outputs(address_bits) if name not in waves]):
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    print(f"{path}: {pixels} pixels, {address_bits} address bits")
     events = column_events(waves, timing)
     print(f"measured {len(events)} scored events in {path}")
     if quench:

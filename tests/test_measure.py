@@ -78,15 +78,15 @@ def run_main(capsys, *arguments):
 RECEIVE = 0.6 * NS
 
 
-def column_wave(events, prime=10 * NS, vddh=VDDH):
-    """A priming pixel-15 event, then each event dict: at, pixel, latency, evt, dead and optionally address,
-    high (EVT high time), release (receiver outputs fall), bit_release (one address bit falls, bit and time) and
-    quench (the lowest excess bias, 0.1 V unless given)."""
+def column_wave(events, prime=10 * NS, vddh=VDDH, bits=4, pixels=16):
+    """A priming event in the last pixel, then each event dict: at, pixel, latency, evt, dead and optionally
+    address, high (EVT high time), release (receiver outputs fall), bit_release (one address bit falls, bit and
+    time) and quench (the lowest excess bias, 0.1 V unless given)."""
     wave = Wave(**{"v(vddh)": vddh, "v(vddl)": VDDL, "v(anode)": vddh - 13.0, "v(trigger)": 0.0, "v(evt)": 0.0},
-                **{f"v(addr{bit})": 0.0 for bit in range(4)}, **{f"v(k{pixel})": vddh for pixel in range(16)},
-                **{name: 0.0 for name in measure.RECEIVER_OUTPUTS})
+                **{f"v(addr{bit})": 0.0 for bit in range(bits)}, **{f"v(k{pixel})": vddh for pixel in range(pixels)},
+                **{name: 0.0 for name in measure.receiver_outputs(bits)})
     address = 0
-    for event in [{"at": prime, "pixel": 15, "latency": 3 * NS, "evt": 2.7 * NS, "dead": 11 * NS}] + events:
+    for event in [{"at": prime, "pixel": pixels - 1, "latency": 3 * NS, "evt": 2.7 * NS, "dead": 11 * NS}] + events:
         at = event["at"]
         wave.pulse("v(trigger)", at, 1.0, 200 * PS)
 
@@ -103,7 +103,7 @@ def column_wave(events, prime=10 * NS, vddh=VDDH):
         # receivers follow the bus, EVENT and every set bit
         release = event.get("release", 5.5 * NS)
         bit_release = event.get("bit_release", (None, None))
-        for index, name in enumerate(measure.RECEIVER_OUTPUTS):
+        for index, name in enumerate(measure.receiver_outputs(bits)):
             bit = index - 1
             if bit >= 0 and not event["pixel"] >> bit & 1:
                 continue
@@ -112,7 +112,7 @@ def column_wave(events, prime=10 * NS, vddh=VDDH):
 
         # the lowest changing bit settles last, the others 150 ps before it
         latched = event.get("address", event["pixel"])
-        changing = [bit for bit in range(4) if (latched ^ address) >> bit & 1]
+        changing = [bit for bit in range(bits) if (latched ^ address) >> bit & 1]
         for bit in changing:
             settle = at + event["latency"] - (0 if bit == changing[0] else 150 * PS)
             wave.step(f"v(addr{bit})", settle, VDDL if latched >> bit & 1 else 0.0)
@@ -183,6 +183,92 @@ def test_events_missing_recharge_reads_nan(tmp_path, capsys):
     assert code == 0
     assert math.isnan(figures["dead_time_ns"])
     assert figures["latency_ns"] == pytest.approx(3.4, abs=1e-4)
+
+
+# 112-pixel column, seven address bits
+
+WIDE = {"bits": 7, "pixels": 112}
+FAR = {"pixel": 111, "latency": 3.6 * NS, "evt": 2.9 * NS, "dead": 12.0 * NS, "high": 2.2 * NS, "release": 6.8 * NS}
+NEAR = {"pixel": 0, "latency": 3.2 * NS, "evt": 2.7 * NS, "dead": 11.5 * NS, "high": 2.5 * NS, "release": 6.0 * NS}
+HIGH_BIT = {"pixel": 64, "latency": 3.4 * NS, "evt": 2.8 * NS, "dead": 13.5 * NS, "high": 2.3 * NS, "release": 6.3 * NS}
+MIDDLE = {"pixel": 42, "latency": 3.3 * NS, "evt": 2.8 * NS, "dead": 11.8 * NS, "high": 1.9 * NS, "release": 6.1 * NS,
+          "bit_release": (5, 4.1 * NS)}
+
+
+def test_wide_column_known_answers(tmp_path, capsys):
+    print("events: four events on a 7-bit, 112-pixel column, with timing and quench")
+    events = spaced(NEAR, FAR, MIDDLE, HIGH_BIT, spacing=40 * NS)
+    path = column_wave(events, **WIDE).write(tmp_path / "column.dat", 220 * NS)
+    code, figures, captured = run_main(capsys, "events", path, "--timing", "--quench")
+    assert code == 0
+    assert "112 pixels, 7 address bits" in captured.out
+    assert figures["correct_addresses"] == 4
+    assert figures["latency_pixel111_ns"] == pytest.approx(3.6, abs=1e-4)
+    assert figures["latency_ns"] == pytest.approx(3.6, abs=1e-4)
+    assert figures["dead_time_ns"] == pytest.approx(13.5, abs=1e-4)
+    assert figures["evt_high_ns"] == pytest.approx(1.9, abs=1e-4)
+
+    # pixel 42 lets A5 go first, 1.3 ns after its EVT
+    assert figures["release_margin_ns"] == pytest.approx(4.1 - 2.8, abs=1e-4)
+    assert figures["addr_valid_ns"] == pytest.approx(2.8 + 1.9 - 3.3, abs=1e-4)
+
+
+def test_wide_column_records(tmp_path):
+    print("events: records of 7-bit events above pixel 15")
+    events = spaced(FAR, HIGH_BIT, dict(MIDDLE, address=42 + 64), spacing=40 * NS)
+    waves = measure.read_wrdata(column_wave(events, **WIDE).write(tmp_path / "column.dat", 180 * NS))
+    assert measure.column_size(waves) == (7, 112)
+    records = measure.column_events(waves)
+    assert [record["pixel"] for record in records] == [111, 64, 42]
+    assert [record["address"] for record in records] == [111, 64, 106]
+    assert [measure.correct(record) for record in records] == [True, True, False]
+    assert records[1]["dead_time"] == pytest.approx(13.5 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("wrong", [111 - 64, 111 - 1, 0], ids=["top bit lost", "lowest bit lost", "nothing latched"])
+def test_wide_column_wrong_address_is_not_counted(tmp_path, capsys, wrong):
+    print(f"events: pixel 111 latches {wrong}")
+    events = spaced(NEAR, dict(FAR, address=wrong), HIGH_BIT, spacing=40 * NS)
+    code, figures, captured = run_main(capsys, "events", column_wave(events, **WIDE).write(tmp_path / "column.dat", 180 * NS))
+    assert code == 0
+    assert figures["correct_addresses"] == 2
+    assert f"pixel 111, address read {wrong}, WRONG" in captured.out
+
+
+def test_sixteen_pixel_column_is_read_as_four_bits(tmp_path, capsys):
+    print("events: the 16-pixel column's file reads as 16 pixels and 4 address bits")
+    path = column_wave(spaced(EARLY, SLOW)).write(tmp_path / "column.dat", 170 * NS)
+    code, figures, captured = run_main(capsys, "events", path)
+    assert code == 0
+    assert "16 pixels, 4 address bits" in captured.out
+    assert figures["correct_addresses"] == 2
+
+
+@pytest.mark.parametrize("drop, message", [
+    (["v(addr5)"], "no vector v(addr5), though v(addr6) is there"),
+    (["v(k0)"], "no vector v(k0)"),
+    (["v(k57)"], "no vector v(k57), though v(k111) is there"),
+    (["v(addr4)", "v(addr5)", "v(addr6)"], "112 cathodes do not fit 4 address bits"),
+    ([f"v(addr{bit})" for bit in range(7)], "no vector v(addr0)"),
+], ids=["address gap", "first cathode", "cathode gap", "too few bits", "no address"])
+def test_wide_column_needs_every_vector(tmp_path, capsys, drop, message):
+    print(f"events: a 112-pixel file without {', '.join(drop)}")
+    events = spaced(NEAR, FAR, spacing=40 * NS)
+    path = column_wave(events, **WIDE).write(tmp_path / "column.dat", 140 * NS, drop=drop)
+    code, figures, captured = run_main(capsys, "events", path)
+    assert code == 1
+    assert message in captured.err
+    assert not figures
+
+
+def test_wide_column_timing_needs_every_receiver(tmp_path, capsys):
+    print("events: timing on a 7-bit file without the A6 receiver output")
+    events = spaced(NEAR, FAR, spacing=40 * NS)
+    path = column_wave(events, **WIDE).write(tmp_path / "column.dat", 140 * NS, drop=["v(xcolumn.bit6)"])
+    code, figures, captured = run_main(capsys, "events", path, "--timing")
+    assert code == 1
+    assert "no vector v(xcolumn.bit6)" in captured.err
+    assert not figures
 
 
 # quench level
