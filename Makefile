@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check
+.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check column112-positions
 
 # install the Python packages the measurements and tests import
 setup:
@@ -54,6 +54,21 @@ solver-check: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml dsel_change --corner typ,fast_cold
 	$(SIGNOFF) sim signoff/caecol.toml release_race --corner fast_cold --at dsel=0,3
 	-$(SIGNOFF) sim signoff/caecol.toml two_events --corner typ --at spacing=35e-9
+
+# fire every pixel of the 112-pixel column once, outside CI, at the corner and code pairs of its event rows
+# Each pair runs in its own folder under build/column112_positions, so `make -j2` can run two at once; its
+# printout, with the CPU time of the whole command, stands in PAIR.log beside it.
+POSITIONS := build/column112_positions
+POSITION_PAIRS := typ_1 slow_hot_0 slow_cold_3 fast_cold_3
+column112-positions: $(addprefix column112-positions-,$(POSITION_PAIRS))
+column112-positions-%: setup layout
+	@mkdir -p $(POSITIONS)
+	@echo "column112_positions $*: running"
+	@code=$(lastword $(subst _, ,$*)); \
+	/usr/bin/time -f "column112_positions $*: %U s of CPU" \
+		$(SIGNOFF) sim signoff/column112.toml column112_positions --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
+		--at dsel=$$code --out $(POSITIONS)/$* -j 1 > $(POSITIONS)/$*.log 2>&1; \
+	status=$$?; cat $(POSITIONS)/$*.log; exit $$status
 
 # print what is not met or not built yet
 pending:
