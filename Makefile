@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check column112-positions
+.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check column112-positions column112-stress column112-race column112-setup
 
 # install the Python packages the measurements and tests import
 setup:
@@ -55,6 +55,16 @@ solver-check: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml release_race --corner fast_cold --at dsel=0,3
 	-$(SIGNOFF) sim signoff/caecol.toml two_events --corner typ --at spacing=35e-9
 
+# find the 112-pixel column's setup margin under 30 fixed-seed mismatch samples at slow_hot and code 00, outside CI
+SETUP := build/column112_setup
+column112-setup: setup layout
+	@mkdir -p $(SETUP)
+	@echo "setup_margin112 slow_hot, code 00, 30 samples: running"
+	@/usr/bin/time -f "setup_margin112: %U s of CPU" \
+		$(SIGNOFF) sim signoff/column112.toml setup_margin112 --corner slow_hot --at dsel=0 --samples 30 \
+		--out $(SETUP)/slow_hot_0 -j 1 > $(SETUP)/slow_hot_0.log 2>&1; \
+	status=$$?; cat $(SETUP)/slow_hot_0.log; exit $$status
+
 # fire every pixel of the 112-pixel column once, outside CI, at the corner and code pairs of its event rows
 # Each pair runs in its own folder under build/column112_positions, so `make -j2` can run two at once; its
 # printout, with the CPU time of the whole command, stands in PAIR.log beside it.
@@ -69,6 +79,34 @@ column112-positions-%: setup layout
 		$(SIGNOFF) sim signoff/column112.toml column112_positions --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
 		--at dsel=$$code --out $(POSITIONS)/$* -j 1 > $(POSITIONS)/$*.log 2>&1; \
 	status=$$?; cat $(POSITIONS)/$*.log; exit $$status
+
+# fire every pixel of the 112-pixel column once in the seeded stress order, at each corner, outside CI
+# Each corner runs in its own folder under build/column112_stress, so `make -j2` can run two at once; its
+# printout, with the CPU time of the whole command, stands in CORNER.log beside it.
+STRESS := build/column112_stress
+STRESS_CORNERS := typ slow_hot slow_cold fast_cold
+column112-stress: $(addprefix column112-stress-,$(STRESS_CORNERS))
+column112-stress-%: setup layout
+	@mkdir -p $(STRESS)
+	@echo "column112_stress $*: running"
+	@/usr/bin/time -f "column112_stress $*: %U s of CPU" \
+		$(SIGNOFF) sim signoff/column112.toml column112_stress --corner $* --out $(STRESS)/$* -j 1 \
+		> $(STRESS)/$*.log 2>&1; \
+	status=$$?; cat $(STRESS)/$*.log; exit $$status
+
+# sweep pixel 85 across the bus release of pixel 42 on the 112-pixel column, outside CI
+# Each corner and code pair runs in its own folder under build/column112_race, as the stress runs do.
+RACE := build/column112_race
+RACE_PAIRS := slow_hot_0 slow_hot_3 fast_cold_0 fast_cold_3
+column112-race: $(addprefix column112-race-,$(RACE_PAIRS))
+column112-race-%: setup layout
+	@mkdir -p $(RACE)
+	@echo "release_race112 $*: running"
+	@code=$(lastword $(subst _, ,$*)); \
+	/usr/bin/time -f "release_race112 $*: %U s of CPU" \
+		$(SIGNOFF) sim signoff/column112.toml release_race112 --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
+		--at dsel=$$code --out $(RACE)/$* -j 1 > $(RACE)/$*.log 2>&1; \
+	status=$$?; cat $(RACE)/$*.log; exit $$status
 
 # print what is not met or not built yet
 pending:
