@@ -706,3 +706,79 @@ Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is
 options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
 release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.
+
+112-pixel setup, stress and race runs outside CI
+------------------------------------------------
+
+The 112-pixel column is simulated with its array on the schematic, carrying the estimated rail resistances
+and wire loads of ``cells/column112.spice``, and with the receivers, the delay line, the registers and the
+bias extracted. Three benches of ``signoff/column112.toml`` cost more than the column's share of CI, so no
+row holds them. You run each once with its make target, which writes one folder and one log a corner under
+``build/``:
+
+.. list-table:: Make targets of the 112-pixel column
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Target
+     - Bench
+     - What it runs
+   * - ``column112-setup``
+     - setup_margin112
+     - pixel 111 once from the idle bus, so the six registers of its set bits take a rising D, and the setup
+       search on a spare register in a deck of its own, 30 fixed-seed mismatch samples at slow_hot and code 00
+   * - ``column112-stress``
+     - column112_stress
+     - an unscored pixel-0 event, then every pixel once in a seeded order (seed 7), 25 to 200 ns apart, at code
+       01 at the four corners (``bench/make_column112_stress.py``)
+   * - ``column112-race``
+     - release_race112
+     - a pixel-111 priming event, then pixel 85 (1010101) across the bus release of pixel 42 (0101010), so every
+       line changes, on the 16-pixel column's 20 ps grid, at codes 00 and 11 at slow_hot and fast_cold
+
+Every figure below comes from these runs on the benches and cells of commit 9154bb8, on two cores (6 and 7) with one ngspice thread a
+run, shared at times with a second run of the same list. The CPU time is the user time of the whole ``signoff
+sim`` command. The limits are those of the 16-pixel column's rows.
+
+.. list-table:: Results, array on the schematic with estimated loads
+   :header-rows: 1
+   :widths: 20 14 48 10 8
+
+   * - Run
+     - Corner, code
+     - Figures
+     - CPU time
+     - Status
+   * - setup_margin112, 30 samples
+     - slow_hot, 00
+     - setup margin 1722.2 to 1947.8 ps (limit 200 ps), register setup time 142.4 to 189.4 ps, D to CLK 1893.9
+       to 2136.3 ps
+     - 1183 s
+     - met
+   * - column112_stress
+     - typ, 01
+     - 112 of 112 events correct, latency at most 3.40 ns, dead time at most 11.93 ns
+     - 3058 s
+     - met
+   * - release_race112
+     - slow_hot, 00
+     - 11 points, 6 merged, 5 with a second EVT pulse, no wrong address, EVT high at least 5.30 ns, EVT low
+       1.93 ns, period 7.24 ns, ADDR valid 4.75 ns, ADDR hold 2.46 ns
+     - 738 s
+     - met
+   * - release_race112
+     - slow_hot, 11
+     - 11 points, 6 merged, 5 with a second EVT pulse, no wrong address, EVT high at least 3.75 ns, EVT low
+       3.48 ns, period 7.23 ns, ADDR valid 3.21 ns, ADDR hold 3.99 ns
+     - 733 s
+     - met
+
+At slow_hot the first point with a second EVT pulse comes 0.72 ns after the start of the grid, against
+0.54 ns on the 16-pixel column, because the longer lines release more slowly. The grid ends at 0.8 ns, and the
+deck runs both of its ends before the bisection, so a pair whose release falls outside it says so in its log.
+
+The bias start-up rows of CI hold the supply ramps at slow_cold only. The ramps were run once at the other
+three corners with ``signoff sim signoff/column112.toml bias_startup112 --corner typ,slow_hot,fast_cold --at
+ramp_us=1,1000 --at lv_first=0,1`` on the deck and cells of commit abe9c06. Every ramp case started
+within 0.84 us (slow_hot, VDDH ramp of 1 us with VDDL after it), and a 1 ms ramp had started by the time VDDH
+reached 95%, against 2.61 to 5.05 us from rest.
