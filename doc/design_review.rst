@@ -772,9 +772,32 @@ sim`` command. The limits are those of the 16-pixel column's rows.
        3.48 ns, period 7.23 ns, ADDR valid 3.21 ns, ADDR hold 3.99 ns
      - 733 s
      - met
+   * - release_race112
+     - fast_cold, 00
+     - 13 points, 5 merged, 8 with a second EVT pulse, no wrong address, EVT high at least 5.60 ns, EVT low
+       1.27 ns, period 6.97 ns, ADDR valid 5.38 ns, ADDR hold 1.47 ns
+     - 934 s
+     - met
+   * - release_race112
+     - fast_cold, 11
+     - 13 points, 5 merged, 8 with a second EVT pulse, no wrong address, EVT high at least 3.53 ns, EVT low
+       3.44 ns, period 6.98 ns, ADDR valid 3.31 ns, ADDR hold 3.66 ns
+     - 982 s
+     - met
+   * - column112_stress
+     - slow_hot, slow_cold and fast_cold, 01
+     - not run
+     - none
+     - open
+
+The stress run at typ took 51 minutes of CPU for 113 events, about 27 s an event. The three other corners
+were to run one after another once typ had ended, but that start failed at once (make found no rule for
+``column112-stress-fast_cold``, a target that ``make -n`` resolves on the same Makefile), and they were not
+started again, because together they need about 2.5 hours of CPU. Run ``make -j2 column112-stress-slow_hot
+column112-stress-slow_cold`` and then ``make column112-stress-fast_cold`` to complete the target.
 
 At slow_hot the first point with a second EVT pulse comes 0.72 ns after the start of the grid, against
-0.54 ns on the 16-pixel column, because the longer lines release more slowly. The grid ends at 0.8 ns, and the
+0.54 ns on the 16-pixel column, and at fast_cold 0.34 ns after it against 0.24 ns. The grid ends at 0.8 ns, and the
 deck runs both of its ends before the bisection, so a pair whose release falls outside it says so in its log.
 
 The bias start-up rows of CI hold the supply ramps at slow_cold only. The ramps were run once at the other
