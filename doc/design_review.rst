@@ -718,3 +718,102 @@ reads -0.022, -0.020 and -0.024 ns on release margin, EVT high and ADDR valid, a
 time points than the sign-off run. That is the third set of options that misses the aim or the budget. The differences are on the safe side for the
 release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.
+
+112-pixel setup, stress and race runs outside CI
+------------------------------------------------
+
+The 112-pixel column is simulated with its array on the schematic, carrying the estimated rail resistances
+and wire loads of ``cells/column112.spice``, and with the receivers, the delay line, the registers and the
+bias extracted. Three benches of ``signoff/column112.toml`` cost more than the column's share of CI, so no
+row holds them. You run each once with its make target, which writes one folder and one log a corner under
+``build/``:
+
+.. list-table:: Make targets of the 112-pixel column
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Target
+     - Bench
+     - What it runs
+   * - ``column112-setup``
+     - setup_margin112
+     - pixel 111 once from the idle bus, so the six registers of its set bits take a rising D, and the setup
+       search on a spare register in a deck of its own, 30 fixed-seed mismatch samples at slow_hot and code 00
+   * - ``column112-stress``
+     - column112_stress
+     - an unscored pixel-0 event, then every pixel once in a seeded order (seed 7), 25 to 200 ns apart, at code
+       01 at the four corners (``bench/make_column112_stress.py``)
+   * - ``column112-race``
+     - release_race112
+     - a pixel-111 priming event, then pixel 85 (1010101) across the bus release of pixel 42 (0101010), so every
+       line changes, on the 16-pixel column's 20 ps grid, at codes 00 and 11 at slow_hot and fast_cold
+
+Every figure below comes from these runs on the benches and cells of commit 9154bb8, on two cores (6 and 7) with one ngspice thread a
+run, shared at times with a second run of the same list. The CPU time is the user time of the whole ``signoff
+sim`` command. The limits are those of the 16-pixel column's rows.
+
+.. list-table:: Results, array on the schematic with estimated loads
+   :header-rows: 1
+   :widths: 20 14 48 10 8
+
+   * - Run
+     - Corner, code
+     - Figures
+     - CPU time
+     - Status
+   * - setup_margin112, 30 samples
+     - slow_hot, 00
+     - setup margin 1722.2 to 1947.8 ps (limit 200 ps), register setup time 142.4 to 189.4 ps, D to CLK 1893.9
+       to 2136.3 ps
+     - 1183 s
+     - met
+   * - column112_stress
+     - typ, 01
+     - 112 of 112 events correct, latency at most 3.40 ns, dead time at most 11.93 ns
+     - 3058 s
+     - met
+   * - release_race112
+     - slow_hot, 00
+     - 11 points, 6 merged, 5 with a second EVT pulse, no wrong address, EVT high at least 5.30 ns, EVT low
+       1.93 ns, period 7.24 ns, ADDR valid 4.75 ns, ADDR hold 2.46 ns
+     - 738 s
+     - met
+   * - release_race112
+     - slow_hot, 11
+     - 11 points, 6 merged, 5 with a second EVT pulse, no wrong address, EVT high at least 3.75 ns, EVT low
+       3.48 ns, period 7.23 ns, ADDR valid 3.21 ns, ADDR hold 3.99 ns
+     - 733 s
+     - met
+   * - release_race112
+     - fast_cold, 00
+     - 13 points, 5 merged, 8 with a second EVT pulse, no wrong address, EVT high at least 5.60 ns, EVT low
+       1.27 ns, period 6.97 ns, ADDR valid 5.38 ns, ADDR hold 1.47 ns
+     - 934 s
+     - met
+   * - release_race112
+     - fast_cold, 11
+     - 13 points, 5 merged, 8 with a second EVT pulse, no wrong address, EVT high at least 3.53 ns, EVT low
+       3.44 ns, period 6.98 ns, ADDR valid 3.31 ns, ADDR hold 3.66 ns
+     - 982 s
+     - met
+   * - column112_stress
+     - slow_hot, slow_cold and fast_cold, 01
+     - not run
+     - none
+     - open
+
+The stress run at typ took 51 minutes of CPU for 113 events, about 27 s an event. The three other corners
+were to run one after another once typ had ended, but that start failed at once (make found no rule for
+``column112-stress-fast_cold``, a target that ``make -n`` resolves on the same Makefile), and they were not
+started again, because together they need about 2.5 hours of CPU. Run ``make -j2 column112-stress-slow_hot
+column112-stress-slow_cold`` and then ``make column112-stress-fast_cold`` to complete the target.
+
+At slow_hot the first point with a second EVT pulse comes 0.72 ns after the start of the grid, against
+0.54 ns on the 16-pixel column, and at fast_cold 0.34 ns after it against 0.24 ns. The grid ends at 0.8 ns, and the
+deck runs both of its ends before the bisection, so a pair whose release falls outside it says so in its log.
+
+The bias start-up rows of CI hold the supply ramps at slow_cold only. The ramps were run once at the other
+three corners with ``signoff sim signoff/column112.toml bias_startup112 --corner typ,slow_hot,fast_cold --at
+ramp_us=1,1000 --at lv_first=0,1`` on the deck and cells of commit abe9c06. Every ramp case started
+within 0.84 us (slow_hot, VDDH ramp of 1 us with VDDL after it), and a 1 ms ramp had started by the time VDDH
+reached 95%, against 2.61 to 5.05 us from rest.
