@@ -8,10 +8,12 @@ from caecol.measure import (ADDRESS_BITS, EVENT_WINDOW, MeasureError, crossings,
 SCORED_PIXELS = (0, 15, 5, 10)
 RECOVERED = 0.3
 SLEW_SPAN = 100e-12
-EVENT_VECTORS = (["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(xcolumn.nout)", "v(xcolumn.event)", "v(evt)"]
-                 + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)]
-                 + [f"v(k{pixel})" for pixel in sorted(set(SCORED_PIXELS))])
 TIMES = ("take", "window", "hold", "release", "evt_fall", "latency", "dead_time")
+
+
+def event_vectors(pixels=SCORED_PIXELS, bits=ADDRESS_BITS):
+    return (["time", "v(vddh)", "v(vddl)", "v(trigger)", "v(xcolumn.nout)", "v(xcolumn.event)", "v(evt)"]
+            + [f"v(addr{bit})" for bit in range(bits)] + [f"v(k{pixel})" for pixel in sorted(set(pixels))])
 
 
 def required(value, what, start):
@@ -20,7 +22,7 @@ def required(value, what, start):
     return value
 
 
-def single_events(waves, pixels=SCORED_PIXELS):
+def single_events(waves, pixels=SCORED_PIXELS, bits=ADDRESS_BITS):
     """Timing of each scored single event, in s, after an unscored priming event."""
     time = waves["time"]
     half = float(np.median(waves["v(vddl)"])) / 2
@@ -37,7 +39,7 @@ def single_events(waves, pixels=SCORED_PIXELS):
     evt_rises = crossings(time, waves["v(evt)"], half, +1)
     evt_falls = crossings(time, waves["v(evt)"], half, -1)
     bit_changes = np.sort(np.concatenate([crossings(time, waves[f"v(addr{bit})"], half, edge)
-                                          for bit in range(ADDRESS_BITS) for edge in (+1, -1)]))
+                                          for bit in range(bits) for edge in (+1, -1)]))
 
     records = []
     ends = list(triggers[2:]) + [time[-1]]
@@ -77,8 +79,8 @@ def summary(records):
     return values
 
 
-def read_single_events(path):
-    return summary(single_events(read_wrdata(path, EVENT_VECTORS)))
+def read_single_events(path, pixels=SCORED_PIXELS, bits=ADDRESS_BITS):
+    return summary(single_events(read_wrdata(path, event_vectors(pixels, bits)), pixels, bits))
 
 
 def noise_rms(path, low):

@@ -6,7 +6,6 @@ import numpy as np
 
 from caecol.measure import ADDRESS_BITS, EVENT_WINDOW, MeasureError, crossings, read_wrdata
 
-PULSE_VECTORS = ["time", "v(vddl)", "v(evt)"] + [f"v(addr{bit})" for bit in range(ADDRESS_BITS)]
 OUTCOMES = ("correct", "wrong_address", "lost")
 RESOLUTION = 1e-12
 
@@ -28,7 +27,11 @@ def address_at(time, bits, moment, vddl):
     return sum(1 << bit for bit, level in enumerate(levels) if level > vddl / 2)
 
 
-def evt_pulses(waves, start=-np.inf, stop=np.inf):
+def pulse_vectors(bits=ADDRESS_BITS):
+    return ["time", "v(vddl)", "v(evt)"] + [f"v(addr{bit})" for bit in range(bits)]
+
+
+def evt_pulses(waves, start=-np.inf, stop=np.inf, bits=ADDRESS_BITS):
     """EVT pulses whose falling edge lies in (start, stop], as a counter counts them."""
     time = waves["time"]
     vddl = float(np.median(waves["v(vddl)"]))
@@ -41,13 +44,13 @@ def evt_pulses(waves, start=-np.inf, stop=np.inf):
     falls = crossings(time, evt, half, -1)
     if rises.size != falls.size or np.any(rises >= falls):
         raise MeasureError("EVT rises and falls do not alternate")
-    bits = [waves[f"v(addr{bit})"] for bit in range(ADDRESS_BITS)]
-    return [Pulse(float(rise), float(fall), address_at(time, bits, fall, vddl))
+    levels = [waves[f"v(addr{bit})"] for bit in range(bits)]
+    return [Pulse(float(rise), float(fall), address_at(time, levels, fall, vddl))
             for rise, fall in zip(rises, falls) if start < fall <= stop]
 
 
-def read_pulses(path, start=-np.inf, stop=np.inf):
-    return evt_pulses(read_wrdata(path, PULSE_VECTORS), start, stop)
+def read_pulses(path, start=-np.inf, stop=np.inf, bits=ADDRESS_BITS):
+    return evt_pulses(read_wrdata(path, pulse_vectors(bits)), start, stop, bits)
 
 
 def match(triggers, pulses, delay, window=EVENT_WINDOW):

@@ -23,6 +23,13 @@ SERIES = 1e3
 TRIGGER_ON = 250e-12
 
 
+def address_bits(pixels):
+    """Width of the address of a column of this many pixels."""
+    if pixels < 2:
+        raise ValueError(f"a column needs at least two pixels, not {pixels}")
+    return (pixels - 1).bit_length()
+
+
 @dataclass(frozen=True)
 class Parameters:
     """Column timing from the block runs of one corner, in ns (jitter in ps)."""
@@ -114,8 +121,8 @@ class Cathode:
         return time + self.hold - lead, lead
 
 
-def run(photons, parameters, seed=1):
-    """EVT pulses, in time order, for photons given as (time in s, pixel)."""
+def run(photons, parameters, seed=1, pixels=PIXELS):
+    """EVT pulses, in time order, for photons given as (time in s, pixel) on a column of this many pixels."""
     rng = np.random.default_rng(seed)
     release = parameters.release_ns * NS
     window = parameters.window_ns * NS
@@ -123,7 +130,8 @@ def run(photons, parameters, seed=1):
     take_delay = parameters.take_ns * NS
     sigma = parameters.timing_sigma
 
-    cathodes = [Cathode(parameters) for _ in range(PIXELS)]
+    address_bits(pixels)
+    cathodes = [Cathode(parameters) for _ in range(pixels)]
     pulses = []
     event = None
 
@@ -131,6 +139,8 @@ def run(photons, parameters, seed=1):
         pulses.append(Pulse(event.start + window, event.free + parameters.evt_fall_ns * NS, event.address))
 
     for time, pixel in sorted(photons):
+        if not 0 <= pixel < pixels:
+            raise ValueError(f"photon in pixel {pixel}, outside a column of {pixels} pixels")
         cathode = cathodes[pixel]
         holding = time < cathode.release
         avalanche = cathode.trigger(time)

@@ -22,14 +22,14 @@ class Point:
     correct_mcps: float
 
 
-def sweep(parameters, seed=SEED, lowest=LOWEST, highest=HIGHEST, points=POINTS, photons=PHOTONS):
+def sweep(parameters, seed=SEED, lowest=LOWEST, highest=HIGHEST, points=POINTS, photons=PHOTONS, pixels=PIXELS):
     """Detected and correct output rates over a log sweep of the input rate, a fixed photon count a point."""
     rng = np.random.default_rng(seed)
     results = []
     for rate in np.geomspace(lowest, highest, points):
-        stream = poisson(rng, rate, 0.0, count=photons, pixels=tuple(range(PIXELS)))
+        stream = poisson(rng, rate, 0.0, count=photons, pixels=tuple(range(pixels)))
         length = stream[-1][0]
-        pulses = run(stream, parameters, seed=seed)
+        pulses = run(stream, parameters, seed=seed, pixels=pixels)
         outcomes, _ = match(stream, pulses, parameters.evt_delay)
         results.append(Point(rate / 1e6, len(pulses) / length / 1e6, outcomes.count("correct") / length / 1e6))
     return results

@@ -31,9 +31,10 @@ def poisson(rng, rate, start, length=None, count=None, pixels=tuple(range(PIXELS
 class ColumnSequence:
     """The 10 us sequence over the column, then a run of photons into one pixel at 50 Mcount/s."""
 
-    def __init__(self, seed=SEED):
+    def __init__(self, seed=SEED, pixels=PIXELS):
         rng = np.random.default_rng(seed)
-        self.column = poisson(rng, COLUMN_RATE, LEAD, length=COLUMN_LENGTH)
+        self.pixels = pixels
+        self.column = poisson(rng, COLUMN_RATE, LEAD, length=COLUMN_LENGTH, pixels=tuple(range(pixels)))
         self.split = LEAD + COLUMN_LENGTH + PAUSE
         self.saturation = poisson(rng, SATURATION_RATE, self.split, count=SATURATION_PHOTONS,
                                   pixels=(SATURATION_PIXEL,))
