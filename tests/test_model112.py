@@ -161,3 +161,15 @@ def test_112_waves_renamed(tmp_path):
     assert "v(vddl)" in waves and "v(vddl_column)" not in waves
     with pytest.raises(MeasureError, match="vddh_column"):
         bench.read_waves(path, bench.COLUMNS[112], ["time", "v(vddh)"])
+
+
+def test_112_events_plan_matches_its_deck():
+    print("the 112-pixel events deck writes the cathode of every scored pixel, and the priming event comes first")
+    bench = model_bench()
+    decks = bench.COLUMNS[112]
+    text = (ROOT / "bench" / decks.events).read_text()
+    written = next(line for line in text.splitlines() if line.startswith("wrdata events.dat"))
+    for pixel in decks.scored:
+        assert f" v(k{pixel}) " in written
+    assert [pixel for _, pixel in bench.EVENTS112[1:]] == list(decks.scored)
+    assert all(later - earlier >= 30e-9 for (earlier, _), (later, _) in zip(bench.EVENTS112, bench.EVENTS112[1:]))
