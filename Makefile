@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check
+.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check power112-check \
+	column112-model-agreement
 
 # install the Python packages the measurements and tests import
 setup:
@@ -54,6 +55,17 @@ solver-check: setup layout
 	$(SIGNOFF) sim signoff/caecol.toml dsel_change --corner typ,fast_cold
 	$(SIGNOFF) sim signoff/caecol.toml release_race --corner fast_cold --at dsel=0,3
 	-$(SIGNOFF) sim signoff/caecol.toml two_events --corner typ --at spacing=35e-9
+
+# rerun, outside CI, the 112-pixel column's power under a seeded 1 Mcount/s Poisson input for 20 us at typ,
+# beside the estimate of row power112 from the idle power and the event energy
+power112-check: setup layout
+	$(SIGNOFF) sim signoff/column112.toml power112 power112_check --corner typ
+
+# run, outside CI, the model against the 112-pixel column: the seeded 10 us sequence at 10 Mcount/s and the
+# run into one pixel at 50 Mcount/s, at typ unless CORNERS112 names others (about an hour a corner)
+CORNERS112 ?= typ
+column112-model-agreement: setup layout
+	$(SIGNOFF) sim signoff/column112.toml model_agreement112 --corner $(CORNERS112)
 
 # print what is not met or not built yet
 pending:
