@@ -706,3 +706,58 @@ Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is
 options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
 release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.
+
+112-pixel model and power runs outside CI
+-----------------------------------------
+
+The 112-pixel column is held in CI by two rows of ``signoff/column112.toml``: ``max_rate112_floor`` on the
+model's rate at every corner and ``power112`` on its power at typ. Its array is simulated on the schematic
+with the estimated bus, rail and cathode loads of ``cells/column112.spice``, and the receivers, the delay
+line, the registers and the bias from their extraction. The two runs below are too long for CI, so they are
+make targets, run once on commit 71f934c with ``taskset -c 4,5`` on a shared host, one ngspice thread each.
+
+Power under a Poisson input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make power112-check`` runs the bench of row ``power112`` and, beside it, ``power112_check``: a pixel-111
+event primes every register at 50 ns, then a seeded 1 Mcount/s Poisson input (seed 1, 20 triggers over the
+112 pixels, ``bench/make_column112_bench.py``) runs for the 20 us window that ``caecol/power.py`` averages,
+as in the 16-pixel power bench.
+
+.. list-table:: Power at typ, schematic array with estimated loads
+   :header-rows: 1
+
+   * - Run
+     - Figures
+     - CPU
+   * - ``power112`` (row estimate)
+     - idle 12.19 uW (VDDH 11.21, VDDL 0.98), events in pixels 0, 42 and 111 of 7.47, 19.0 and 30.3 pJ,
+       3.70 pJ plus 3.81 pJ a line held, 20.01 pJ at the mean of 4.29 lines, 32.21 uW at 1 Mcount/s
+     - about 2.2 min
+   * - ``power112_check``
+     - 31.16 uW over the window (VDDH 14.65, VDDL 16.50 uW), 20 events
+     - about 11 min
+   * - Estimate at the sample's own 4.00 lines an event
+     - 31.12 uW
+     -
+
+The Poisson sample holds 4.00 lines an event against 4.29 for a uniformly hit column, so it reads 3.3% under
+the row's estimate. Weighed at its own mean, the estimate is within 0.2% of the simulated power, and both
+are well under the 80 uW limit. The CPU of ``power112_check`` is the make target's 802 s less the row's
+bench and the extraction.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make column112-model-agreement`` runs ``bench/model_bench.py model --pixels 112``: the block runs of the
+rate bench, then the seeded sequence of the 16-pixel model bench over 112 pixels (96 photons in 10 us at
+10 Mcount/s, then 70 photons into pixel 5 at 50 Mcount/s) on the whole column and on the model. The block
+runs score pixel 111 alone after the priming event, so the model's parameters carry no latency spread over
+the positions.
+
+The run at typ was started on commit 71f934c. Its block runs finished and gave the parameters of the rate
+bench at typ (hold 6.80 ns, release 1.23 ns, latch window 2.06 ns, minimum gap 0.21 ns, dead time 11.90 ns,
+latency 3.42 ns). Its column run, about 170 events on the whole column, had reached 6.0 us of its 11.5 us
+after 25 minutes of CPU when this section was written, so it gives no count yet, and the runs at
+slow_hot, slow_cold and fast_cold were not started. At that pace one corner takes well over an hour of CPU,
+about five times the 16-pixel model bench.
