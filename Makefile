@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DSEL ?= 1
 KLAYOUT ?= klayout
 
-.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check column112-positions column112-stress column112-race column112-setup
+.PHONY: setup sim test pytest signoff pending layout pictures plots rates solver-check column112-positions \
+	column112-stress column112-race column112-setup power112-check column112-model-agreement
 
 # install the Python packages the measurements and tests import
 setup:
@@ -107,6 +108,17 @@ column112-race-%: setup layout
 		$(SIGNOFF) sim signoff/column112.toml release_race112 --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
 		--at dsel=$$code --out $(RACE)/$* -j 1 > $(RACE)/$*.log 2>&1; \
 	status=$$?; cat $(RACE)/$*.log; exit $$status
+
+# rerun, outside CI, the 112-pixel column's power under a seeded 1 Mcount/s Poisson input for 20 us at typ,
+# beside the estimate of row power112 from the idle power and the event energy
+power112-check: setup layout
+	$(SIGNOFF) sim signoff/column112.toml power112 power112_check --corner typ
+
+# run, outside CI, the model against the 112-pixel column: the seeded 10 us sequence at 10 Mcount/s and the
+# run into one pixel at 50 Mcount/s, at typ unless CORNERS112 names others (about an hour a corner)
+CORNERS112 ?= typ
+column112-model-agreement: setup layout
+	$(SIGNOFF) sim signoff/column112.toml model_agreement112 --corner $(CORNERS112)
 
 # print what is not met or not built yet
 pending:
