@@ -48,6 +48,14 @@ def pixels_file(name, prime, order, command):
         points = " ".join(pulse(at) for at in slots[pixel])
         out.append(f"vtrigger{pixel} t{pixel} 0 pwl(0 0 {points})\n")
 
+    # start values at rest
+    # Without them KLU's operating point search failed at slow_cold and code 11 (gmin and source stepping, then
+    # the transient start, all stopped), where it found the point with them.
+    out.append("\n* start the operating point search from pixels at rest\n")
+    out += [f".nodeset v(xspad{pixel}.state)=0 v(xspad{pixel}.quench)=0\n" for pixel in fired]
+    out += [f".nodeset v(xcolumn.xpixels.xpixel{pixel}.front)=0 v(xcolumn.xpixels.xpixel{pixel}.mid)={{vdd}} "
+            f"v(xcolumn.xpixels.gate{pixel})=0\n" for pixel in range(PIXELS)]
+
     out.append("\n* trigger marker for the measurements, the sum of all trigger inputs\n")
     terms = [f"v(t{pixel})" for pixel in fired]
     rows = ["+".join(terms[index:index + 12]) for index in range(0, len(terms), 12)]
