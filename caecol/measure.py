@@ -17,7 +17,6 @@ QUENCH_TOLERANCE = 5e-3
 SLOW_CAPTURE = 1.1
 SCORED_TRIGGER = "v(t15)"
 REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
-RECEIVER_OUTPUTS = ["v(xcolumn.event)"] + REGISTER_INPUTS
 SPARE = ("v(spare_d)", "v(spare_clk)", "v(spare_q)")
 SPARE_SUPPLY = "v(vddl_spare)"
 
