@@ -1,6 +1,8 @@
 #!/bin/sh
 # caecol setup margin, one sample
+# An argument of 112 runs the 112-pixel column (cells/column112.spice, bench/setup_margin112.sp).
 set -eu
+pixels=${1:-}
 root=$(pwd)
 cd "$SIGNOFF_DIR"
 export PDK=ihp-sg13g2
@@ -18,10 +20,10 @@ write_deck() {
     echo ".include $PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     if [ "$2" = column ]; then
         echo ".include $root/bench/spad.spice"
-        grep -v '^\.include' "$root/cells/column.spice"
-        grep -v '^\.include' "$root/bench/column_bench.inc"
+        grep -v '^\.include' "$root/cells/column$pixels.spice"
+        grep -v '^\.include' "$root/bench/column${pixels}_bench.inc"
     fi
-    tail -n +2 "$1" | grep -v 'column_bench.inc' | sed "s|\\\$ROOT|$root|g"
+    tail -n +2 "$1" | grep -v "column${pixels}_bench.inc" | sed "s|\\\$ROOT|$root|g"
     echo ".param dsel=$code"
     echo ".end"
 }
@@ -37,7 +39,7 @@ simulate() {
 
 # run the column event, then the register search
 echo "setup margin: column event at code $code, corner $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}"
-write_deck "$root/bench/setup_margin.sp" column > column.sp
+write_deck "$root/bench/setup_margin$pixels.sp" column > column.sp
 simulate column
 echo "setup margin: register setup search"
 write_deck "$root/bench/setup_search.sp" search > search.sp
@@ -45,4 +47,8 @@ simulate search
 
 # measure both
 cd "$root"
-python3 -m caecol.measure setup "$SIGNOFF_DIR/setup.dat" --search "$SIGNOFF_DIR/search.dat"
+if [ -n "$pixels" ]; then
+    python3 -m caecol.setup112 "$SIGNOFF_DIR/setup.dat" --search "$SIGNOFF_DIR/search.dat"
+else
+    python3 -m caecol.measure setup "$SIGNOFF_DIR/setup.dat" --search "$SIGNOFF_DIR/search.dat"
+fi

@@ -101,6 +101,14 @@ rstrap_vddl VDDL VDDL_ARRAY 5
     for line in LINES:
         out.append(f"cwire_{line.lower()} {line} VSS 253f\n")
     out.append("cwire_vq VQ VSS 785f\n")
+    out.append("""
+* estimated rail wire loads, the drawn 16-pixel array's 139 fF on VDDH, 43 fF on VDDL and 220 fF on VSS, times seven
+* Without the VDDH load the pixel buffers switched VDDH through nothing but device capacitance, and a run at
+* fast_cold and code 11 stopped with 'timestep too small' on vddh as a bus release began.
+cwire_vddh VDDH VSS 974f
+cwire_vddl VDDL_ARRAY VSS 299f
+cwire_vss VSS_ARRAY VSS 1.54p
+""")
     out += [f"cwire_k{pixel} K{pixel} VSS 3.5f\n" for pixel in range(PIXELS)]
     out.append("\n* receivers, inverting, so a set bit reads high\n")
     out.append("xreceive_nout NOUT EVENT VDDL VSS schmitt\n")
