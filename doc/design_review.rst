@@ -708,16 +708,16 @@ the bus release and the receiver add about 20 ps, and the starved stages of the 
 at slow_cold. With the array alone extracted, ``chgtol=3e-15`` held every event within 0.018 ns at both runs,
 at 23% more CPU at slow_hot and 47% more at slow_cold, and ``chgtol=5e-15`` left 0.026 ns at slow_cold.
 Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is not met at the sign-off
-options and stands in ``signoff/pending`` with these figures.
+options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
+release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
+a margin of 1.7 ns to its 8 ns limit.
 
 Both runs were made once more on the whole column extracted with ``signoff sim`` on the working tree of commit
 a9e2b05, against the same strict runs. With KLU in place of Sparse, slow_hot at code 00 reads exactly as
 above, and slow_cold at code 11 gives -0.034 ns of latency and +0.021 ns of release margin. With Sparse and
 ``chgtol=5e-15``, slow_cold at code 11 is within 0.017 ns on every figure, but slow_hot at code 00 still
 reads -0.022, -0.020 and -0.024 ns on release margin, EVT high and ADDR valid, at 16% and 19% more accepted
-time points than the sign-off run. That is the third set of options that misses the aim or the budget. The differences are on the safe side for the
-release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
-a margin of 1.7 ns to its 8 ns limit.
+time points than the sign-off run. That is the third set of options that misses the aim or the budget.
 
 112-pixel setup, stress and race runs outside CI
 ------------------------------------------------
