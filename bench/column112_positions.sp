@@ -1,6 +1,6 @@
 caecol 112-pixel column, every position
 * Every pixel fires once, 40 ns apart, in the order 0, 111, 1, 110, ... after an unscored pixel-111 event, at
-* the code dsel. Every pixel has the bench SPAD. Run outside CI: about 112 events of CPU, 30 to 60 minutes.
+* the code dsel. Every pixel has the bench SPAD. It runs outside CI, about 50 minutes of CPU a run.
 .param dsel=1 spacing=40n prime=50n first=100n edge=50p width=200p
 .include $ROOT/bench/column112_bench.inc
 .include $ROOT/bench/column112_positions_pixels.inc
