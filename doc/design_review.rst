@@ -706,3 +706,137 @@ Either would take the CI run past 90 minutes on two cores, so the 0.02 ns aim is
 options and stands in ``signoff/pending`` with these figures. The differences are on the safe side for the
 release margin, EVT high and ADDR valid at slow_hot, and the latency reads short by at most 0.047 ns against
 a margin of 1.7 ns to its 8 ns limit.
+
+112-pixel column runs outside CI
+--------------------------------
+
+The bench ``column112_positions`` fires each of the 112 pixels once, 40 ns apart in the order 0, 111, 1,
+110, ... 55, 56, after an unscored pixel-111 event, with the bench SPAD on every cathode. You run it with
+``make column112-positions`` at the corner and code pairs of the 112-pixel event rows, each corner at its
+tightest code. Each pair runs in its own folder under ``build/column112_positions``, so ``make -j2`` runs two
+at once. The pixel array is the schematic of pixel_array112 with the estimated bus, rail and wire loads of
+cells/column112.spice. The receivers, delay line, registers and bias are extracted from their layouts. The
+figures are the worst of the 112 events as ``caecol.measure`` reads them with ``--timing --quench``, and the
+CPU time is that of the whole ``signoff sim`` command on one core with one thread.
+
+.. list-table:: Every position, run once with ``make column112-positions``
+   :header-rows: 1
+
+   * - Corner and code
+     - Commit
+     - Correct addresses
+     - Dead time
+     - Latency
+     - Release margin
+     - EVT high
+     - ADDR valid
+     - ADDR hold
+     - CPU
+   * - typ, 01
+     - 57ce003
+     - 112 of 112
+     - 11.93 ns
+     - 3.40 ns
+     - 3.96 ns
+     - 5.22 ns
+     - 4.89 ns
+     - 34.86 ns
+     - 3106 s
+   * - slow_hot, 00
+     - 85e8f1d
+     - 112 of 112
+     - 9.20 ns
+     - 3.81 ns
+     - 3.80 ns
+     - 5.26 ns
+     - 4.73 ns
+     - 34.93 ns
+     - 2708 s
+   * - slow_cold, 11
+     - 0c0ecb2
+     - 112 of 112
+     - 14.65 ns
+     - 7.09 ns
+     - 3.22 ns
+     - 4.96 ns
+     - 4.42 ns
+     - 35.14 ns
+     - 3137 s
+   * - fast_cold, 11
+     - 85e8f1d
+     - 112 of 112
+     - 14.01 ns
+     - 4.09 ns
+     - 2.62 ns
+     - 3.74 ns
+     - 3.52 ns
+     - 36.24 ns
+     - 3110 s
+
+Every event latched its correct address, and every avalanche ended between 100.8 and 102.8 mV of excess bias,
+within 5 mV of the latching level. The run at typ was made before the start values of the pixels were added to
+the benches (commit 0c0ecb2), which moved the chosen events' figures at typ by less than 0.01 ns. At typ,
+slow_hot and slow_cold pixel 111 gives the worst latency, and at slow_hot and slow_cold also the least release
+margin, EVT high and ADDR valid time. At fast_cold the worst events lie near the column end (pixel 48 for the
+release margin, pixels 0 and 1 for ADDR valid and EVT high). The chosen events of the rows, run with ``signoff
+run`` on commit 0c0ecb2, give the worst dead time, latency, release margin, EVT high and ADDR valid of every
+position within 0.03 ns:
+
+.. list-table:: Chosen events of the 112-pixel rows, ``signoff run`` on commit 0c0ecb2
+   :header-rows: 1
+
+   * - Corner and code
+     - Correct addresses
+     - Dead time
+     - Latency
+     - Release margin
+     - EVT high
+     - ADDR valid
+     - ADDR hold
+     - CPU
+   * - typ, 01
+     - 9 of 9
+     - 11.92 ns
+     - 3.41 ns
+     - 3.96 ns
+     - 5.23 ns
+     - 4.89 ns
+     - 34.81 ns
+     - 215 s
+   * - slow_hot, 00
+     - 9 of 9
+     - 9.19 ns
+     - 3.83 ns
+     - 3.80 ns
+     - 5.26 ns
+     - 4.70 ns
+     - 34.85 ns
+     - 200 s
+   * - slow_cold, 11
+     - 9 of 9
+     - 14.62 ns
+     - 7.11 ns
+     - 3.19 ns
+     - 4.94 ns
+     - 4.40 ns
+     - 35.04 ns
+     - 264 s
+   * - fast_cold, 11
+     - 9 of 9
+     - 13.99 ns
+     - 4.10 ns
+     - 2.60 ns
+     - 3.75 ns
+     - 3.54 ns
+     - 36.19 ns
+     - 256 s
+
+The CPU times of the chosen events are those of ``signoff sim`` of each pair alone, one thread, on commits
+57ce003 (typ and slow_hot) and 0c0ecb2 (slow_cold and fast_cold). The four take 15.6 core-minutes of CI. The
+pixel array is still the schematic, so these rows stand in ``signoff/pending`` until it is drawn.
+
+The first run at slow_cold and code 11 stopped at the operating point with KLU: dynamic and true gmin
+stepping, source stepping and the transient start all failed, with the SPAD state of pixel 63 named. The
+Sparse solver found the point, and so did KLU once each fired SPAD's state and quench latch and each pixel's
+inverter, buffer and driver gate had start values at rest. The benches now carry those start values, and
+every run since has found its operating point.
