@@ -6,12 +6,13 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies through their source impedance
-* The column's own supply nodes are named apart from the corner parameters vdd and vddl, because ngspice read
-* a node vddl on the long column instance line as a new floating node {vddl}. A zero-volt source joins each to
-* the node that the measurements read.
+* The column's VDDL node is named apart from the corner parameter vddl, because ngspice read a node vddl on the
+* long column instance line as a new floating node {vddl}; a zero-volt source joins it to the node vddl that
+* the measurements read. VDDH needs no such name, and a zero-volt source there left the node vddh with no
+* capacitance at all, on which a run at fast_cold and code 11 stopped with 'timestep too small' as the first
+* bus release began.
 vsupply_h supply_h 0 {vdd}
 rsupply_h supply_h vddh 10
-vsense_h vddh vddh_column 0
 vsupply_l supply_l 0 {vddl}
 rsupply_l supply_l vddl 10
 vsense_l vddl vddl_column 0
@@ -33,7 +34,7 @@ xcolumn k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15
 + k64 k65 k66 k67 k68 k69 k70 k71 k72 k73 k74 k75 k76 k77 k78 k79
 + k80 k81 k82 k83 k84 k85 k86 k87 k88 k89 k90 k91 k92 k93 k94 k95
 + k96 k97 k98 k99 k100 k101 k102 k103 k104 k105 k106 k107 k108 k109 k110 k111
-+ dsel0 dsel1 addr0 addr1 addr2 addr3 addr4 addr5 addr6 evt vddh_column vddl_column 0 column112
++ dsel0 dsel1 addr0 addr1 addr2 addr3 addr4 addr5 addr6 evt vddh vddl_column 0 column112
 
 * output loads, one buffer input and 10 fF of wire each
 xload0 load0 addr0 vddl_column 0 sg13g2_buf_1
