@@ -719,6 +719,138 @@ above, and slow_cold at code 11 gives -0.034 ns of latency and +0.021 ns of rele
 reads -0.022, -0.020 and -0.024 ns on release margin, EVT high and ADDR valid, at 16% and 19% more accepted
 time points than the sign-off run. That is the third set of options that misses the aim or the budget.
 
+Findings while building the 112-pixel column
+---------------------------------------------
+
+The 112-pixel column reads pixels 0 to 111 with the same pixel front end, receivers, delay line, registers
+and bias on a bus of eight lines. Its array (``cells/pixel_array112.spice``) and column
+(``cells/column112.spice``) are written by ``cells/make_column112.py``, and a unit test fails when the
+committed netlists differ from it. The array is simulated on its schematic, with the bus, rail and wire loads
+that ``cells/column112.spice`` states as estimates, and the column end from its extraction. Its rows are in
+``signoff/column112.toml``, of kind models like the 16-pixel column's configuration, so that they gate CI on
+the schematic until the array is drawn.
+
+.. list-table:: Findings on the 112-pixel column
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - VSS and VDDL reach the far pixels through 2.8 mm of rail, which capacitance-only extraction leaves
+       out, so every bench would read a clean low level.
+     - blocks the 112-pixel column
+     - The rails are planned as wide top-metal straps fed from both ends. ``cells/column112.spice`` puts the
+       worst pixel's path (5 Ohm of strap and 2 Ohm of local path on VSS, 5 Ohm of strap on VDDL) under
+       every pixel, since one pixel holds the bus at a time. The pull-ups sit at the far end, so the line's
+       own resistance carries no current between a pixel and its receiver.
+     - ``bus_low_level``: 0.120 V at slow_hot with VDDL at 1.32 V, 27 mV of it on the rails; pixel 111 is in
+       every run of the chosen events
+   * - H3
+     - The larger drivers load each pixel inverter with up to eight 12 um gates, about 200 fF against 14 fF,
+       and latency is worst at slow_cold and code 11, EVT high at fast_cold and code 11, setup at slow_hot
+       and code 00.
+     - blocks the 112-pixel rows
+     - The front inverter keeps its size, so the cathode load and the trip do not move, and drives a
+       two-stage buffer (3/1.5 um, then 10/4 um, hv devices at 0.45 um). The event rows run each corner at
+       its tightest code.
+     - ``column112_latency_code11``: 7.11 ns at slow_cold and code 11 against 8 ns (the plan's estimate was
+       about 6.8 ns); EVT high at least 3.74 ns at fast_cold
+   * - H6
+     - A 6 um driver against a 3 kOhm pull-up gives 0.16 to 0.24 V at the receiver at slow_hot.
+     - blocks the 112-pixel low level
+     - Drivers of 12 um in two fingers on one drain, and 2.4 kOhm rppd pull-ups (w=2u, l=17.5u) with about
+       0.8 pF on NOUT.
+     - ``bus_low_level``; the planted fault ``column112_small_driver`` (the 16-pixel column's 1 um driver
+       left in the array) reads 0.770 V and fails it
+   * - H8
+     - The 16-pixel rows can't all run on the 112-pixel column in CI.
+     - blocks the 112-pixel rows
+     - The table below places each row in CI, in a make target run once, or among the parts not built.
+     - this table
+   * - H10
+     - The plan's power figure held too few lines and too little charge.
+     - cosmetic
+     - ``power112`` takes the idle power of a primed column and the energy of events in pixels 0, 42 and 111,
+       weighed at the 4.29 lines that a uniformly hit column holds on average.
+     - ``power112``: 32.21 uW at typ (12.19 uW idle, 20.01 pJ an event); ``make power112-check`` read 31.16
+       uW over 20 us of a seeded 1 Mcount/s Poisson input
+   * - E1
+     - A deck whose supply node was called vddl, the name of the corner parameter, had the node read as
+       ``{vddl}`` on the long column112 instance line, a new floating node, and the column end sat at 0 V
+       with no error.
+     - blocks any 112-pixel run
+     - The benches join the column to a node vddl_column through a zero-volt source, and the first run of
+       each bench was checked at its operating point.
+     - every 112-pixel bench
+   * - E2
+     - With KLU the operating point of the chosen events at slow_cold and code 11 failed in every search
+       method, at a fired pixel's SPAD state node.
+     - blocks a 112-pixel row
+     - The benches start each fired SPAD's state and quench latch and each pixel's inverter, buffer and driver
+       gate at rest (``bench/make_column112_pixels.py``).
+     - the chosen-event rows at every corner
+   * - E3
+     - The run at fast_cold and code 11 stopped with 'timestep too small' on vddh as the first bus release
+       began, at the same instant with KLU or Sparse, a larger gmin or a load on VDDL. A zero-volt sense source
+       between vddh and the column had left vddh with no capacitance, and the pixel buffers had no VDDH wire
+       load. The same deck had finished with a different netlist of the output load buffer.
+     - blocks a 112-pixel row
+     - The column sits on vddh itself, and the rails carry their estimated wire loads (the drawn 16-pixel
+       array's 139, 43 and 220 fF on VDDH, VDDL and VSS, times seven).
+     - the chosen-event rows at fast_cold and slow_cold, ``signoff sim`` on commit f05b214
+   * - E4
+     - KLU has no noise analysis, so with KLU back for the column runs the model's noise decks stopped.
+     - blocks the model rows
+     - Both noise decks go back to the Sparse solver themselves.
+     - ``model_saturation``, ``max_rate_floor``, ``max_rate112_floor``
+
+The pixel buffer delays the bus release as well as its take, so the cathode stands at about 1.85 V at typ
+when the bus is released, not at the inverter trip near 1.6 V. The model bench of the 112-pixel column
+takes its trip level, and its noise, there.
+
+.. list-table:: Rows of the 112-pixel column
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Row
+     - Where
+     - How
+   * - Every chosen event latches its address, dead time, latency, release margin, EVT high, ADDR valid and
+       hold, two events 40 ns apart
+     - CI, ``column112_events``
+     - after a pixel-0 priming event, pixels 111, 16, 96, 95, 0, 63, 64, 15 and 32 fire 40 ns apart, which
+       sets and clears every line from both ends of the column; slow_cold and fast_cold at code 11, slow_hot
+       at code 00, typ at code 01
+   * - Bus low level under 0.15 V
+     - CI, ``low_level112``
+     - pixels 63, 95 and 111 held on in turn at slow_hot with VDDL at 1.32 V, three operating points
+   * - Bias start-up within 20 us
+     - CI, ``bias_startup112``
+     - from rest at every corner, and the supply ramps at slow_cold, under 112 quench gates and the VQ wire;
+       the ramps at the other corners once outside CI
+   * - Power at 1 Mcount/s within 80 uW
+     - CI, ``power112``
+     - typ, from the idle power and the energy of an event; checked once by ``make power112-check``
+   * - Maximum column rate, at least 25 Mcount/s
+     - CI, ``model_rate112``
+     - the model with 112 pixels, its block runs on the 112-pixel column at every corner
+   * - Every position latches its address
+     - ``make column112-positions``, run once
+     - 112 events at each of the four corner and code pairs of the event rows
+   * - Setup margin, 30 fixed-seed mismatch samples
+     - ``make column112-setup``, run once
+     - slow_hot, code 00
+   * - Stress, release race, model against transistors
+     - ``make column112-stress``, ``column112-race``, ``column112-model-agreement``, run once
+     - as for the 16-pixel column
+   * - Two events counted by the photon counters
+     - not built
+     - the counters are 16 x 16-bit; a 112-pixel counter bank is later work
+
 112-pixel setup, stress and race runs outside CI
 ------------------------------------------------
 
@@ -797,16 +929,25 @@ sim`` command. The limits are those of the 16-pixel column's rows.
      - 982 s
      - met
    * - column112_stress
-     - slow_hot, slow_cold and fast_cold, 01
-     - not run
-     - none
-     - open
+     - slow_hot, 01
+     - 112 of 112 events correct, latency at most 4.31 ns, dead time at most 9.20 ns
+     - 2724 s
+     - met
+   * - column112_stress
+     - fast_cold, 01
+     - 112 of 112 events correct, latency at most 2.85 ns, dead time at most 14.01 ns
+     - 2976 s
+     - met
+   * - column112_stress
+     - slow_cold, 01
+     - no figure: the operating point failed (dynamic gmin, true gmin and source stepping), because the
+       bench predates the pixels' start values of commit 0c0ecb2
+     - 88 s
+     - failed, rerun below
 
 The stress run at typ took 51 minutes of CPU for 113 events, about 27 s an event. The three other corners
-were to run one after another once typ had ended, but that start failed at once (make found no rule for
-``column112-stress-fast_cold``, a target that ``make -n`` resolves on the same Makefile), and they were not
-started again, because together they need about 2.5 hours of CPU. Run ``make -j2 column112-stress-slow_hot
-column112-stress-slow_cold`` and then ``make column112-stress-fast_cold`` to complete the target.
+were started afterwards with ``signoff sim signoff/column112.toml column112_stress --corner CORNER -j 1`` on
+the same benches, one core each.
 
 At slow_hot the first point with a second EVT pulse comes 0.72 ns after the start of the grid, against
 0.54 ns on the 16-pixel column, and at fast_cold 0.34 ns after it against 0.24 ns. The grid ends at 0.8 ns, and the

@@ -373,3 +373,31 @@ receiver outputs and the cathodes. The delay line alone then failed in 2 of 30 m
 1 TOhm from every node to ground (``rshunt=1e12``, 1 pA a volt) let every one of those decks converge, and
 all 120 samples of the timer row and all 16 single_pixel runs then found their operating point (``signoff
 sim``, whole column extracted).
+
+Supply node read as a parameter
+-------------------------------
+
+The first 112-pixel deck named its VDDL supply node vddl, as the 16-pixel benches do, and every register,
+receiver and the delay line of the column sat at 0 V with no error. On the column112 instance line, which
+runs over several continuation lines, ngspice read the node as the corner parameter ``{vddl}`` and made it a
+new node that nothing drove. The 112-pixel benches join the column to a node vddl_column through a zero-volt
+source, and the first run of each bench was checked at its operating point.
+
+Operating point of the 112-pixel column at slow_cold
+----------------------------------------------------
+
+With KLU, the operating point of the 112-pixel chosen events at slow_cold and code 11 failed in every search
+method, naming the avalanche state of a fired SPAD. The Sparse solver converged. The benches now start each
+fired SPAD's state and quench latch at zero and each pixel's inverter, buffer and driver gate at rest, and
+KLU finds the point at every corner.
+
+Timestep too small on a supply node with no capacitance
+-------------------------------------------------------
+
+The 112-pixel chosen events at fast_cold and code 11 stopped with "Timestep too small ... trouble with node
+vddh" 6.8 ns after the priming trigger, as the bus release began. The stop came at the same instant with KLU
+and with Sparse, with a larger gmin, and with a load on the VDDL rail, and the same deck had finished when the
+output load buffers were simulated from their extraction. The bench joined the column to vddh through a
+zero-volt sense source, which left vddh with no capacitance at all, and VDDH carried no wire load in the
+array's schematic. The column now sits on vddh itself, the rails carry their estimated wire loads, and the
+run finishes at every corner.
