@@ -869,6 +869,79 @@ the results table hold the RTL against the model's counts, the reset, the slack 
 itself. In the two_events bench the counters run on the column's own EVT and ADDR, and every counter is read
 after each event.
 
+112-pixel column
+----------------
+
+The 112-pixel column reads pixels 0 to 111 on a bus of eight lines, NOUT and A6..A0, 2.8 mm long at the
+25 um pitch. The pixel front end, the receivers, the delay line, the registers and the bias are those of the
+16-pixel column, with eight receivers and seven registers. The front inverter keeps its size, so the cathode
+and the dead time are unchanged, and drives a two-stage buffer for the larger bus drivers. Its pixel array is
+not drawn yet. Every figure below comes from its schematic, with the estimated loads of the table, and from
+the receivers, delay line, registers and bias extracted.
+
+.. list-table:: 112-pixel column ports that differ from the 16-pixel column
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - K0..K111
+     - inout
+     - VDDH
+     - SPAD cathodes, one for each pixel
+   * - ADDR6..ADDR0
+     - output
+     - VDDL
+     - address of the last pixel that fired, valid from one clock-to-Q after EVT rises until the next EVT rise
+
+DSEL1, DSEL0, EVT and the supplies are as in the 16-pixel column. Pixel n pulls NOUT and Ak for every bit k set
+in n, so a pixel holds up to eight lines.
+
+.. list-table:: 112-pixel bus and rails
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Source
+   * - Bus driver
+     - hv NMOS, 12 um in two fingers on one drain, 0.45 um
+     - ``cells/pixel_array112.spice``
+   * - Pixel buffer
+     - two hv inverters after the front inverter, 3/1.5 um and 10/4 um
+     - ``cells/pixel_array112.spice``
+   * - Pull-up
+     - 2.4 kOhm rppd on each line, at the far end of the column
+     - ``cells/pixel_array112.spice``
+   * - Line wire load
+     - 253 fF a line, 785 fF on VQ (estimate, the drawn 16-pixel array scaled by length)
+     - ``cells/column112.spice``
+   * - VSS path of the worst pixel
+     - 5 Ohm of strap and 2 Ohm of local path (estimate)
+     - ``cells/column112.spice``
+   * - VDDL strap to the pull-ups
+     - 5 Ohm (estimate)
+     - ``cells/column112.spice``
+
+The timing contract of the 16-pixel column holds with the same minima. The bus is taken and released through
+the buffer, about 0.7 ns after the trigger and about 6.8 ns after it at typ, and the latency at slow_cold and
+code 11 is the longest of both columns.
+
+DS112TABLE
+
+The worst event of every row lies within 0.03 ns of the worst of all 112 positions, which each fired once at
+the same four corner and code pairs in runs outside CI (design review, section 112-pixel column runs outside
+CI). The setup margin under 30 mismatch samples at slow_hot and code 00 was at least 1722 ps, and the stress
+and release race runs latched every address; those runs are in the design review too.
+
+Power at 1 Mcount/s at typ is the idle power of a primed column, 12.19 uW, plus 20.01 pJ an event at the
+mean of 4.29 lines held, 32.21 uW against 80 uW. A 20 us run of a seeded 1 Mcount/s Poisson input read
+31.16 uW. The model with 112 pixels, its parameters from block runs of the 112-pixel column, gives a
+maximum detected column output rate of 36.5 Mcount/s at slow_cold and 50 to 54 Mcount/s at the other
+corners, against a floor of 25 Mcount/s. The photon counters are 16 x 16-bit, so no counter row is built for
+the 112-pixel column.
+
 Regenerating the plots and tables
 ---------------------------------
 

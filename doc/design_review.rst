@@ -943,7 +943,13 @@ sim`` command. The limits are those of the 16-pixel column's rows.
      - no figure: the operating point failed (dynamic gmin, true gmin and source stepping), because the
        bench predates the pixels' start values of commit 0c0ecb2
      - 88 s
-     - failed, rerun below
+     - failed, rerun
+   * - column112_stress, rerun
+     - slow_cold, 01
+     - 112 of 112 events correct, latency at most 5.27 ns, dead time at most 14.65 ns (benches of commit e533858,
+       with the rail wire loads and the pixels' start values)
+     - 2686 s
+     - met
 
 The stress run at typ took 51 minutes of CPU for 113 events, about 27 s an event. The three other corners
 were started afterwards with ``signoff sim signoff/column112.toml column112_stress --corner CORNER -j 1`` on
@@ -1007,12 +1013,34 @@ rate bench, then the seeded sequence of the 16-pixel model bench over 112 pixels
 runs score pixel 111 alone after the priming event, so the model's parameters carry no latency spread over
 the positions.
 
-The run at typ was started on commit 71f934c. Its block runs finished and gave the parameters of the rate
-bench at typ (hold 6.80 ns, release 1.23 ns, latch window 2.06 ns, minimum gap 0.21 ns, dead time 11.90 ns,
-latency 3.42 ns). Its column run, about 170 events on the whole column, had reached 6.0 us of its 11.5 us
-after 25 minutes of CPU when this section was written, so it gives no count yet, and the runs at
-slow_hot, slow_cold and fast_cold were not started. At that pace one corner takes well over an hour of CPU,
-about five times the 16-pixel model bench.
+The run at typ was made once with ``signoff sim signoff/column112.toml model_agreement112 --corner typ -j 1`` on
+the benches of commit 57d8369 (the 112-pixel column before its estimated rail wire loads), and took 4016 s
+of CPU. Its block runs gave hold 6.80 ns, release 1.23 ns, latch window
+2.06 ns, minimum gap 0.21 ns, dead time 11.90 ns and latency 3.42 ns. The column run finished, but the bench
+then stopped, because the waveform file printed two accepted time points 1e-17 s apart at 11.2425 us as the
+same time in ten digits, which the reader refuses. The counts below were read from that run's files by the
+bench's own matching code with the repeated row dropped (the later of the two kept), once, outside the bench.
+
+.. list-table:: Model against transistors, 112-pixel column at typ
+   :header-rows: 1
+
+   * - Sequence
+     - Model detected
+     - Column detected
+     - Count error
+     - Limit
+   * - 96 photons over the column in 10 us (10 Mcount/s)
+     - 89 (88 correct, 1 wrong address)
+     - 88 (87 correct, 1 wrong address)
+     - 1.14%
+     - 5%
+   * - 70 photons into pixel 5 at 50 Mcount/s
+     - 41
+     - 40
+     - 2.50%
+     - 5%
+
+MODEL_OTHER_CORNERS
 
 112-pixel column runs outside CI
 --------------------------------

@@ -8,7 +8,9 @@ quench current of every pixel and the delay. Nothing scans the column. The first
 bus until its own recharge releases it, and because the pixel inverter trips at about 40% of VDDH, the bus is
 released after about a third of the recharge (early bus release).
 
-Ports, timing, operating conditions and results by corner for users of the IP are in the
+The same blocks also read a column of 112 pixels (7-bit address, a bus of eight lines 2.8 mm long),
+`cells/column112.spice`, built at transistor level with its pixel array on the schematic and the column end
+extracted. Ports, timing, operating conditions and results by corner for users of the IP are in the
 [caecol column readout datasheet](doc/datasheet.rst).
 
 ```
@@ -111,6 +113,25 @@ starved timer is shortest, were run once outside CI on the whole column extracte
 design review (section Crossings and mismatch before the corners close), beside the schematic runs made before
 the array was drawn. The reasons for every open row are in `signoff/pending`, and the design failures met on
 the way are in the design failures notes.
+
+### 112-pixel column
+
+The 112-pixel column (`signoff/column112.toml`) uses the same pixel front end, receivers, delay line,
+registers and bias. Each pixel drives 12 um bus drivers through a two-stage buffer, the eight lines have
+2.4 kOhm pull-ups at the far end of the column, and the VSS and VDDL rails are planned as straps fed from both
+ends. Its pixel array is not drawn yet, so it is simulated on its schematic with the bus, rail and wire loads
+that `cells/column112.spice` states as estimates, and the receivers, delay line, registers and bias from their
+extraction. signoff labels these rows "on the schematic". The event rows run each corner at its tightest delay
+code: typ at 01, slow_hot at 00, slow_cold and fast_cold at 11. The chosen events are a pixel-0 priming event,
+then pixels 111, 16, 96, 95, 0, 63, 64, 15 and 32, 40 ns apart, so the same run holds two events 40 ns apart.
+FIGURES112
+
+TABLE112
+
+Every position, the setup margin under mismatch, stress, the release race and the model against transistors
+run outside CI as make targets (`make column112-positions`, `column112-setup`, `column112-stress`,
+`column112-race`, `column112-model-agreement` and `power112-check`), each run once and recorded in the design
+review. The photon counters are 16 x 16-bit, so no 112-pixel row counts events.
 
 ## Ports
 
@@ -401,11 +422,11 @@ run within its budget are in the design review (finding M5).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block, and `column.spice`, which connects them |
+| `cells/` | one SPICE subcircuit per block, `column.spice`, which connects them, and the 112-pixel array and column with `make_column112.py`, which writes them |
 | `bench/` | ngspice decks, the SPAD bench model and the trigger generators |
 | `caecol/` | Python measurements that read the waveforms the decks write |
 | `model/` | the count-loss model, its seeded sequences, the rate sweep and the typical parameters |
-| `signoff/` | the sign-off configurations (the column, and each drawn cell alone), the locked copy of the limits and the pending list |
+| `signoff/` | the sign-off configurations (the column, the 112-pixel column, and each drawn cell alone), the locked copy of the limits and the pending list |
 | `tests/` | unit tests, their cases and the planted faults |
 | `doc/` | datasheet, its plots and their script, design review and design failures |
 | `layout/` | one klayout.db script a drawn cell |
