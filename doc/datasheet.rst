@@ -928,18 +928,99 @@ The timing contract of the 16-pixel column holds with the same minima. The bus i
 the buffer, about 0.7 ns after the trigger and about 6.8 ns after it at typ, and the latency at slow_cold and
 code 11 is the longest of both columns.
 
-DS112TABLE
+.. list-table:: 112-pixel column by corner, CI run on commit e533858
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ, 01
+     - slow_hot, 00
+     - slow_cold, 11
+     - fast_cold, 11
+   * - Chosen events with their correct address, of 9
+     - at least 9
+     - 9
+     - 9
+     - 9
+     - 9
+   * - Dead time (ns)
+     - at most 30
+     - 11.91
+     - 9.19
+     - 14.62
+     - 13.99
+   * - Latency, avalanche to ADDR valid (ns)
+     - at most 8
+     - 3.41
+     - 3.83
+     - 7.11
+     - 4.10
+   * - Release margin (ns)
+     - at least 0.5
+     - 3.96
+     - 3.79
+     - 3.19
+     - 2.59
+   * - EVT high (ns)
+     - at least 1.5
+     - 5.23
+     - 5.26
+     - 4.94
+     - 3.74
+   * - ADDR valid before EVT falls (ns)
+     - at least 1.2
+     - 4.89
+     - 4.70
+     - 4.39
+     - 3.52
+   * - ADDR hold after EVT falls (ns)
+     - at least 1
+     - 34.80
+     - 34.84
+     - 35.05
+     - 36.21
+   * - Bus low level, pixels 63, 95 and 111 held, VDDL 1.32 V (V)
+     - under 0.15
+     -
+     - 0.120
+     -
+     -
+   * - Bias start-up from rest, 112-pixel VQ load (us)
+     - at most 20
+     - 2.95
+     - 3.12
+     - 5.05
+     - 2.60
+   * - Bias start-up after supply ramps (us)
+     - at most 20
+     -
+     -
+     - 1.13
+     -
+   * - Power at 1 Mcount/s, idle power plus event energy (uW)
+     - at most 80
+     - 32.21
+     -
+     -
+     -
+   * - Maximum column rate, floor (Mcount/s)
+     - at least 25
+     - 50.29
+     - 51.95
+     - 36.50
+     - 53.51
 
 The worst event of every row lies within 0.03 ns of the worst of all 112 positions, which each fired once at
 the same four corner and code pairs in runs outside CI (design review, section 112-pixel column runs outside
 CI). The setup margin under 30 mismatch samples at slow_hot and code 00 was at least 1722 ps, and the stress
-and release race runs latched every address; those runs are in the design review too.
+and release race runs latched every address, and the model agreed with the transistors within 3% at every
+corner; those runs are in the design review too.
 
 Power at 1 Mcount/s at typ is the idle power of a primed column, 12.19 uW, plus 20.01 pJ an event at the
 mean of 4.29 lines held, 32.21 uW against 80 uW. A 20 us run of a seeded 1 Mcount/s Poisson input read
 31.16 uW. The model with 112 pixels, its parameters from block runs of the 112-pixel column, gives a
 maximum detected column output rate of 36.5 Mcount/s at slow_cold and 50 to 54 Mcount/s at the other
-corners, against a floor of 25 Mcount/s. The photon counters are 16 x 16-bit, so no counter row is built for
+corners (CI run on commit e533858), against a floor of 25 Mcount/s. The photon counters are 16 x 16-bit, so no counter row is built for
 the 112-pixel column.
 
 Regenerating the plots and tables

@@ -766,6 +766,13 @@ the schematic until the array is drawn.
        0.8 pF on NOUT.
      - ``bus_low_level``; the planted fault ``column112_small_driver`` (the 16-pixel column's 1 um driver
        left in the array) reads 0.770 V and fails it
+   * - H7
+     - The 112-pixel column may take at most 30 core-minutes of CI.
+     - blocks landing on a two-core CI
+     - Nine chosen events a run at four corner and code pairs, three operating points for the low level, one
+       scored block event for the model; the long sweeps are make targets run once.
+     - CI run on commit e533858: 11.5, 0.2, 1.4, 6.4 and 1.5 core-minutes for column112_events,
+       low_level112, bias_startup112, model_rate112 and power112, 21.1 in all; the whole run 82 min 15 s
    * - H8
      - The 16-pixel rows can't all run on the 112-pixel column in CI.
      - blocks the 112-pixel rows
@@ -1040,7 +1047,39 @@ bench's own matching code with the repeated row dropped (the later of the two ke
      - 2.50%
      - 5%
 
-MODEL_OTHER_CORNERS
+The other three corners were run once each with ``signoff sim signoff/column112.toml model_agreement112
+--corner CORNER -j 1`` on the benches of commit e533858, with the rail wire loads, one core each. Their bench
+finished and printed its counts itself.
+
+.. list-table:: Model against transistors, 112-pixel column at the other corners
+   :header-rows: 1
+
+   * - Corner
+     - Column sequence, model and column detected
+     - Count error
+     - 50 Mcount/s into pixel 5, model and column detected
+     - Count error
+     - CPU
+   * - slow_hot
+     - 90 and 88
+     - 2.27%
+     - 41 and 40
+     - 2.50%
+     - 3202 s
+   * - slow_cold
+     - 88 and 88 (4 wrong addresses on each side)
+     - 0.00%
+     - 35 and 34
+     - 2.94%
+     - 3429 s
+   * - fast_cold
+     - 90 and 90
+     - 0.00%
+     - 41 and 41
+     - 0.00%
+     - 3560 s
+
+The model agrees with the 112-pixel column within 3% at every corner, against the 5% of the 16-pixel rows.
 
 112-pixel column runs outside CI
 --------------------------------

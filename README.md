@@ -124,9 +124,23 @@ that `cells/column112.spice` states as estimates, and the receivers, delay line,
 extraction. signoff labels these rows "on the schematic". The event rows run each corner at its tightest delay
 code: typ at 01, slow_hot at 00, slow_cold and fast_cold at 11. The chosen events are a pixel-0 priming event,
 then pixels 111, 16, 96, 95, 0, 63, 64, 15 and 32, 40 ns apart, so the same run holds two events 40 ns apart.
-FIGURES112
+The figures come from the CI run on commit e533858 (`taskset -c 0,1 .ci/run` on a clean clone, 82 min 15 s),
+read from `build/signoff/column112/spec/values.csv` of that run.
 
-TABLE112
+| Row | Limit | Netlist | typ | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Chosen events with their correct address, of 9 | at least 9 | schematic array, extracted column end | 9 | 9 | 9 | 9 | met |
+| Dead time (ns) | at most 30 | schematic array, extracted column end | 11.91 | 9.19 | 14.62 | 13.99 | met |
+| Latency, avalanche to ADDR valid (ns) | at most 8 | schematic array, extracted column end | 3.41 | 3.83 | 7.11 | 4.10 | met |
+| Release margin (ns) | at least 0.5 | schematic array, extracted column end | 3.96 | 3.79 | 3.19 | 2.59 | met |
+| EVT high (ns) | at least 1.5 | schematic array, extracted column end | 5.23 | 5.26 | 4.94 | 3.74 | met |
+| ADDR valid before EVT falls (ns) | at least 1.2 | schematic array, extracted column end | 4.89 | 4.70 | 4.39 | 3.52 | met |
+| ADDR hold after EVT falls (ns) | at least 1 | schematic array, extracted column end | 34.80 | 34.84 | 35.05 | 36.21 | met |
+| Bus low level, pixels 63, 95 and 111 held, VDDL 1.32 V (V) | under 0.15 | schematic array, extracted column end | | 0.120 | | | met |
+| Bias start-up from rest, 112-pixel VQ load (us) | at most 20 | extracted bias | 2.95 | 3.12 | 5.05 | 2.60 | met |
+| Bias start-up after supply ramps (us) | at most 20 | extracted bias | | | 1.13 | | met |
+| Power at 1 Mcount/s, idle power plus event energy (uW) | at most 80 | schematic array, extracted column end | 32.21 | | | | met |
+| Maximum column rate, floor (Mcount/s) | at least 25 | model (schematic array, extracted column end) | 50.29 | 51.95 | 36.50 | 53.51 | met |
 
 Every position, the setup margin under mismatch, stress, the release race and the model against transistors
 run outside CI as make targets (`make column112-positions`, `column112-setup`, `column112-stress`,
@@ -393,7 +407,17 @@ simulates the whole column extracted.
 | counter_flow | the kit's OpenROAD flow on the counters with NUM_CORES=2, then timing at the slow and fast Liberty corners, counted as 2 cores | once | 5.08 | 10.2 |
 | planted faults | function_default_code for each pixel fault, bias_startup_from_rest at every corner for the start-up fault (with the bias redrawn), model_rate at every corner for the quench fault, the counter bench for the saturation fault | 2, 4, 4 and 1 | 4.96 in all | 9.9 |
 | drawn cells | DRC, LVS, extraction and the row on each cell alone (pixel_array, schmitt, addr_latch, delay_line, bias) | 5 configurations | 2.47 in all | 4.9 |
-| Total | | | | 153.8 |
+| column112_events | a pixel-0 priming event, then nine chosen pixels 40 ns apart, on the 112-pixel column | 4 corner and code pairs | 2.88 | 11.5 |
+| low_level112 | pixels 63, 95 and 111 held on in turn, three operating points | slow_hot | 0.24 | 0.2 |
+| bias_startup112 | the extracted bias under 112 quench gates, from rest, and four supply ramps at slow_cold | 8 | 0.17 | 1.4 |
+| model_rate112 | block runs on the 112-pixel column, then the model with 112 pixels at 25 input rates | 4 corners | 1.59 | 6.4 |
+| power112 | idle power of a primed 112-pixel column and the energy of three events | typ | 1.55 | 1.5 |
+| Total (16-pixel rows from the CI run on commit 4a14d82, 112-pixel rows from the CI run on commit e533858) | | | | 174.8 |
+
+The CI run on commit e533858 (KLU for the column runs, one ngspice thread a run, and the 112-pixel column) took
+82 min 15 s on two cores, while six single-thread simulations of the runs outside CI held the host's other
+cores. By the same count its 16-pixel benches summed 128.7 core-minutes (counter_flow counted as one core) and
+the 112-pixel benches 21.1, within their share of 30.
 
 The run took 74 min 1 s, 148 core-minutes by wall time times cores, over the 70 minutes allowed to this stage
 of the column (design review finding H7) and within the 90 minutes of the whole budget. The rest of the wall
