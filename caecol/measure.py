@@ -16,7 +16,14 @@ LATCH_LEVEL = 0.1
 QUENCH_TOLERANCE = 5e-3
 SLOW_CAPTURE = 1.1
 SCORED_TRIGGER = "v(t15)"
-REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS)]
+
+
+def register_inputs(bits):
+    """Receiver output vectors of the address registers, bit 0 first."""
+    return [f"v(xcolumn.bit{bit})" for bit in bits]
+
+
+REGISTER_INPUTS = register_inputs(range(ADDRESS_BITS))
 SPARE = ("v(spare_d)", "v(spare_clk)", "v(spare_q)")
 SPARE_SUPPLY = "v(vddl_spare)"
 
@@ -101,7 +108,7 @@ def column_size(waves):
 
 
 def receiver_outputs(bits):
-    return ["v(xcolumn.event)"] + [f"v(xcolumn.bit{bit})" for bit in range(bits)]
+    return ["v(xcolumn.event)"] + register_inputs(range(bits))
 
 
 def column_events(waves, timing=False):

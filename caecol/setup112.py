@@ -14,7 +14,7 @@ def configure():
     The column search keeps only D changes that rise, so bit 4, which pixel 111 leaves low, is left out.
     """
     measure.SCORED_TRIGGER = f"v(t{SCORED_PIXEL})"
-    measure.REGISTER_INPUTS = [f"v(xcolumn.bit{bit})" for bit in range(ADDRESS_BITS) if SCORED_PIXEL >> bit & 1]
+    measure.REGISTER_INPUTS = measure.register_inputs(bit for bit in range(ADDRESS_BITS) if SCORED_PIXEL >> bit & 1)
 
 
 def main(argv=None):
