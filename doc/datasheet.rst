@@ -231,8 +231,8 @@ Timing contract
 ~~~~~~~~~~~~~~~
 
 Logic that counts events must take its timing from the column and not from an ordinary clock constraint.
-The table gives the minimum of each time that you can rely on, and the worst figure measured at each
-corner. The shortest EVT low time and period follow a release that another pixel interrupts, which the
+The table gives the minimum of each time that you can rely on at the four corners, and the worst figure
+measured at each. The shortest EVT low time and period follow a release that another pixel interrupts, which the
 release race bench runs at slow_hot and fast_cold only. A single event holds ADDR until the next one, so the
 ADDR hold comes from the release race alone.
 
@@ -287,6 +287,9 @@ RUN_DIR --run "CI run on commit 4a14d82" --table contract --format rst``). The E
 worst sample at every corner. Run once outside CI at ff, bcs, 85 C with VDDH 3.0 V and VDDL 1.08 V, where a
 starved timer is shortest, the timer's worst of 30 samples was 1.69 ns (extracted). The other entries were run without mismatch. The
 photon counters need only the ADDR valid time, because each counter's clock gate closes as EVT falls.
+
+The period minimum holds at the four corners. After an interrupted release at ff, bcs, 85 C with VDDH 3.6 V
+and VDDL 1.08 V (code 00) it fails, falling under 4.0 ns, and the counters' SDC does not cover that case.
 
 Operating conditions
 --------------------

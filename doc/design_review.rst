@@ -499,6 +499,12 @@ third review (H2 and H5) is taken up here too.
      - The delay line's own bench holds IN high for the code's delay plus 0.1 ns, so nothing but the timer
        holds EVT, at code 11 with 30 fixed-seed samples at every corner.
      - row ``contract_evt_high_timer``; the ff, bcs, 85 C crossing once outside CI
+   * - C7
+     - After an interrupted release at ff, bcs, 85 C with VDDH 3.6 V and VDDL 1.08 V (code 00), the EVT period
+       falls under 4.0 ns.
+     - documentation
+     - The contract's period minimum narrowed to the four corners.
+     - none
 
 Start state of each bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -187,9 +187,9 @@ was 1.69 ns on the extracted cells.
 The other rows hold single_pixel at every code and corner, and release_race at codes 00 and 11 at slow_hot and
 fast_cold. The worst figures come from the CI run named under the results (extracted column, and the
 extracted delay line and bias for the timer row). A single event holds ADDR until the next one, so the hold entry comes from
-the release race alone, although row contract_addr_hold holds single_pixel's figure too. The ff, bcs, 0 C
-crossing, run once outside CI on the schematic before the timer, gave a period of 4.49 ns after an interrupted
-release, which is why the period entry is 4.0 ns.
+the release race alone, although row contract_addr_hold holds single_pixel's figure too. The period minimum
+holds at the four corners. After an interrupted release at ff, bcs, 85 C with VDDH 3.6 V and VDDL 1.08 V
+(code 00) it fails, falling under 4.0 ns, and the counters' SDC does not cover that case.
 
 ## Photon counters
 
